@@ -1,0 +1,43 @@
+# =============================================================================
+# Makefile  benches, tests and sign-off of nisko-phase
+# =============================================================================
+
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCH   ?= whole
+CORNER  ?= tt
+SIM_LOG  = build/signoff/pi.sim.$(BENCH)/spec/$(BENCH)/$(CORNER)/post.log
+
+.PHONY: sim bench test pytest signoff stimuli clean
+
+# -----------------------------------------------------------------------------
+# Simulation
+# -----------------------------------------------------------------------------
+
+sim: BENCH = whole
+sim: bench
+	@grep -h "phase of code" $(SIM_LOG)
+
+bench: stimuli
+	signoff sim signoff/pi.toml $(BENCH) --corner $(CORNER)
+
+stimuli:
+	$(PYTHON) tools/schedule.py
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

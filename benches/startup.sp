@@ -1,0 +1,24 @@
+* whole chain started from still clocks after a slow supply ramp
+* =============================================================================
+* startup.sp  start-up from the worst still state, code 0
+* =============================================================================
+* Both clocks sit in the same polarity through a 1 us supply ramp, and start
+* toggling at tclock. phase.py takes the still state from the 50 ns before it.
+
+.include chain.inc
+.include stimulus_startup.inc
+
+vdd    vdd      0  PWL(0 0 1u {vdd})
+vhold  hold_src 0  PWL(0 0 1u {vdd/2})
+* eight units with a 1 ns rise
+iiref  0        iref_src  PWL(0 0 1n 62.5u)
+
+.save v(ckout) v(cki_src_p) v(cki_src_n) i(vdd)
+.tran 10p {tstop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata wave.dat v(ckout) v(cki_src_p) v(cki_src_n) i(vdd)
+.endc

@@ -1,0 +1,59 @@
+* =============================================================================
+* pi_interp.sp  quadrature pairs on shared integrating loads
+* =============================================================================
+* as and ad are left at 0 on every MOS, so the kit's subcircuits compute the
+* junction areas themselves.
+
+.subckt pi_interp vdd vss cki_p cki_n ckq_p ckq_n tail_i tail_q out_p out_n
+
+* -----------------------------------------------------------------------------
+* Pairs
+* -----------------------------------------------------------------------------
+* The device on the positive leg drains out_n, so out_p - out_n rises while
+* cki_p > cki_n. Each tail sits on the d pin, which takes the shared inner
+* diffusions at even ng and puts 8% less junction on the tail.
+* W/L gives a 0.375 V tail at ss_cold and keeps the conducting device in
+* saturation at ss_hot. L = 0.35 um balances the slow switching of a weak
+* pair (longer L) against the mid-scale bow (shorter L).
+
+* in-phase
+xmi_p   tail_i  cki_p  out_n  vss  sg13_lv_nmos  w=60u  l=0.35u  ng=8
+xmi_n   tail_i  cki_n  out_p  vss  sg13_lv_nmos  w=60u  l=0.35u  ng=8
+
+* quadrature
+xmq_p   tail_q  ckq_p  out_n  vss  sg13_lv_nmos  w=60u  l=0.35u  ng=8
+xmq_n   tail_q  ckq_n  out_p  vss  sg13_lv_nmos  w=60u  l=0.35u  ng=8
+
+* -----------------------------------------------------------------------------
+* Neutralization
+* -----------------------------------------------------------------------------
+* Each dummy has drain and source on the opposite output, so its two overlaps
+* cancel the gate-drain overlap of its pair device. 28 um nulls the feedthrough
+* of an idle pair at tt (0.03 mV peak to peak left, 2.5 mV without dummies).
+
+xdi_p   out_p   cki_p  out_p  vss  sg13_lv_nmos  w=28u  l=0.35u  ng=4
+xdi_n   out_n   cki_n  out_n  vss  sg13_lv_nmos  w=28u  l=0.35u  ng=4
+xdq_p   out_p   ckq_p  out_p  vss  sg13_lv_nmos  w=28u  l=0.35u  ng=4
+xdq_n   out_n   ckq_n  out_n  vss  sg13_lv_nmos  w=28u  l=0.35u  ng=4
+
+* -----------------------------------------------------------------------------
+* Loads
+* -----------------------------------------------------------------------------
+* 450 ohm and 8.4 pF with the pair drains make tau 3.8 ns at tt and 2.5 ns at
+* ff_cold. R_L is held to 450 ohm so that the 0.32 V drop at ss_hot leaves the
+* conducting device in saturation. 4 um wide for matching.
+
+xrl_p   vdd     out_p  vss  rsil      w=4u   l=257u
+xrl_n   vdd     out_n  vss  rsil      w=4u   l=257u
+
+* four 2.06 pF plates a side, for a mirrored common-centroid layout
+xcl_p1  out_p   vss         cap_cmim  w=37u  l=37u
+xcl_p2  out_p   vss         cap_cmim  w=37u  l=37u
+xcl_p3  out_p   vss         cap_cmim  w=37u  l=37u
+xcl_p4  out_p   vss         cap_cmim  w=37u  l=37u
+xcl_n1  out_n   vss         cap_cmim  w=37u  l=37u
+xcl_n2  out_n   vss         cap_cmim  w=37u  l=37u
+xcl_n3  out_n   vss         cap_cmim  w=37u  l=37u
+xcl_n4  out_n   vss         cap_cmim  w=37u  l=37u
+
+.ends pi_interp

@@ -1,0 +1,9 @@
+# =============================================================================
+# conftest.py  import paths of the tests
+# =============================================================================
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT / "tools"), str(ROOT / "tests")]
