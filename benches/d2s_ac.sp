@@ -9,11 +9,11 @@
 * -----------------------------------------------------------------------------
 * Drive and load
 * -----------------------------------------------------------------------------
-* The inputs sit at the balanced load level, vdd - 0.3 V, and carry half the
+* The inputs sit at the balanced load level, vdd - 0.225 V, and carry half the
 * differential test signal each. With the inputs still the duty loop is off,
 * so this is the open chain at its self-biased operating point.
 
-.param vcm = {vdd-0.3}
+.param vcm = {vdd-0.225}
 
 vconv vdd_conv 0 {vdd}
 vbuf  vdd_buf  0 {vdd}
@@ -36,18 +36,20 @@ rhold hold_src hold_in 50
 .control
 op
 let i_conv_ua = -i(vconv)*1e6
+let v_pre     = v(xconv.opp)
 let v_gate    = v(xconv.gp)
 let v_stage1  = v(xconv.ap)
 let v_stage2  = v(xconv.bp)
 let v_out     = v(d2s_out)
-print i_conv_ua v_gate v_stage1 v_stage2 v_out
+print i_conv_ua v_pre v_gate v_stage1 v_stage2 v_out
 
 ac dec 50 100k 50g
 let vin   = v(in_p) - v(in_n)
 let vgate = v(xconv.gp) - v(xconv.gn)
 let chain = v(d2s_out)/vgate
 let total = v(d2s_out)/vin
-let couple = mag(vgate/vin)
+let vpre  = v(xconv.opp) - v(xconv.opn)
+let couple = mag(vgate/vpre)
 let out_db = vdb(d2s_out)
 let gate_db = db(vgate)
 let total_db = db(total)
@@ -71,7 +73,7 @@ meas ac ph4 find phase at=1.3g
 let delay_clk_ps = -(ph4 - ph3)/(2*pi*100meg)*1e12
 print pole_ps delay_clk_ps
 
-* coupling high-pass, -3 dB of the gate over the input
+* coupling high-pass, -3 dB of the gate over the preamp output
 meas ac f_couple when couple=0.7071 rise=1
 let tau_couple_ns = 1/(2*pi*f_couple)*1e9
 print tau_couple_ns

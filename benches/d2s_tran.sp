@@ -28,11 +28,17 @@ vload vdd_load 0 {vdd}
 vconv vdd_conv 0 {vdd}
 vbuf  vdd_buf  0 {vdd}
 
-* interpolator load, about 600 ohm and 6.3 pF a side
-xrlp vdd_load in_p 0 rsil     w=1u  l=80u
-xrln vdd_load in_n 0 rsil     w=1u  l=80u
-xclp vdd_load in_p   cap_cmim w=65u l=65u
-xcln vdd_load in_n   cap_cmim w=65u l=65u
+* interpolator load, the pi_interp sizes, 450 ohm and 8.4 pF a side
+xrlp  vdd_load in_p 0 rsil     w=4u  l=257u
+xrln  vdd_load in_n 0 rsil     w=4u  l=257u
+xclp1 in_p 0          cap_cmim w=37u l=37u
+xclp2 in_p 0          cap_cmim w=37u l=37u
+xclp3 in_p 0          cap_cmim w=37u l=37u
+xclp4 in_p 0          cap_cmim w=37u l=37u
+xcln1 in_n 0          cap_cmim w=37u l=37u
+xcln2 in_n 0          cap_cmim w=37u l=37u
+xcln3 in_n 0          cap_cmim w=37u l=37u
+xcln4 in_n 0          cap_cmim w=37u l=37u
 
 * pair currents, in-phase and quadrature
 iip in_p 0 pulse({iphase} 0 {tstart} {tedge} {tedge} {period/2-tedge} {period})

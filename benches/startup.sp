@@ -3,7 +3,7 @@
 * startup.sp  start-up from the worst still state, code 0
 * =============================================================================
 * Both clocks sit in the same polarity through a 1 us supply ramp, and start
-* toggling at tclock. phase.py takes the still state from the 50 ns before it.
+* toggling at tclock. phase.py takes the still state from the 30 ns before it.
 
 .include chain.inc
 .include stimulus_startup.inc

@@ -9,8 +9,7 @@
 xn1 mid in  vss vss sg13_lv_nmos w=2.5u l=0.13u
 xp1 mid in  vdd vdd sg13_lv_pmos w=5u   l=0.13u
 
-* second inverter, fan-out 3.2, sized for the 8 um gate, 15 fF of wire and
-* 45 ps edges at the slow corners
+* second inverter, fan-out 3.2, sized for the 8 um gate and 15 fF of wire
 xn2 out mid vss vss sg13_lv_nmos w=8u   l=0.13u
 xp2 out mid vdd vdd sg13_lv_pmos w=16u  l=0.13u
 

@@ -187,7 +187,7 @@ def startup_waves(path, tau_ns, offset_ps, duty_pct=50.0, toggles_still=False):
              for period in periods]
     ckout = waves.clock_out(time_ps, falls, duty_pct / 100 * schedule.PERIOD_PS, 30.0)
     if toggles_still:
-        ckout = numpy.where((time_ps > clock - 30e3) & (time_ps < clock - 20e3), waves.VDD, ckout)
+        ckout = numpy.where((time_ps > clock - 25e3) & (time_ps < clock - 15e3), waves.VDD, ckout)
     ckout = numpy.where(time_ps < clock, numpy.maximum(ckout, 0.3), ckout)
     positive, negative = waves.reference(time_ps, clock, "high")
     supply = numpy.where(time_ps < clock, -1.5e-3, -2e-3)
@@ -234,6 +234,17 @@ def test_startup_duty_outside_never_settles(tmp_path):
 def test_startup_counts_still_toggles(tmp_path):
     startup_waves(tmp_path, 20.0, 10.0, toggles_still=True)
     assert figures(run("startup", tmp_path)[1])["still_toggles"][0] == 2
+
+
+def test_startup_still_state_ignores_the_supply_ramp(tmp_path):
+    # An edge 40 ns before the clocks lies before the still window.
+    startup_waves(tmp_path, 20.0, 10.0)
+    data = phase.read_waves(tmp_path / phase.WAVE_FILE)
+    clock = schedule.STARTUP_CLOCK_NS * 1e3
+    ckout = numpy.where(data.time_ps < clock - 40e3, 0.0, data.ckout)
+    positive, negative = waves.reference(data.time_ps, clock, "high")
+    waves.write(tmp_path / phase.WAVE_FILE, data.time_ps, ckout, positive, negative, data.supply)
+    assert figures(run("startup", tmp_path)[1])["still_toggles"][0] == 0
 
 
 # -----------------------------------------------------------------------------

@@ -27,6 +27,7 @@ COLUMNS = ("time", "v(ckout)", "v(cki_src_p)", "v(cki_src_n)", "i(vdd)")
 NOMINAL_LSB_PS = 200.0 / 128
 CARRIES = (1, 2, 4, 8, 16, 32, 64)
 STARTUP_PHASE_LSB = 0.5
+STILL_NS = 30.0                     # still state read before the clocks start
 DUTY_RANGE = (47.0, 53.0)
 
 
@@ -330,7 +331,7 @@ def main(argv=None, out=sys.stdout):
         waves = read_waves(Path(args.dir, WAVE_FILE))
         if args.bench == "startup":
             clock = schedule.STARTUP_CLOCK_NS * 1e3
-            report_startup(startup(waves, vdd, clock, clock - 50e3), out)
+            report_startup(startup(waves, vdd, clock, clock - STILL_NS * 1e3), out)
         else:
             windows = schedule.windows(args.bench)
             if waves.time_ps[-1] < windows[-1].end_ps * 0.999:

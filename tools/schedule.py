@@ -24,10 +24,10 @@ CLOCK_EDGE_PS = 40.0 / 0.6          # 0-100% ramp of a 40 ps 20-80% edge
 CODE_EDGE_PS = 30.0
 CODE_STEP_PS = 100.0                # after a rising crossing of cki, mod 400 ps
 MEASURED_PERIODS = 4
-SETTLE_PERIODS = 12                 # after a step of up to SMALL_STEP codes
-LONG_SETTLE_PERIODS = 20            # after a larger step
+SETTLE_PERIODS = 16                 # after a step of up to SMALL_STEP codes
+LONG_SETTLE_PERIODS = 24            # after a larger step
 SMALL_STEP = 16
-LEAD_PERIODS = 16                   # first window, from the balanced start
+LEAD_PERIODS = 30                   # first window, from the balanced start
 BALANCED_START_PS = 200.0           # code 0 crosses its mid level here
 BITS = 7
 
