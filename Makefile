@@ -8,7 +8,7 @@ BENCH   ?= whole
 CORNER  ?= tt
 SIM_LOG  = build/signoff/pi.sim.$(BENCH)/spec/$(BENCH)/$(CORNER)/post.log
 
-.PHONY: sim bench test pytest signoff stimuli clean
+.PHONY: sim bench test pytest signoff stimuli deps clean
 
 # -----------------------------------------------------------------------------
 # Simulation
@@ -18,7 +18,7 @@ sim: BENCH = whole
 sim: bench
 	@grep -h "phase of code" $(SIM_LOG)
 
-bench: stimuli
+bench: deps stimuli
 	signoff sim signoff/pi.toml $(BENCH) --corner $(CORNER)
 
 stimuli:
@@ -28,7 +28,10 @@ stimuli:
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-test: pytest signoff
+test: deps pytest signoff
+
+deps:
+	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt
 
 pytest:
 	$(PYTHON) -m pytest -q tests

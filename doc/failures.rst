@@ -225,3 +225,15 @@ two codes do not meet and the span read 184 ps against 193 ps; they give
 each code 16 periods to settle, 24 after a step of more than 16 codes, and
 30 from the balanced start, and the charge that a step injects is being cut
 in the DAC instead.
+
+4.2 The noise estimate does not fit the DC-coupled preamp
+---------------------------------------------------------
+
+``benches/noise.sp`` takes ``.noise`` at the operating point with both pairs
+steered, referred to the converter input. With the preamp DC-coupled to the
+load nodes, that operating point saturates the preamp, so the referred noise
+read 0.03 to 0.58 V rms over the corners, and the slope measure of the
+transient found no crossing of ``v(out_p) - v(out_n)`` (``signoff run``, all
+four corners). The stretch row ``jitter`` is therefore not measured in this
+cut. The estimate needs the preamp biased at its crossing state, for
+example by steering the two pairs to opposite outputs at code 64.

@@ -29,7 +29,46 @@ CI prints.
 
 ## 2. Results
 
-RESULTS_TABLE
+All figures come from the schematic (no layout is drawn yet), in one
+`signoff run signoff/pi.toml` of this first cut on 8 cores. A dash means that
+ckout does not toggle there, so the bench gives no figure.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| lsb, mean step (ps) | 1.516 to 1.609 | 1.573 | | | | met |
+| span (ps) | 190 to 206 | 199.8 | - | - | 199.9 | open |
+| inl (LSB) | at most 2.5 | 27.1 | - | - | 10.9 | open |
+| dnl_carry_1 / _2 / _4 / _8 (LSB) | within 0.5 | -2.77 / -0.503 / 0.033 / -0.364 | | | | _4 and _8 met |
+| dnl_carry_16 / _32 / _64 (LSB) | within 0.5 | -1.47 / -5.67 / -15.8 | | | | open |
+| dnl_mismatch, 30 draws (LSB) | within 1 | 12 draws -53 to -14, 18 without edges | | | | open |
+| edge_rise / edge_fall (ps) | at most 45 | 25.0 / 23.1 | - | - | 17.1 / 15.3 | open |
+| duty (%) | 47 to 53 | 49.5 to 55.7 | - | - | 49.9 to 51.7 | open |
+| power (mW) | at most 4 | 2.40 | | | | met |
+| startup, settle_ns (ns) | at most 200 | 90.7 | - | - | 63.3 | open |
+| jitter, stretch (ps) | at most 0.3 | not measured | | | | stretch |
+| model rows and agree | | no model yet | | | | open |
+
+The rows of the project's own configuration give the following.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| repeat_whole, code 112 read twice (LSB) | at most 0.1 | 10.8 at tt, 3.8 at ff_cold | open |
+| repeat_carry, code 63 read twice (LSB) | at most 0.1 | 20.9 at tt | open |
+| repeat_mismatch (LSB) | at most 0.1 | 16.9 to 59.2 | open |
+| duty_mismatch (%) | 47 to 53 | 6.4 to 90.9 | open |
+| still_toggles (edges) | 0 | 0, but 1 at ff_cold | open |
+
+With the clocks held still after the supply ramp, the IP draws 1850 uA at
+tt with ckout parked high (1416 uA at ss_cold, 1520 uA at ss_hot and
+2666 uA at ff_cold, from the startup bench). The main open problems are the
+converter, which is too slow at the slow corners and bends the law by about
+28 ps between the end codes and mid-scale, and the charge that a code step
+injects into the integrating loads. Both are described in
+`doc/failures.rst` and `doc/design_review.rst`.
+
+A whole CI run took about 60 minutes on 8 cores (the spec check 46 minutes,
+the planted fault 12, the tests under a minute). The whole chain simulates
+at about 5 s of one core for each simulated ns at tt.
 
 ## 3. Use
 
@@ -40,10 +79,12 @@ Two commands do all set-up from a fresh clone.
 | `make sim` | runs the whole-chain bench at tt and prints the phase of each code |
 | `make test` | runs the pytest tests and `signoff run` on each configuration in `signoff/` |
 
-`make bench BENCH=carry CORNER=ss_cold` runs one bench at one corner.
-Both need ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, `signoff`,
-Python 3 with numpy and pytest (`requirements.txt`), and GNU make.
-`.ci/run` installs the Python packages and make, then runs `make test`.
+`make bench BENCH=carry CORNER=ss_cold` runs one bench at one corner. Both
+commands install the Python packages of `requirements.txt` (numpy, pytest)
+first. They need ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, `signoff`
+and GNU make on the machine. `.ci/run` installs make where it is missing,
+prints `signoff/pending`, checks that the generated stimulus files are
+fresh, and runs `make test`.
 
 ## 4. Files
 
