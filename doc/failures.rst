@@ -237,3 +237,30 @@ transient found no crossing of ``v(out_p) - v(out_n)`` (``signoff run``, all
 four corners). The stretch row ``jitter`` is therefore not measured in this
 cut. The estimate needs the preamp biased at its crossing state, for
 example by steering the two pairs to opposite outputs at code 64.
+
+4.3 Where a code step is clean depends on the DAC's own delay
+-------------------------------------------------------------
+
+A scratch bench of pi_bias and pi_core with the plan's clocks fitted the
+error that each code step leaves one period later (E0, all steps of a run
+fitted together with one decay rate, 0.80 a period at tt). With the first
+cut's drivers, stepping 0 to 63 left -54 ps and 63 to 0 left +82 ps at the
+plan's 100 ps, and E0 of a 16-code step swept from -32 ps at 50 ps to +3 ps
+at 150 ps, so it depends strongly on the step time. The plan's step time
+assumes a DAC that switches at once; the code inverters, switch gate charge
+and tail nodes add 160 to 180 ps, which puts the clean point near 320 ps
+(mod 400 ps) at tt, about 30 ps earlier at ss_cold and 15 ps later at
+ff_cold. A second cut of the switch drive, in which every unit has its own
+sel and seln driver of equal delay and spare drivers give every code pin the
+same load, cuts the worst E0 at tt to 4.4 ps at 320 ps, and the 63 to 64
+carry to 2.5 ps, with the DC figures of the DAC unchanged (``dac_dc`` at tt
+and ss_cold). It needs the step time moved with it and has not been run
+through the phase benches, so it is not in the signed-off tree yet.
+
+Three other attempts were withdrawn: dummy switches that cancel the switch
+gate charge (they added 250 to 300 fF a tail and bent the law by 1 to 1.5
+LSB at codes 32 to 48), make-before-break drive from cross-coupled NAND gates
+(both tails rose by 140 mV and E0 grew to +67 ps), and skewed inverters for a
+high crossing (-11 ps on the 63 to 64 carry). Per-bit drivers sized with the
+bit weight loaded each code pin by its weight behind the 50 ohm source, so
+bit 6 switched about 17 ps after bit 0.
