@@ -149,8 +149,12 @@ with 12 settle periods, code 112 read twice differed by 11.2 LSB with the
 step at 100 ps and by 1.0 LSB at 300 ps, where both pairs point the same
 way. The decks keep the plan's step time with longer windows (30 lead
 periods, 16 settle periods, 24 after a step of more than 16 codes), and the
-rows ``repeat_*`` report what is left. The fix belongs in the DAC: a step
-must move less charge (failure notes 1.3 and 4.1).
+rows ``repeat_*`` report what is left. The plan's step time assumes a DAC
+that switches at once; with the code inverters, switch gate charge and tail
+nodes the clean point lies near 320 ps (mod 400 ps) at tt, and a switch
+drive of equal delay for every unit brings the error of a 63-code step
+under 5 ps there (failure notes 1.3, 4.1 and 4.3). Neither is in the
+signed-off tree yet.
 
 3.2 Interpolator law, tail and neutralization (R6, R7, C2)
 ----------------------------------------------------------
