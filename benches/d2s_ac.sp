@@ -10,8 +10,8 @@
 * Drive and load
 * -----------------------------------------------------------------------------
 * The inputs sit at the balanced load level, vdd - 0.225 V, and carry half the
-* differential test signal each. With the inputs still the duty loop is off,
-* so this is the open chain at its self-biased operating point.
+* differential test signal each, so this is the open chain at its
+* self-biased operating point.
 
 .param vcm = {vdd-0.225}
 
