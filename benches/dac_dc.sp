@@ -5,6 +5,7 @@ dac_dc: DC currents, bit weights, headroom and start-up of pi_bias with pi_dac
 
 .include ../circuits/pi_bias.sp
 .include ../circuits/pi_dac_cell.sp
+.include ../circuits/pi_dac_driver.sp
 .include ../circuits/pi_dac.sp
 
 * tail level, near the lowest the pairs give at ss_cold
@@ -23,7 +24,7 @@ rref      ref_source iref       50
 * -----------------------------------------------------------------------------
 * Device under test
 * -----------------------------------------------------------------------------
-xbias     vdd_bias 0 iref vbn vbc pi_bias
+xbias     vdd_bias 0 iref vbn vbc vbp pi_bias
 xdac      vdd 0 vbn vbc code0 code1 code2 code3 code4 code5 code6
 +         tail_i tail_q pi_dac
 

@@ -1,10 +1,14 @@
 * =============================================================================
-* pi_bias.sp  wide-swing cascode bias for the DAC cells
+* pi_bias.sp  cascode and bleed bias for the DAC and loads
 * =============================================================================
 * as and ad are left at 0 on every MOS, so the kit's subcircuits compute the
 * junction areas themselves.
+*
+* pi_bias_loop holds every device. Its reference cascode drains to loop and
+* the mirror gates sit on iref, so that the stability testbench can open the
+* reference loop between the two. pi_bias ties them together at the pin.
 
-.subckt pi_bias vdd vss iref vbn vbc
+.subckt pi_bias_loop vdd vss iref loop vbn vbc vbp
 
 * -----------------------------------------------------------------------------
 * Reference
@@ -15,7 +19,7 @@
 * eight cell sources, 62.5 uA
 xsource_ref   foot   iref   vss    vss  sg13_lv_nmos w=5u   l=2.5u ng=2 m=8
 * eight cell cascodes
-xcascode_ref  iref   vbc    foot   vss  sg13_lv_nmos w=8u   l=0.5u ng=2 m=8
+xcascode_ref  loop   vbc    foot   vss  sg13_lv_nmos w=8u   l=0.5u ng=2 m=8
 
 * 2 kohm keeps the 11 pF of cell gates out of the reference loop and filters
 * its noise (22 ns). It carries no DC current.
@@ -38,4 +42,21 @@ xcascode_bias vbc    vbc    shift  vss  sg13_lv_nmos w=8u   l=0.5u ng=2 m=2
 * triode level shift, puts the cell foot at 0.18 V (ss_cold) to 0.25 V (ss_hot)
 xshift        shift  vbc    vss    vss  sg13_lv_nmos w=1u   l=1.5u m=2
 
+* -----------------------------------------------------------------------------
+* Bleed reference
+* -----------------------------------------------------------------------------
+* Eight cascoded cell units sink 62.5 uA from a PMOS diode of 19 bleed
+* fingers. Each bleed source in pi_interp has 128 of the same fingers, so it
+* carries 6.7 times this current (0.42 mA) and follows the DAC over corners.
+
+xbleed_source bleed_foot iref   vss        vss sg13_lv_nmos w=5u  l=2.5u ng=2
++                                                           m=8
+xbleed_casc   vbp        vbc    bleed_foot vss sg13_lv_nmos w=8u  l=0.5u ng=2
++                                                           m=8
+xbleed_diode  vbp        vbp    vdd        vdd sg13_lv_pmos w=190u l=1u ng=19
+
+.ends pi_bias_loop
+
+.subckt pi_bias vdd vss iref vbn vbc vbp
+xloop  vdd vss iref iref vbn vbc vbp  pi_bias_loop
 .ends pi_bias

@@ -8,55 +8,41 @@
 + tail_i tail_q
 
 * -----------------------------------------------------------------------------
-* Code inverters
+* Switch drivers
 * -----------------------------------------------------------------------------
-* Each bit drives seln through one inverter and sel through a second, so seln
-* moves one inverter delay ahead of sel. A rising bit therefore leaves both
-* switches of its cell off for a moment, and the tails take a charge glitch.
-* Into held tails a 63 to 64 step settled to 0.03 LSB within 1 ns at tt. Bits
-* 4 to 6 scale with the switch gates they drive, bits 0 to 3 use the smallest.
+* One unit driver for every unit, m equal to the cell weight, so every unit
+* switches at the same instant. Spare drivers into dummy switch gates bring
+* every code pin to the load of 64 units, so no bit lags behind the 50 ohm
+* source of its pin.
 
-* bit 0, 1 unit
-xinv_n0   seln0 code0 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xinv_p0   seln0 code0 vdd vdd sg13_lv_pmos w=1u   l=0.13u
-xbuf_n0   sel0  seln0 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbuf_p0   sel0  seln0 vdd vdd sg13_lv_pmos w=1u   l=0.13u
+xdrive0   vdd vss code0 sel0 seln0  pi_dac_driver m=1
+xdrive1   vdd vss code1 sel1 seln1  pi_dac_driver m=2
+xdrive2   vdd vss code2 sel2 seln2  pi_dac_driver m=4
+xdrive3   vdd vss code3 sel3 seln3  pi_dac_driver m=8
+xdrive4   vdd vss code4 sel4 seln4  pi_dac_driver m=16
+xdrive5   vdd vss code5 sel5 seln5  pi_dac_driver m=32
+xdrive6   vdd vss code6 sel6 seln6  pi_dac_driver m=64
 
-* bit 1, 2 units
-xinv_n1   seln1 code1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xinv_p1   seln1 code1 vdd vdd sg13_lv_pmos w=1u   l=0.13u
-xbuf_n1   sel1  seln1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbuf_p1   sel1  seln1 vdd vdd sg13_lv_pmos w=1u   l=0.13u
+xspare0   vdd vss code0 spare0 sparen0  pi_dac_driver m=63
+xspare1   vdd vss code1 spare1 sparen1  pi_dac_driver m=62
+xspare2   vdd vss code2 spare2 sparen2  pi_dac_driver m=60
+xspare3   vdd vss code3 spare3 sparen3  pi_dac_driver m=56
+xspare4   vdd vss code4 spare4 sparen4  pi_dac_driver m=48
+xspare5   vdd vss code5 spare5 sparen5  pi_dac_driver m=32
 
-* bit 2, 4 units
-xinv_n2   seln2 code2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xinv_p2   seln2 code2 vdd vdd sg13_lv_pmos w=1u   l=0.13u
-xbuf_n2   sel2  seln2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbuf_p2   sel2  seln2 vdd vdd sg13_lv_pmos w=1u   l=0.13u
-
-* bit 3, 8 units
-xinv_n3   seln3 code3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xinv_p3   seln3 code3 vdd vdd sg13_lv_pmos w=1u   l=0.13u
-xbuf_n3   sel3  seln3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbuf_p3   sel3  seln3 vdd vdd sg13_lv_pmos w=1u   l=0.13u
-
-* bit 4, 16 units
-xinv_n4   seln4 code4 vss vss sg13_lv_nmos w=1u   l=0.13u
-xinv_p4   seln4 code4 vdd vdd sg13_lv_pmos w=2u   l=0.13u
-xbuf_n4   sel4  seln4 vss vss sg13_lv_nmos w=1u   l=0.13u
-xbuf_p4   sel4  seln4 vdd vdd sg13_lv_pmos w=2u   l=0.13u
-
-* bit 5, 32 units
-xinv_n5   seln5 code5 vss vss sg13_lv_nmos w=2u   l=0.13u
-xinv_p5   seln5 code5 vdd vdd sg13_lv_pmos w=4u   l=0.13u
-xbuf_n5   sel5  seln5 vss vss sg13_lv_nmos w=2u   l=0.13u
-xbuf_p5   sel5  seln5 vdd vdd sg13_lv_pmos w=4u   l=0.13u
-
-* bit 6, 64 units
-xinv_n6   seln6 code6 vss vss sg13_lv_nmos w=4u   l=0.13u
-xinv_p6   seln6 code6 vdd vdd sg13_lv_pmos w=8u   l=0.13u
-xbuf_n6   sel6  seln6 vss vss sg13_lv_nmos w=4u   l=0.13u
-xbuf_p6   sel6  seln6 vdd vdd sg13_lv_pmos w=8u   l=0.13u
+* dummy switch gates, one unit switch pair for each spare unit
+xgate0    vss spare0  vss vss  sg13_lv_nmos w=1u l=0.13u ng=2 m=63
+xgaten0   vss sparen0 vss vss  sg13_lv_nmos w=1u l=0.13u ng=2 m=63
+xgate1    vss spare1  vss vss  sg13_lv_nmos w=1u l=0.13u ng=2 m=62
+xgaten1   vss sparen1 vss vss  sg13_lv_nmos w=1u l=0.13u ng=2 m=62
+xgate2    vss spare2  vss vss  sg13_lv_nmos w=1u l=0.13u ng=2 m=60
+xgaten2   vss sparen2 vss vss  sg13_lv_nmos w=1u l=0.13u ng=2 m=60
+xgate3    vss spare3  vss vss  sg13_lv_nmos w=1u l=0.13u ng=2 m=56
+xgaten3   vss sparen3 vss vss  sg13_lv_nmos w=1u l=0.13u ng=2 m=56
+xgate4    vss spare4  vss vss  sg13_lv_nmos w=1u l=0.13u ng=2 m=48
+xgaten4   vss sparen4 vss vss  sg13_lv_nmos w=1u l=0.13u ng=2 m=48
+xgate5    vss spare5  vss vss  sg13_lv_nmos w=1u l=0.13u ng=2 m=32
+xgaten5   vss sparen5 vss vss  sg13_lv_nmos w=1u l=0.13u ng=2 m=32
 
 * -----------------------------------------------------------------------------
 * Binary cells

@@ -4,7 +4,7 @@
 * as and ad are left at 0 on every MOS, so the kit's subcircuits compute the
 * junction areas themselves.
 
-.subckt pi_interp vdd vss cki_p cki_n ckq_p ckq_n tail_i tail_q out_p out_n
+.subckt pi_interp vdd vss vbp cki_p cki_n ckq_p ckq_n tail_i tail_q out_p out_n
 
 * -----------------------------------------------------------------------------
 * Pairs
@@ -37,23 +37,28 @@ xdq_p   out_p   ckq_p  out_p  vss  sg13_lv_nmos  w=28u  l=0.35u  ng=4
 xdq_n   out_n   ckq_n  out_n  vss  sg13_lv_nmos  w=28u  l=0.35u  ng=4
 
 * -----------------------------------------------------------------------------
+* Bleed sources
+* -----------------------------------------------------------------------------
+* 0.4 mA of the 0.5 mA average a side, from vbp of pi_bias. Separate
+* instances draw their own mismatch: 1280 um2 and gm/I of 14 give 0.09% a
+* side, so the two sides differ by 0.5 uA sigma. 10 um fingers as in the
+* reference diode.
+
+xbleed_p  out_p   vbp    vdd  vdd  sg13_lv_pmos  w=1280u l=1u  ng=128
+xbleed_n  out_n   vbp    vdd  vdd  sg13_lv_pmos  w=1280u l=1u  ng=128
+
+* -----------------------------------------------------------------------------
 * Loads
 * -----------------------------------------------------------------------------
-* 450 ohm and 8.4 pF with the pair drains make tau 3.8 ns at tt and 2.5 ns at
-* ff_cold. R_L is held to 450 ohm so that the 0.32 V drop at ss_hot leaves the
-* conducting device in saturation. 4 um wide for matching.
+* R_L carries the remaining 0.1 mA. With the pair, bleed and converter
+* capacitance C_L is about 2 pF a side.
 
-xrl_p   vdd     out_p  vss  rsil      w=4u   l=257u
-xrl_n   vdd     out_n  vss  rsil      w=4u   l=257u
+xrl_p   vdd     out_p  vss  rsil      w=2u   l=540u
+xrl_n   vdd     out_n  vss  rsil      w=2u   l=540u
 
-* four 2.06 pF plates a side, for a mirrored common-centroid layout
-xcl_p1  out_p   vss         cap_cmim  w=37u  l=37u
-xcl_p2  out_p   vss         cap_cmim  w=37u  l=37u
-xcl_p3  out_p   vss         cap_cmim  w=37u  l=37u
-xcl_p4  out_p   vss         cap_cmim  w=37u  l=37u
-xcl_n1  out_n   vss         cap_cmim  w=37u  l=37u
-xcl_n2  out_n   vss         cap_cmim  w=37u  l=37u
-xcl_n3  out_n   vss         cap_cmim  w=37u  l=37u
-xcl_n4  out_n   vss         cap_cmim  w=37u  l=37u
+xcl_p1  out_p   vss         cap_cmim  w=22u  l=23u
+xcl_p2  out_p   vss         cap_cmim  w=22u  l=23u
+xcl_n1  out_n   vss         cap_cmim  w=22u  l=23u
+xcl_n2  out_n   vss         cap_cmim  w=22u  l=23u
 
 .ends pi_interp

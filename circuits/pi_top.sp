@@ -2,8 +2,9 @@
 * pi_top.sp  phase interpolator, bias to sampling clock
 * =============================================================================
 * Wire loads are estimates for the floorplan until the core is drawn: the bias
-* lines run about 150 um to the DAC array, the load nodes about 60 um to the
-* converter, and each clock leg about 100 um from its input pin.
+* lines run about 150 um to the DAC array and the bleed sources, the load
+* nodes about 60 um to the converter, and each clock leg about 100 um from its
+* input pin.
 
 .subckt pi_top vdd vss iref cki_p cki_n ckq_p ckq_n
 + code0 code1 code2 code3 code4 code5 code6 ckout
@@ -11,8 +12,8 @@
 * -----------------------------------------------------------------------------
 * Blocks
 * -----------------------------------------------------------------------------
-xbias  vdd vss iref vbn vbc                                    pi_bias
-xcore  vdd vss vbn vbc code0 code1 code2 code3 code4 code5 code6
+xbias  vdd vss iref vbn vbc vbp                                pi_bias
+xcore  vdd vss vbn vbc vbp code0 code1 code2 code3 code4 code5 code6
 +      cki_p cki_n ckq_p ckq_n out_p out_n                     pi_core
 xd2s   vdd vss out_p out_n d2s_out                             pi_d2s
 xbuf   vdd vss d2s_out ckout                                   pi_buf
@@ -22,6 +23,7 @@ xbuf   vdd vss d2s_out ckout                                   pi_buf
 * -----------------------------------------------------------------------------
 xwvbn   vbn     vss  cparasitic  c=25f
 xwvbc   vbc     vss  cparasitic  c=25f
+xwvbp   vbp     vss  cparasitic  c=25f
 xwckip  cki_p   vss  cparasitic  c=15f
 xwckin  cki_n   vss  cparasitic  c=15f
 xwckqp  ckq_p   vss  cparasitic  c=15f

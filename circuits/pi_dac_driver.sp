@@ -1,0 +1,31 @@
+* =============================================================================
+* pi_dac_driver.sp  switch driver of one DAC unit
+* =============================================================================
+* as and ad are left at 0 on every MOS, so the kit's subcircuits compute the
+* junction areas themselves.
+*
+* sel follows code through two inverters. seln takes an always-on pass gate in
+* place of the first inverter, so both reach their switch gates one stage
+* apart from code and cross near the same instant. A cell of weight k uses
+* this driver with m = k, so every unit sees the same drive and load.
+
+.subckt pi_dac_driver vdd vss code sel seln
+
+* -----------------------------------------------------------------------------
+* First stage
+* -----------------------------------------------------------------------------
+xinv_n    invert code   vss    vss  sg13_lv_nmos  w=0.3u  l=0.13u
+xinv_p    invert code   vdd    vdd  sg13_lv_pmos  w=0.6u  l=0.13u
+
+xpass_n   pass   vdd    code   vss  sg13_lv_nmos  w=0.3u  l=0.13u
+xpass_p   pass   vss    code   vdd  sg13_lv_pmos  w=0.6u  l=0.13u
+
+* -----------------------------------------------------------------------------
+* Switch gate stage
+* -----------------------------------------------------------------------------
+xsel_n    sel    invert vss    vss  sg13_lv_nmos  w=0.3u  l=0.13u
+xsel_p    sel    invert vdd    vdd  sg13_lv_pmos  w=0.6u  l=0.13u
+xseln_n   seln   pass   vss    vss  sg13_lv_nmos  w=0.3u  l=0.13u
+xseln_p   seln   pass   vdd    vdd  sg13_lv_pmos  w=0.6u  l=0.13u
+
+.ends pi_dac_driver
