@@ -8,7 +8,7 @@ BENCH   ?= whole
 CORNER  ?= tt
 SIM_LOG  = build/signoff/pi.sim.$(BENCH)/spec/$(BENCH)/$(CORNER)/post.log
 
-.PHONY: sim bench test pytest signoff stimuli deps clean
+.PHONY: sim bench step test pytest signoff stimuli deps clean
 
 # -----------------------------------------------------------------------------
 # Simulation
@@ -23,6 +23,12 @@ bench: deps stimuli
 
 stimuli:
 	$(PYTHON) tools/schedule.py
+
+# settling after the largest code steps, a datasheet figure outside CI
+step:
+	@for corner in tt ss_cold ss_hot ff_cold; do \
+	    signoff sim signoff/pi.toml step --corner $$corner || exit 1; \
+	done
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
