@@ -24,7 +24,7 @@ interp_law  interpolation law of pi_core with its bias
 .param measured = 6
 .param shift    = 320p
 .param edge     = 40p
-.param swing    = 0.3
+.param swing    = 0.25
 .param converter = 50f
 
 .param first = {shift + period*(lead + measured)}
@@ -173,6 +173,8 @@ let failed = 0
 * out_p - out_n, in three blocks of two periods. A delay is taken with trig
 * and targ, because a meas result keeps only seven digits. The reading is the
 * last block, and the remainder D2 q/(1 - q), q = D2/D1, bounds what is left.
+* A change under 2 fs between blocks is the solver's own noise, and q is then
+* meaningless, so the change itself stands for the remainder.
 
 let j = 0
 let bound = first
@@ -200,16 +202,23 @@ while j < 10
   let phase[j] = block[2]
   let d1 = block[1] - block[0]
   let d2 = block[2] - block[1]
-  if abs(d1) < 1e-6
+  let q = 0
+  if abs(d1) > 0
+    let q = d2/d1
+  end
+  if abs(d2) < 0.002
     let remain[j] = abs(d2)
   else
-    let q = d2/d1
     if q >= 1 or q <= -1
       let remain[j] = 1e3
     else
       let remain[j] = abs(d2*q/(1 - q))
     end
   end
+  let value = block[0]
+  let later = block[1]
+  let last = block[2]
+  echo window $&j blocks $&value $&later $&last q $&q
   let j = j + 1
   let bound = bound + window
 end

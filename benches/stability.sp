@@ -10,7 +10,7 @@ stability  loop gain of the bias reference loop
 .include ../circuits/pi_interp.sp
 .include ../circuits/pi_core.sp
 
-.param swing     = 0.3
+.param swing     = 0.25
 .param converter = 50f
 .param voltage   = 1
 .param current   = 0

@@ -21,7 +21,7 @@ step  settling of pi_core after the largest code steps
 .param segment   = 40
 .param shift     = 320p
 .param edge      = 40p
-.param swing     = 0.3
+.param swing     = 0.25
 .param converter = 50f
 
 .param s1 = {shift + period*lead}

@@ -17,8 +17,8 @@
 xinv_n    invert code   vss    vss  sg13_lv_nmos  w=0.3u  l=0.13u
 xinv_p    invert code   vdd    vdd  sg13_lv_pmos  w=0.6u  l=0.13u
 
-xpass_n   pass   vdd    code   vss  sg13_lv_nmos  w=0.3u  l=0.13u
-xpass_p   pass   vss    code   vdd  sg13_lv_pmos  w=0.6u  l=0.13u
+xpass_n   pass   vdd    code   vss  sg13_lv_nmos  w=0.15u l=0.13u
+xpass_p   pass   vss    code   vdd  sg13_lv_pmos  w=0.3u  l=0.13u
 
 * -----------------------------------------------------------------------------
 * Switch gate stage
