@@ -293,7 +293,7 @@ let swing_0  = (high_0 - low_0)*1e3
 let swing_64 = (high_64 - low_64)*1e3
 let slope_0  = slope_0*1e-9
 let slope_64 = slope_64*1e-9
-let supply   = -supply*1e3
+let supply   = supply*1e3
 
 * -----------------------------------------------------------------------------
 * Figures
