@@ -1,5 +1,6 @@
+* d2s_ac: converter operating point, gain and noise at its crossing
 * =============================================================================
-* d2s_ac.sp  converter gain, pole, coupling and noise at its bias
+* d2s_ac.sp  converter bias, gain and noise at the crossing
 * =============================================================================
 
 .include ../circuits/pi_d2s.sp
@@ -7,20 +8,30 @@
 .include th_load.sp
 
 * -----------------------------------------------------------------------------
-* Drive and load
+* Common mode from an emulated load
 * -----------------------------------------------------------------------------
-* The inputs sit at the balanced load level, vdd - 0.225 V, and carry half the
-* differential test signal each, so this is the open chain at its
-* self-biased operating point.
+* One side of the load at its balanced current (0.5 mA of pair current, 0.4 mA
+* of bleed) sets the input common mode at each corner. The differential test
+* signal rides on it, so the first stage sits exactly balanced.
 
-.param vcm = {vdd-0.225}
+.param itail  = 1m
+.param ibleed = 0.4m
 
+vload vdd_load 0 {vdd}
 vconv vdd_conv 0 {vdd}
 vbuf  vdd_buf  0 {vdd}
 
+xrlc  vdd_load cm 0 rsil w=2u l=540u
+ibcm  vdd_load cm {ibleed}
+ipcm  cm       0  {itail/2}
+
 vtest test 0 dc 0 ac 1
-einp in_p 0 vol='vcm+0.5*v(test)'
-einn in_n 0 vol='vcm-0.5*v(test)'
+einp  in_p 0 vol='v(cm) + 0.5*v(test)'
+einn  in_n 0 vol='v(cm) - 0.5*v(test)'
+
+* -----------------------------------------------------------------------------
+* Converter, buffers and switch
+* -----------------------------------------------------------------------------
 
 xconv vdd_conv 0 in_p in_n d2s_out pi_d2s
 xbuf  vdd_buf  0 d2s_out ckout pi_buf
@@ -35,51 +46,46 @@ rhold hold_src hold_in 50
 
 .control
 op
-let i_conv_ua = -i(vconv)*1e6
-let v_pre     = v(xconv.opp)
-let v_gate    = v(xconv.gp)
-let v_stage1  = v(xconv.ap)
-let v_stage2  = v(xconv.bp)
-let v_out     = v(d2s_out)
-print i_conv_ua v_pre v_gate v_stage1 v_stage2 v_out
+let i_conv_ua  = -i(vconv)*1e6
+let v_in_cm    = v(cm)
+let v_tail1    = v(xconv.tail1)
+let v_out1     = v(xconv.o1p)
+let v_tail2    = v(xconv.tail2)
+let v_out2     = v(xconv.o2p)
+let v_tail3    = v(xconv.tail3)
+let v_mirror   = v(xconv.mirror)
+let v_out3     = v(d2s_out)
+let v_out      = v(d2s_out)
+let v_ref      = v(xconv.nref)
+print i_conv_ua v_in_cm v_ref v_tail1 v_out1 v_tail2 v_out2 v_tail3 v_mirror v_out3 v_out
+let v_diff2 = v(xconv.o2p) - v(xconv.o2n)
 
-ac dec 50 100k 50g
+ac dec 40 10meg 100g
 let vin   = v(in_p) - v(in_n)
-let vgate = v(xconv.gp) - v(xconv.gn)
-let chain = v(d2s_out)/vgate
-let total = v(d2s_out)/vin
-let vpre  = v(xconv.opp) - v(xconv.opn)
-let couple = mag(vgate/vpre)
-let out_db = vdb(d2s_out)
-let gate_db = db(vgate)
-let total_db = db(total)
+let gain1 = mag((v(xconv.o1p) - v(xconv.o1n))/vin)
+let gain2 = mag((v(xconv.o2p) - v(xconv.o2n))/vin)
+meas ac gain1_dc find gain1 at=10meg
+meas ac gain2_dc find gain2 at=10meg
+let g2_3db = gain2_dc/sqrt(2)
+meas ac f3db_2 when gain2=g2_3db fall=1
+let phase2 = cph((v(xconv.o2p) - v(xconv.o2n))/vin)
+meas ac ph_a find phase2 at=10meg
+meas ac ph_b find phase2 at=1g
+let delay2_ps = -(ph_b - ph_a)/(2*pi*(1g - 10meg))*1e12
+let f3db_2_ghz = f3db_2/1e9
+print gain1_dc gain2_dc f3db_2_ghz delay2_ps
+let gain_lf = gain2_dc
 
-* gain of the chain behind the coupling, at low frequency and at the clock
-meas ac chain_lf find out_db at=1meg
-meas ac gate_lf  find gate_db at=1meg
-let gain_db = chain_lf - gate_lf
-meas ac total_clk find total_db at=1.25g
-let gain_clk_db = total_clk
-print gain_db gain_clk_db
+* input offset, the stage 2 output at zero input over the low-frequency gain
+let vos_mv = op1.v_diff2/gain2_dc*1e3
+print vos_mv
 
-* equivalent pole: group delay of the chain near 1 MHz
-let phase = cph(chain)
-meas ac ph1 find phase at=1meg
-meas ac ph2 find phase at=2meg
-let pole_ps = -(ph2 - ph1)/(2*pi*1meg)*1e12
-* the same around the clock, where the chain is already gain-bandwidth limited
-meas ac ph3 find phase at=1.2g
-meas ac ph4 find phase at=1.3g
-let delay_clk_ps = -(ph4 - ph3)/(2*pi*100meg)*1e12
-print pole_ps delay_clk_ps
-
-* coupling high-pass, -3 dB of the gate over the preamp output
-meas ac f_couple when couple=0.7071 rise=1
-let tau_couple_ns = 1/(2*pi*f_couple)*1e9
-print tau_couple_ns
-
-* No noise figure: at the still bias the chain has 75 dB of gain below 100 MHz,
-* so an integrated .noise here says nothing about the running crossing.
+* input-referred noise of the limiter, from its output over 10 MHz to 100 GHz
+noise v(xconv.o2p, xconv.o2n) vtest dec 20 10meg 100g
+setplot noise2
+let vn_out_uv = onoise_total*1e6
+let vn_in_uv  = onoise_total/ac1.gain_lf*1e6
+print vn_out_uv vn_in_uv
 .endc
 
 .end

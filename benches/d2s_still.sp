@@ -1,0 +1,116 @@
+* d2s_still: converter with still clocks, then clocks started
+* =============================================================================
+* d2s_still.sp  still-clock state and recovery of converter and buffers
+* =============================================================================
+
+.include ../circuits/pi_d2s.sp
+.include ../circuits/pi_buf.sp
+.include th_load.sp
+
+* -----------------------------------------------------------------------------
+* Emulated load with the clocks held
+* -----------------------------------------------------------------------------
+* Both clocks sit in one polarity until tstart, so the whole 1 mA pulls in_p
+* toward ground and the bleed lifts in_n to vdd. The bench current sources
+* fold near their rails as in d2s_delay.
+
+.param code   = 0
+.param itail  = 1m
+.param ibleed = 0.4m
+.param period = 800p
+.param tedge  = 30p
+.param tstart = 4n
+.param tstop  = 30n
+.param wq     = {(code + 0.5)/128}
+.param wi     = {1 - wq}
+
+vload vdd_load 0 {vdd}
+vconv vdd_conv 0 {vdd}
+vbuf  vdd_buf  0 {vdd}
+
+xrlp vdd_load in_p 0 rsil     w=2u  l=540u
+xrln vdd_load in_n 0 rsil     w=2u  l=540u
+xclp in_p     0      cap_cmim w=35u l=35u
+xcln in_n     0      cap_cmim w=35u l=35u
+
+bbleedp vdd_load in_p i = {ibleed}*tanh((v(vdd_load) - v(in_p))/0.02)
+bbleedn vdd_load in_n i = {ibleed}*tanh((v(vdd_load) - v(in_n))/0.02)
+
+vsqi sqi 0 pulse(0 1 {tstart} {tedge} {tedge} {period/2-tedge} {period})
+vsqq sqq 0 pulse(0 1 {tstart+200p} {tedge} {tedge} {period/2-tedge} {period})
+
+bpairp in_p 0 i = {itail}*({wi}*(1 - v(sqi)) + {wq}*(1 - v(sqq)))*tanh(v(in_p)/0.02)
+bpairn in_n 0 i = {itail}*({wi}*v(sqi) + {wq}*v(sqq))*tanh(v(in_n)/0.02)
+
+* -----------------------------------------------------------------------------
+* Converter, buffers and switch
+* -----------------------------------------------------------------------------
+
+xconv vdd_conv 0 in_p in_n d2s_out pi_d2s
+xbuf  vdd_buf  0 d2s_out ckout pi_buf
+xload ckout hold_in 0 th_load
+
+vhold hold_src 0 {vdd/2}
+rhold hold_src hold_in 50
+
+.save v(in_p) v(in_n) v(ckout) i(vconv) i(vbuf)
+
+* -----------------------------------------------------------------------------
+* Measurements
+* -----------------------------------------------------------------------------
+
+.csparam vdd    = {vdd}
+.csparam period = {period}
+.csparam tstart = {tstart}
+.csparam tstop  = {tstop}
+
+.control
+tran 1p $&tstop
+
+* still state, the second half of the time before the clocks start
+let still_from = tstart/2
+let vmid = vdd/2
+meas tran still_in_p  avg v(in_p)  from=$&still_from to=$&tstart
+meas tran still_in_n  avg v(in_n)  from=$&still_from to=$&tstart
+meas tran still_conv  avg i(vconv) from=$&still_from to=$&tstart
+meas tran still_buf   avg i(vbuf)  from=$&still_from to=$&tstart
+meas tran still_max   max v(ckout) from=0 to=$&tstart
+meas tran still_min   min v(ckout) from=0 to=$&tstart
+let still_diff_v  = still_in_p - still_in_n
+let still_ua      = -(still_conv + still_buf)*1e6
+let ckout_still_v = still_min
+let ckout_still_pp = still_max - still_min
+print still_diff_v still_ua ckout_still_v ckout_still_pp
+
+* first sampling edge and duty of each period after the start
+meas tran first_fall when v(ckout)=$&vmid fall=1 td=$&tstart
+let first_edge_ns = (first_fall - tstart)*1e9
+print first_edge_ns
+
+linearize v(ckout)
+let high = v(ckout) gt vdd/2
+let samples  = floor(period/1p + 0.5)
+let first    = floor(tstart/1p + 0.5)
+let count    = floor((tstop - tstart)/period)
+let last_bad = -1
+let k = 0
+while k < count
+  let a = first + k*samples
+  let b = a + samples - 1
+  let duty_k = mean(high[a,b])
+  if duty_k < 0.47
+    let last_bad = k
+  end
+  if duty_k > 0.53
+    let last_bad = k
+  end
+  let k = k + 1
+end
+let a = first + (count - 2)*samples
+let b = first + count*samples - 1
+let duty_end_pct = 100*mean(high[a,b])
+let duty_settle_ns = (last_bad + 1)*period*1e9
+print duty_end_pct duty_settle_ns
+.endc
+
+.end
