@@ -20,7 +20,7 @@
 .param period = 800p
 .param tedge  = 30p
 .param tstart = 4n
-.param tstop  = 30n
+.param tstop  = 40n
 .param wq     = {(code + 0.5)/128}
 .param wi     = {1 - wq}
 
@@ -82,10 +82,18 @@ let ckout_still_v = still_min
 let ckout_still_pp = still_max - still_min
 print still_diff_v still_ua ckout_still_v ckout_still_pp
 
-* first sampling edge and duty of each period after the start
-meas tran first_fall when v(ckout)=$&vmid fall=1 td=$&tstart
-let first_edge_ns = (first_fall - tstart)*1e9
-print first_edge_ns
+* first sampling edge after the start, and its delay from the first input
+* crossing against the delay once settled
+let din = v(in_p) - v(in_n)
+meas tran first_cross when din=0 rise=1 td=$&tstart
+meas tran first_fall  when v(ckout)=$&vmid fall=1 td=$&first_cross
+let last_from = tstop - 1.25*period
+meas tran last_cross when din=0 rise=1 td=$&last_from
+meas tran last_fall  when v(ckout)=$&vmid fall=1 td=$&last_cross
+let first_edge_ns  = (first_fall - tstart)*1e9
+let first_delay_ps = (first_fall - first_cross)*1e12
+let last_delay_ps  = (last_fall - last_cross)*1e12
+print first_edge_ns first_delay_ps last_delay_ps
 
 linearize v(ckout)
 let high = v(ckout) gt vdd/2

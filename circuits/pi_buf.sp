@@ -10,9 +10,9 @@
 * output, where its shape depends least on the code. The trip also sets the
 * duty, because the rising converter edge is the slower one.
 xn1 mid in  vss vss sg13_lv_nmos w=2.5u l=0.13u
-xp1 mid in  vdd vdd sg13_lv_pmos w=5.5u l=0.13u
+xp1 mid in  vdd vdd sg13_lv_pmos w=6u   l=0.13u
 
-* second inverter, fan-out 2.9, PMOS wide for the rise at ss_hot
+* second inverter, fan-out 2.8, sized for the 8 um gate and 15 fF of wire
 xn2 out mid vss vss sg13_lv_nmos w=8u   l=0.13u
 xp2 out mid vdd vdd sg13_lv_pmos w=16u  l=0.13u
 
