@@ -2,6 +2,8 @@
 * =============================================================================
 * carry.sp  whole chain, codes around each binary carry
 * =============================================================================
+* Each code runs from its own operating point. The stimulus file holds the
+* clocks, the code pins and the control block that steps through the codes.
 
 .include chain.inc
 .include stimulus_carry.inc
@@ -10,13 +12,3 @@ vdd    vdd      0  {vdd}
 vhold  hold_src 0  {vdd/2}
 * eight units, present at the operating point
 iiref  0  iref_src  62.5u
-
-.save v(ckout) v(cki_src_p) v(cki_src_n) i(vdd)
-.tran 1p {tstop}
-
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata wave.dat v(ckout) v(cki_src_p) v(cki_src_n) i(vdd)
-.endc

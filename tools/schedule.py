@@ -17,65 +17,59 @@ from pathlib import Path
 # Clock and timing
 # -----------------------------------------------------------------------------
 
-PERIOD_PS = 800.0
+PERIOD_PS     = 800.0
 QUADRATURE_PS = 200.0
-SWING_V = 0.4
+SWING_V       = 0.4
 CLOCK_EDGE_PS = 40.0 / 0.6          # 0-100% ramp of a 40 ps 20-80% edge
-CODE_EDGE_PS = 30.0
-CODE_STEP_PS = 100.0                # after a rising crossing of cki, mod 400 ps
-MEASURED_PERIODS = 4
-SETTLE_PERIODS = 16                 # after a step of up to SMALL_STEP codes
-LONG_SETTLE_PERIODS = 24            # after a larger step
-SMALL_STEP = 16
-LEAD_PERIODS = 30                   # first window, from the balanced start
-BALANCED_START_PS = 200.0           # code 0 crosses its mid level here
-BITS = 7
+BITS          = 7
+LSB_PS        = 200.0 / 128
 
 # -----------------------------------------------------------------------------
-# Code sequences
+# Runs of the phase decks
 # -----------------------------------------------------------------------------
-# One code of each sequence is read twice, entered from both sides, as the
-# settling check. Its second reading follows a small step, as most do.
+# Every code is simulated from its own operating point. The clocks sit
+# balanced until START_PS and then join their steady waveforms, shifted so
+# that the start falls where that code's load waveform crosses its middle.
 
-SEQUENCES = {
-    "whole": [0, 16, 32, 48, 64, 80, 96, 112, 127, 112],
-    "carry": [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 63, 127],
-    "mismatch": [0, 63, 64, 63, 127],
+START_PS      = 20.0
+RUN_PERIODS   = 24
+BLOCK_PERIODS = 4                   # three blocks end each run, for the settle check
+
+# Transient settings, chosen against a reference run at a 0.25 ps step
+TSTEP_PS      = 10.0
+TMAX_PS       = 2.0
+RELTOL        = 1e-4
+
+CODES = {
+    "whole":    [0, 16, 32, 48, 64, 80, 96, 112, 127],
+    "carry":    [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127],
+    "mismatch": [0, 63, 64, 127],
 }
 
-
-@dataclasses.dataclass(frozen=True)
-class Window:
-    code: int
-    start_ps: float
-    end_ps: float
-
-    @property
-    def measured_from_ps(self):
-        return self.end_ps - MEASURED_PERIODS * PERIOD_PS
+LAW_OFFSET_PS = 200.0
 
 
-def windows(name):
-    """The code windows of a bench, in time order."""
-    if name not in SEQUENCES:
-        raise KeyError(f"no code sequence for bench {name!r}")
-    found, start, previous = [], 0.0, None
-    for code in SEQUENCES[name]:
-        if not 0 <= code < 2 ** BITS:
-            raise ValueError(f"code {code} is outside 0 to {2 ** BITS - 1}")
-        if previous is None:
-            settle = LEAD_PERIODS
-        else:
-            settle = SETTLE_PERIODS if abs(code - previous) <= SMALL_STEP else LONG_SETTLE_PERIODS
-        previous = code
-        end = (start // PERIOD_PS + settle + MEASURED_PERIODS) * PERIOD_PS + CODE_STEP_PS
-        found.append(Window(code, start, end))
-        start = end
-    return found
+def start_phase_ps(code):
+    """Time from a rising zero crossing of cki to the rising zero crossing of out_p - out_n.
+
+    On the ideal law the load difference of code c crosses zero 200 ps +
+    c LSB after cki does, so a run of code c starts its clocks at that
+    instant of their cycle, where the steady load waveform passes the
+    balanced state of the operating point.
+    """
+    if not 0 <= code < 2 ** BITS:
+        raise ValueError(f"code {code} is outside 0 to {2 ** BITS - 1}")
+    return LAW_OFFSET_PS + LSB_PS * code
 
 
-def stop_ps(name):
-    return windows(name)[-1].end_ps
+def codes(name):
+    if name not in CODES:
+        raise KeyError(f"no code list for bench {name!r}")
+    return list(CODES[name])
+
+
+def stop_ps(periods=RUN_PERIODS):
+    return START_PS + periods * PERIOD_PS
 
 
 # -----------------------------------------------------------------------------
@@ -135,18 +129,6 @@ def clock_points(delay_ps, stop, start_ps=0.0, held=None):
     return points
 
 
-def code_points(name, bit, levels=("0", "{vdd}")):
-    points, previous = [], None
-    for window in windows(name):
-        level = levels[(window.code >> bit) & 1]
-        if previous is None:
-            points.append((0.0, level))
-        elif level != previous:
-            points += [(window.start_ps - CODE_EDGE_PS / 2, previous), (window.start_ps + CODE_EDGE_PS / 2, level)]
-        previous = level
-    return points
-
-
 def clock_sources(stop, start_ps=0.0, held=None):
     lines = ["* clocks, each leg from a source at vdd + PWL through 50 ohm"]
     for clock, delay in (("cki", 0.0), ("ckq", QUADRATURE_PS)):
@@ -159,20 +141,130 @@ def clock_sources(stop, start_ps=0.0, held=None):
     return lines
 
 
-def code_sources(name):
-    lines = ["* code pins at rail levels through 50 ohm"]
+def steady_points(delay_ps, first_ps, last_ps):
+    """(time, level) corners of a steady positive leg whose rising crossings lie at delay_ps mod PERIOD_PS."""
+    half, ramp = PERIOD_PS / 2, CLOCK_EDGE_PS / 2
+    high, low = 0.0, -SWING_V
+    crossing = delay_ps + PERIOD_PS * ((first_ps - delay_ps) // PERIOD_PS - 1)
+    points = []
+    while crossing - ramp <= last_ps:
+        points += [(crossing - ramp, low), (crossing + ramp, high), (crossing + half - ramp, high), (crossing + half + ramp, low)]
+        crossing += PERIOD_PS
+    return points
+
+
+def _number(value):
+    return f"{value:.10g}"
+
+
+def level_expression(points, first_ps, last_ps, at):
+    """Level of the piecewise-linear leg at the expression at, for at between first_ps and last_ps."""
+    inside = [index for index in range(len(points) - 1) if points[index + 1][0] > first_ps and points[index][0] < last_ps]
+    level = points[inside[0]][1]
+    terms = [_number(level)]
+    for index in inside:
+        (begin, low), (end, high) = points[index], points[index + 1]
+        if high != low:
+            share = f"min(1, max(0, (({at}) - {_number(begin)}) / {_number(end - begin)}))"
+            terms.append(f"{_number(high - low)} * {share}")
+    return " + ".join(terms)
+
+
+def joined_leg(delay_ps, periods, code_list):
+    """(time, level) text pairs of a positive leg started balanced, for any code of code_list.
+
+    Times and levels are numparam expressions of the parameter lead (ps),
+    which is start_phase_ps of the code being run. In the frame of cki the
+    run starts at lead, and the leg moves from the middle level at START_PS
+    to its steady level half an edge later. Corners that some codes skip
+    are clamped to the join, so one text serves every code of the bench.
+    """
+    ramp = CLOCK_EDGE_PS / 2
+    middle = -SWING_V / 2
+    leads = [start_phase_ps(code) for code in code_list]
+    earliest, latest = min(leads) + ramp, max(leads) + ramp
+    points = steady_points(delay_ps, earliest - PERIOD_PS, latest + (periods + 1) * PERIOD_PS)
+    text = [("0", _number(middle)), (f"{START_PS:g}e-12", _number(middle)),
+            (f"{START_PS + ramp:.6g}e-12", "{" + level_expression(points, earliest, latest, "lead + " + _number(ramp)) + "}")]
+    rank = 0
+    for time, level in points:
+        if time <= earliest:
+            continue
+        if time > latest:
+            text.append((f"{{({_number(time)} - lead + {_number(START_PS)}) * 1e-12}}", _number(level)))
+            continue
+        rank += 1
+        frame = f"max({_number(time)}, lead + {_number(ramp + 0.01 * rank)})"
+        text.append((f"{{({frame} - lead + {_number(START_PS)}) * 1e-12}}",
+                     "{" + level_expression(points, earliest, latest + 1.0, frame) + "}"))
+    return text
+
+
+def _pwl_text(pairs):
+    lines, line = [], "+ PWL("
+    for time, level in pairs:
+        word = f"{time} {level}"
+        if len(line) + len(word) > 76 and line != "+ ":
+            lines.append(line.rstrip())
+            line = "+ "
+        line += word + " "
+    lines.append(line.rstrip() + ")")
+    return "\n".join(lines)
+
+
+def _negative(level):
+    if level.startswith("{"):
+        return "{" + f"{-SWING_V:g} - ({level[1:-1]})" + "}"
+    return _number(-SWING_V - float(level))
+
+
+def joined_clock_sources(code_list, periods):
+    lines = ["* clocks, each leg from a source at vdd + PWL through 50 ohm"]
+    for clock, delay in (("cki", 0.0), ("ckq", QUADRATURE_PS)):
+        positive = joined_leg(delay, periods, code_list)
+        negative = [(time, _negative(level)) for time, level in positive]
+        for leg, pairs in (("p", positive), ("n", negative)):
+            lines.append(f"v{clock}_{leg} {clock}_src_{leg} vdd")
+            lines.append(_pwl_text(pairs))
+            lines.append(f"r{clock}_{leg} {clock}_src_{leg} {clock}_{leg} 50")
+    return lines
+
+
+def code_sources():
+    lines = ["* code pins at rail levels through 50 ohm, from the parameter code"]
     for bit in range(BITS):
-        lines.append(f"vcode{bit} code{bit}_src 0")
-        lines.append(_pwl(code_points(name, bit)))
+        lines.append(f"vcode{bit} code{bit}_src 0 {{vdd * (floor(code / {2 ** bit}) % 2)}}")
         lines.append(f"rcode{bit} code{bit}_src code{bit} 50")
     return lines
 
 
+def wave_file(code):
+    return f"wave_{code}.dat"
+
+
+SAVED = "v(ckout) v(cki_src_p) v(cki_src_n) i(vdd)"
+
+
+def control(code_list):
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for code in code_list:
+        lines += [f"alterparam code = {code}", f"alterparam lead = {start_phase_ps(code):.10g}", "reset", "run",
+                  "rusage trantime", f"wrdata {wave_file(code)} {SAVED}", "destroy all"]
+    return lines + [".endc"]
+
+
 def stimulus(name):
-    stop = stop_ps(name)
+    code_list = codes(name)
     head = [f"* stimulus_{name}.inc  generated by tools/schedule.py, do not edit",
-            f".param tstop={stop:g}p"]
-    return "\n".join(head + clock_sources(stop, BALANCED_START_PS) + code_sources(name)) + "\n"
+            f".param code = {code_list[0]} lead = {start_phase_ps(code_list[0]):.10g}",
+            f".param periods = {RUN_PERIODS} tstep_ps = {TSTEP_PS:g} tmax_ps = {TMAX_PS:g} reltol = {RELTOL:g}",
+            f".param tstop = {{({START_PS:g} + periods * {PERIOD_PS:g}) * 1e-12}}",
+            ".options reltol = {reltol}",
+            ".tran {tstep_ps * 1e-12} {tstop} 0 {tmax_ps * 1e-12}",
+            f".save {SAVED}"]
+    # The clock corners are written for the longest run that the settings allow.
+    body = joined_clock_sources(code_list, RUN_PERIODS) + code_sources() + control(code_list)
+    return "\n".join(head + body) + "\n"
 
 
 def startup_stimulus(clock_start_ns, run_ns):
@@ -211,7 +303,7 @@ NOISE_PERIODS = 12
 
 def files():
     """{file name: text} of every generated stimulus."""
-    found = {f"stimulus_{name}.inc": stimulus(name) for name in SEQUENCES}
+    found = {f"stimulus_{name}.inc": stimulus(name) for name in CODES}
     found["stimulus_startup.inc"] = startup_stimulus(STARTUP_CLOCK_NS, STARTUP_RUN_NS)
     found["stimulus_noise.inc"] = noise_stimulus(NOISE_CODE, NOISE_PERIODS)
     return found
