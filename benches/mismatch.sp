@@ -12,3 +12,6 @@ vdd    vdd      0  {vdd}
 vhold  hold_src 0  {vdd/2}
 * eight units, present at the operating point
 iiref  0  iref_src  62.5u
+
+.options reltol = {reltol}
+.tran {tstep_ps * 1e-12} {(start_ps + periods * period_ps) * 1e-12} 0 {tmax_ps * 1e-12}

@@ -17,11 +17,12 @@ import waves
 CASES = Path(__file__).resolve().parent / "cases"
 LSB = 200.0 / 128
 OFFSET_PS = 431.7
+BLOCK = schedule.BLOCK_PERIODS
 
 
-def run(bench, folder, vdd="1.2"):
+def run(bench, folder, vdd="1.2", extra=()):
     out = io.StringIO()
-    code = phase.main([bench, "--dir", str(folder), "--vdd", vdd], out)
+    code = phase.main([bench, "--dir", str(folder), "--vdd", vdd, *extra], out)
     return code, out.getvalue()
 
 
@@ -39,89 +40,176 @@ def bowed(code):
     return OFFSET_PS + LSB * code + 0.8 * LSB * math.sin(math.pi * code / 127)
 
 
+def straight(code):
+    return OFFSET_PS + LSB * code
+
+
+def code_phases(text):
+    found = {}
+    for line in text.split("\n"):
+        if line.startswith("code ") and ": phase " in line:
+            found[int(line.split()[1].rstrip(":"))] = float(line.split()[3])
+    return found
+
+
 # -----------------------------------------------------------------------------
 # Known answers
 # -----------------------------------------------------------------------------
 
 def test_delay_found_within_10_fs(tmp_path):
-    waves.bench_waves(tmp_path / phase.WAVE_FILE, "whole", bowed, high_ps=330.0)
+    waves.bench_waves(tmp_path, "whole", bowed, high_of=lambda code: 330.0)
     code, text = run("whole", tmp_path)
     assert code == 0
-    for line in text.split("\n"):
-        if line.startswith("phase of code"):
-            number = int(line.split()[3].rstrip(":"))
-            assert float(line.split()[4]) == pytest.approx(bowed(number), abs=0.01)
+    found = code_phases(text)
+    assert sorted(found) == schedule.codes("whole")
+    for number, value in found.items():
+        assert value == pytest.approx(bowed(number), abs=0.01)
     found = figures(text)
-    assert found["span_ps"][0] == pytest.approx(127 * LSB, abs=0.01)
-    assert found["lsb_ps"][0] == pytest.approx(LSB, abs=1e-4)
-    assert found["inl_lsb"][0] == pytest.approx(0.8 * math.sin(math.pi * 64 / 127), abs=0.01)
-    assert found["repeat_lsb"] == [pytest.approx(0.0, abs=0.01)]
+    assert found["span_ps"] == [pytest.approx(127 * LSB, abs=0.01)]
+    assert found["lsb_ps"] == [pytest.approx(LSB, abs=1e-4)]
+    assert found["inl_lsb"] == [pytest.approx(0.8 * math.sin(math.pi * 64 / 127), abs=0.01)]
+    assert found["settle_lsb"] == [pytest.approx(0.0, abs=0.002)]
 
 
 def test_falling_edge_not_rising(tmp_path):
     # With a 330 ps high time a rising-edge reading would land 330 ps early.
-    waves.bench_waves(tmp_path / phase.WAVE_FILE, "whole", lambda code: 250.0 + LSB * code, high_ps=330.0)
-    text = run("whole", tmp_path)[1]
-    assert "phase of code 0: 250.000 ps" in text
+    waves.bench_waves(tmp_path, "whole", lambda code: 250.0 + LSB * code, high_of=lambda code: 330.0)
+    assert code_phases(run("whole", tmp_path)[1])[0] == pytest.approx(250.0, abs=0.01)
 
 
 def test_sign_of_the_law_kept(tmp_path):
-    waves.bench_waves(tmp_path / phase.WAVE_FILE, "whole", lambda code: 500.0 - LSB * code)
+    waves.bench_waves(tmp_path, "whole", lambda code: 500.0 - LSB * code)
     found = figures(run("whole", tmp_path)[1])
-    assert found["span_ps"][0] == pytest.approx(-127 * LSB, abs=0.01)
+    assert found["span_ps"] == [pytest.approx(-127 * LSB, abs=0.01)]
     assert found["lsb_ps"][0] < 0
 
 
 def test_phase_measured_from_reference_not_to_it(tmp_path):
     # Against the reference a 100 ps phase is +100, never 800 - 100.
-    waves.bench_waves(tmp_path / phase.WAVE_FILE, "mismatch", lambda code: 100.0 + LSB * code)
-    text = run("mismatch", tmp_path)[1]
-    assert "phase of code 0: 100.000 ps" in text
+    waves.bench_waves(tmp_path, "mismatch", lambda code: 100.0 + LSB * code)
+    assert code_phases(run("mismatch", tmp_path)[1])[0] == pytest.approx(100.0, abs=0.01)
 
 
 def test_double_step_found(tmp_path):
-    waves.bench_waves(tmp_path / phase.WAVE_FILE, "whole", lambda code: OFFSET_PS + 2 * LSB * code)
+    waves.bench_waves(tmp_path, "whole", lambda code: OFFSET_PS + 2 * LSB * code)
     found = figures(run("whole", tmp_path)[1])
-    assert found["lsb_ps"][0] == pytest.approx(2 * LSB, abs=1e-4)
-    assert found["span_ps"][0] == pytest.approx(254 * LSB, abs=0.01)
+    assert found["lsb_ps"] == [pytest.approx(2 * LSB, abs=1e-4)]
+    assert found["span_ps"] == [pytest.approx(254 * LSB, abs=0.01)]
 
 
 def test_carry_dnl(tmp_path):
     # Code 64 is 0.4 LSB late and code 16 is 0.3 LSB early.
     shift = {64: 0.4 * LSB, 16: -0.3 * LSB}
-    waves.bench_waves(tmp_path / phase.WAVE_FILE, "carry", lambda code: OFFSET_PS + LSB * code + shift.get(code, 0.0))
+    waves.bench_waves(tmp_path, "carry", lambda code: straight(code) + shift.get(code, 0.0))
     found = figures(run("carry", tmp_path)[1])
-    assert found["dnl_64"][0] == pytest.approx(0.4, abs=0.01)
-    assert found["dnl_16"][0] == pytest.approx(-0.3, abs=0.01)
-    assert found["dnl_1"][0] == pytest.approx(0.0, abs=0.01)
-    # The repeated code 64 is read from the same law, so it agrees.
-    assert found["repeat_lsb"][0] == pytest.approx(0.0, abs=0.01)
+    assert found["dnl_64"] == [pytest.approx(0.4, abs=0.01)]
+    assert found["dnl_16"] == [pytest.approx(-0.3, abs=0.01)]
+    assert found["dnl_8"] == [pytest.approx(0.0, abs=0.01)]
+    assert found["dnl_1"] == [pytest.approx(0.0, abs=0.01)]
+
+
+def test_mismatch_prints_its_carry_alone(tmp_path):
+    waves.bench_waves(tmp_path, "mismatch", lambda code: straight(code) + (0.6 * LSB if code == 63 else 0.0))
+    found = figures(run("mismatch", tmp_path)[1])
+    assert found["dnl_64"] == [pytest.approx(-0.6, abs=0.01)]
+    assert "dnl_1" not in found
 
 
 def test_phase_across_the_period_boundary(tmp_path):
     # Code 0 near 790 ps and code 127 past 800 ps: the span must not fold.
-    waves.bench_waves(tmp_path / phase.WAVE_FILE, "whole", lambda code: 790.0 + LSB * code)
+    waves.bench_waves(tmp_path, "whole", lambda code: 790.0 + LSB * code)
     found = figures(run("whole", tmp_path)[1])
-    assert found["span_ps"][0] == pytest.approx(127 * LSB, abs=0.01)
-    assert found["inl_lsb"][0] == pytest.approx(0.0, abs=0.01)
+    assert found["span_ps"] == [pytest.approx(127 * LSB, abs=0.01)]
+    assert found["inl_lsb"] == [pytest.approx(0.0, abs=0.01)]
 
 
-def test_repeat_read_from_both_sides(tmp_path):
-    windows = schedule.windows("whole")
-    late = windows[-1].start_ps
+@pytest.mark.parametrize("signs", [(1, -1), (-1, 1)])
+def test_worst_inl_in_both_orders(tmp_path, signs):
+    bend = {32: signs[0] * 1.1, 96: signs[1] * 1.7}
+    waves.bench_waves(tmp_path, "whole", lambda code: OFFSET_PS + LSB * (code + bend.get(code, 0.0)))
+    assert figures(run("whole", tmp_path)[1])["inl_lsb"] == [pytest.approx(1.7, abs=0.01)]
 
-    def law(code, time=None):
-        return OFFSET_PS + LSB * code
 
-    waves.bench_waves(tmp_path / phase.WAVE_FILE, "whole", law)
-    # Move the last window's edges by 0.3 LSB, as a slow tail would.
-    data = phase.read_waves(tmp_path / phase.WAVE_FILE)
-    shifted = numpy.interp(data.time_ps - 0.3 * LSB, data.time_ps, data.ckout)
-    ckout = numpy.where(data.time_ps >= late, shifted, data.ckout)
-    positive, negative = waves.reference(data.time_ps)
-    waves.write(tmp_path / phase.WAVE_FILE, data.time_ps, ckout, positive, negative, data.supply)
-    found = figures(run("whole", tmp_path)[1])
-    assert found["repeat_lsb"][0] == pytest.approx(0.3, abs=0.01)
+# -----------------------------------------------------------------------------
+# Settle check
+# -----------------------------------------------------------------------------
+
+def geometric(amplitude_ps, ratio):
+    return lambda code, period: amplitude_ps * ratio ** period
+
+
+def left_after_last_block(amplitude_ps, ratio, code=0):
+    """Distance of the last block mean from the final phase, in LSB."""
+    last = waves.read_periods(code)[-BLOCK:]
+    return abs(numpy.mean([amplitude_ps * ratio ** period for period in last])) / LSB
+
+
+@pytest.mark.parametrize("ratio", [0.8, 0.9])
+def test_known_remainder_found_within_10_percent(tmp_path, ratio):
+    amplitude = 0.05 / left_after_last_block(1.0, ratio)
+    waves.bench_waves(tmp_path, "mismatch", straight, decay=geometric(amplitude, ratio))
+    known = left_after_last_block(amplitude, ratio)
+    assert known == pytest.approx(0.05)
+    found = figures(run("mismatch", tmp_path)[1])
+    assert found["settle_lsb"] == [pytest.approx(known, rel=0.1)]
+    assert "dnl_64" in found
+
+
+def test_decay_that_has_not_settled_fails(tmp_path):
+    # Left with 0.4 LSB: the figure is printed, above the 0.1 LSB limit, and nothing else.
+    amplitude = 0.4 / left_after_last_block(1.0, 0.9)
+    waves.bench_waves(tmp_path, "mismatch", straight, decay=geometric(amplitude, 0.9))
+    code, text = run("mismatch", tmp_path)
+    found = figures(text)
+    assert found["settle_lsb"] == [pytest.approx(0.4, rel=0.1)]
+    for name in ("dnl_64", "duty_pct", "lsb_ps", "span_ps", "inl_lsb", "supply_mw"):
+        assert name not in found
+    assert "dnl_64 not given: code 0 has not settled" in text
+
+
+@pytest.mark.parametrize("decay", [
+    lambda code, period: -0.3 * period,                                # drift, no decay
+    lambda code, period: 1.0 * math.cos(math.pi * period / BLOCK) if code == 64 else 0.0,  # ringing
+    lambda code, period: 0.02 * 1.2 ** period,                          # growth
+], ids=["drift", "ringing", "growth"])
+def test_unsettled_codes_give_no_figures(tmp_path, decay):
+    waves.bench_waves(tmp_path, "mismatch", straight, decay=decay)
+    text = run("mismatch", tmp_path)[1]
+    assert "settle_lsb not given" in text
+    assert "not settled" in text
+    assert "dnl_64" not in figures(text)
+
+
+def test_remainder_of_a_quiet_code_is_its_noise():
+    assert phase.remainder_lsb([0.0, 0.001 * LSB, 0.0015 * LSB]) == pytest.approx(0.0005, abs=1e-9)
+
+
+def test_remainder_after_a_still_block_must_not_pass():
+    # A first step under the floor and a second above it is a start, not a decay.
+    assert phase.remainder_lsb([0.0, 0.0, 0.05 * LSB]) is None
+
+
+@pytest.mark.parametrize("means, expected", [
+    ([0.0, 0.4, 0.6], 0.2),            # q = 0.5, the rest is 0.2
+    ([0.6, 0.2, 0.0], 0.2),            # the same from above
+    ([0.0, 0.9, 1.17], 0.27 * 0.3 / 0.7),
+])
+def test_remainder_of_known_series(means, expected):
+    assert phase.remainder_lsb([value * LSB for value in means]) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("means", [[0.0, 0.2, 0.4], [0.0, 0.2, 0.5], [0.0, 0.2, 0.1]])
+def test_remainder_without_decay_is_none(means):
+    assert phase.remainder_lsb([value * LSB for value in means]) is None
+
+
+@pytest.mark.parametrize("late_code", [0, 127])
+def test_worst_code_sets_settle_lsb_in_both_orders(tmp_path, late_code):
+    def decay(code, period):
+        return (1.0 if code == late_code else 0.3) * 0.8 ** period
+    waves.bench_waves(tmp_path, "mismatch", straight, decay=decay)
+    found = figures(run("mismatch", tmp_path)[1])
+    assert found["settle_lsb"] == [pytest.approx(left_after_last_block(1.0, 0.8, late_code), rel=0.1)]
 
 
 # -----------------------------------------------------------------------------
@@ -130,48 +218,78 @@ def test_repeat_read_from_both_sides(tmp_path):
 
 def test_edges_duty_and_power(tmp_path):
     # A 50 ps 0-100% ramp is 30 ps from 20% to 80%; 330 of 800 ps high.
-    waves.bench_waves(tmp_path / phase.WAVE_FILE, "mismatch", lambda code: OFFSET_PS + LSB * code,
-                      high_ps=330.0, edge_ps=50.0, supply_a=-2.5e-3)
+    waves.bench_waves(tmp_path, "mismatch", straight, high_ps=330.0, edge_ps=50.0, supply_a=-2.5e-3)
     found = figures(run("mismatch", tmp_path)[1])
-    assert found["rise_ps"] == [pytest.approx(30.0, abs=0.05)] * 5
-    assert found["fall_ps"] == [pytest.approx(30.0, abs=0.05)] * 5
-    assert found["duty_pct"] == [pytest.approx(100 * 330 / 800, abs=0.01)] * 5
-    assert found["supply_mw"][0] == pytest.approx(3.0, abs=1e-6)
+    assert found["rise_ps"] == [pytest.approx(30.0, abs=0.05)] * 4
+    assert found["fall_ps"] == [pytest.approx(30.0, abs=0.05)] * 4
+    assert found["duty_pct"] == [pytest.approx(100 * 330 / 800, abs=0.01)] * 4
+    assert found["supply_mw"] == [pytest.approx(3.0, abs=1e-6)]
 
 
 @pytest.mark.parametrize("slow_code", [0, 127])
-def test_each_window_reports_its_own_edge(tmp_path, slow_code):
-    # One slow window, first or last: its own figure shows it, the others don't.
-    waves.bench_waves(tmp_path / phase.WAVE_FILE, "mismatch", lambda code: OFFSET_PS + LSB * code,
-                      edge_of=lambda code: 80.0 if code == slow_code else 40.0)
+def test_each_code_reports_its_own_edge(tmp_path, slow_code):
+    # One slow code, first or last: its own figure shows it, the others don't.
+    waves.bench_waves(tmp_path, "mismatch", straight, edge_of=lambda code: 80.0 if code == slow_code else 40.0)
     found = figures(run("mismatch", tmp_path)[1])
-    order = schedule.SEQUENCES["mismatch"]
-    for code, rise in zip(order, found["rise_ps"]):
+    for code, rise in zip(schedule.codes("mismatch"), found["rise_ps"]):
         assert rise == pytest.approx(48.0 if code == slow_code else 24.0, abs=0.05)
 
 
-@pytest.mark.parametrize("signs", [(1, -1), (-1, 1)])
-def test_worst_inl_in_both_orders(tmp_path, signs):
-    bend = {32: signs[0] * 1.1, 96: signs[1] * 1.7}
-    waves.bench_waves(tmp_path / phase.WAVE_FILE, "whole", lambda code: OFFSET_PS + LSB * (code + bend.get(code, 0.0)))
-    found = figures(run("whole", tmp_path)[1])
-    assert found["inl_lsb"][0] == pytest.approx(1.7, abs=0.01)
+@pytest.mark.parametrize("hungry_code", [0, 127])
+def test_supply_is_the_worst_code_in_both_orders(tmp_path, hungry_code):
+    for code in schedule.codes("mismatch"):
+        waves.code_run(tmp_path / schedule.wave_file(code), code, lambda period, code=code: straight(code),
+                       supply_a=-3e-3 if code == hungry_code else -2e-3)
+    assert figures(run("mismatch", tmp_path)[1])["supply_mw"] == [pytest.approx(3.6, abs=1e-6)]
 
 
 def test_power_sign_follows_the_source(tmp_path):
-    waves.bench_waves(tmp_path / phase.WAVE_FILE, "mismatch", lambda code: OFFSET_PS + LSB * code, supply_a=+1e-3)
-    found = figures(run("mismatch", tmp_path)[1])
-    assert found["supply_mw"][0] == pytest.approx(-1.2, abs=1e-6)
+    waves.bench_waves(tmp_path, "mismatch", straight, supply_a=+1e-3)
+    assert figures(run("mismatch", tmp_path)[1])["supply_mw"] == [pytest.approx(-1.2, abs=1e-6)]
 
 
-def test_stuck_output_gives_no_phase(tmp_path):
-    waves.bench_waves(tmp_path / phase.WAVE_FILE, "mismatch", lambda code: OFFSET_PS + LSB * code, high_ps=0.0, edge_ps=0.0)
-    data = phase.read_waves(tmp_path / phase.WAVE_FILE)
-    positive, negative = waves.reference(data.time_ps)
-    waves.write(tmp_path / phase.WAVE_FILE, data.time_ps, numpy.full_like(data.time_ps, 0.6 * 1.2), positive, negative, data.supply)
+def test_stuck_output_gives_no_figures(tmp_path):
+    waves.bench_waves(tmp_path, "mismatch", straight)
+    path = tmp_path / schedule.wave_file(64)
+    data = phase.read_waves(path)
+    positive, negative = waves.code_reference(data.time_ps, 64)
+    waves.write(path, data.time_ps, numpy.full_like(data.time_ps, 0.6 * 1.2), positive, negative, data.supply)
     code, text = run("mismatch", tmp_path)
+    assert code == 1
+    assert "code 64: ckout falls 0 times" in text
+    found = figures(text)
+    for name in ("dnl_64", "settle_lsb", "inl_lsb", "supply_mw"):
+        assert name not in found
+    assert len(found["duty_pct"]) == 3
+
+
+def test_output_that_stops_early_gives_no_reading(tmp_path):
+    waves.bench_waves(tmp_path, "mismatch", straight)
+    path = tmp_path / schedule.wave_file(127)
+    data = phase.read_waves(path)
+    ckout = numpy.where(data.time_ps > data.time_ps[-1] - 3 * schedule.PERIOD_PS, 0.0, data.ckout)
+    waves.write(path, data.time_ps, ckout, *waves.code_reference(data.time_ps, 127), data.supply)
+    code, text = run("mismatch", tmp_path)
+    assert code == 1
+    assert "code 127: ckout stops toggling" in text or "code 127: ckout does not fall once a period" in text
+    assert "dnl_64" not in figures(text)
+
+
+# -----------------------------------------------------------------------------
+# Accuracy against a reference run
+# -----------------------------------------------------------------------------
+
+def test_difference_from_a_reference(tmp_path):
+    (tmp_path / "reference").mkdir()
+    (tmp_path / "candidate").mkdir()
+    waves.bench_waves(tmp_path / "reference", "mismatch", straight)
+    waves.bench_waves(tmp_path / "candidate", "mismatch", lambda code: straight(code) + (0.1 if code == 63 else -0.02))
+    shutil.copy(CASES / "rusage.log", tmp_path / "candidate" / "run.log")
+    code, text = run("mismatch", tmp_path / "candidate", extra=["--reference", str(tmp_path / "reference")])
     assert code == 0
-    assert figures(text)["lsb_ps"][0] != figures(text)["lsb_ps"][0]
+    assert "worst difference 0.0640 LSB at code 63" in text
+    # 4 runs of 24 periods and 20 ps, and 8 CPU s in all
+    assert f"rate {round(8.0 / (4 * schedule.stop_ps() / 1e3), 3)} CPU s" in text
 
 
 # -----------------------------------------------------------------------------
@@ -251,10 +369,18 @@ def test_startup_still_state_ignores_the_supply_ramp(tmp_path):
 # Inputs that must fail
 # -----------------------------------------------------------------------------
 
-def test_missing_file_fails(tmp_path, capsys):
-    code, _ = run("whole", tmp_path)
-    assert code == 2
-    assert "no such waveform file" in capsys.readouterr().err
+def test_missing_file_fails(tmp_path):
+    waves.bench_waves(tmp_path, "mismatch", straight, codes=[0, 63, 127])
+    code, text = run("mismatch", tmp_path)
+    assert code == 1
+    assert "code 64:" in text and "no such waveform file" in text
+    assert "dnl_64" not in figures(text)
+
+
+def test_empty_folder_gives_no_figure(tmp_path):
+    code, text = run("whole", tmp_path)
+    assert code == 1
+    assert figures(text) == {}
 
 
 @pytest.mark.parametrize("case, words", [
@@ -263,24 +389,24 @@ def test_missing_file_fails(tmp_path, capsys):
     ("cut_row.dat", "expected 5 finite numbers"),
     ("time_backwards.dat", "time does not increase"),
 ])
-def test_garbled_file_fails(tmp_path, capsys, case, words):
-    shutil.copy(CASES / case, tmp_path / phase.WAVE_FILE)
-    code, _ = run("whole", tmp_path)
-    assert code == 2
-    assert words in capsys.readouterr().err
-
-
-def test_short_run_fails(tmp_path, capsys):
-    waves.bench_waves(tmp_path / phase.WAVE_FILE, "mismatch", lambda code: OFFSET_PS + LSB * code)
-    code, _ = run("whole", tmp_path)
-    assert code == 2
-    assert "before the last window" in capsys.readouterr().err
+def test_garbled_file_fails(tmp_path, case, words):
+    waves.bench_waves(tmp_path, "mismatch", straight)
+    shutil.copy(CASES / case, tmp_path / schedule.wave_file(63))
+    code, text = run("mismatch", tmp_path)
+    assert code == 1
+    assert words in text
+    assert "dnl_64" not in figures(text)
 
 
 @pytest.mark.parametrize("vdd", [None, "abc", "12"])
 def test_supply_must_be_given(tmp_path, vdd, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    waves.bench_waves(tmp_path / phase.WAVE_FILE, "mismatch", lambda code: OFFSET_PS + LSB * code)
+    waves.bench_waves(tmp_path, "mismatch", straight)
     out = io.StringIO()
     argv = ["mismatch", "--dir", str(tmp_path)] + (["--vdd", vdd] if vdd else [])
     assert phase.main(argv, out) == 2
+
+
+def test_startup_missing_file_fails(tmp_path, capsys):
+    assert run("startup", tmp_path)[0] == 2
+    assert "no such waveform file" in capsys.readouterr().err

@@ -11,8 +11,8 @@ VDD = 1.2
 STEP_PS = 2.0
 
 
-def reference(time_ps, start_ps=0.0, held=None):
-    points = schedule.clock_points(0.0, time_ps[-1] + schedule.PERIOD_PS, start_ps, held)
+def reference(time_ps, start_ps=0.0, held=None, delay_ps=0.0):
+    points = schedule.clock_points(delay_ps, time_ps[-1] + schedule.PERIOD_PS, start_ps, held)
     times, levels = zip(*points)
     positive = numpy.interp(time_ps, times, levels)
     return VDD + positive, VDD - schedule.SWING_V - positive
@@ -42,21 +42,54 @@ def write(path, time_ps, ckout, positive, negative, supply):
             stream.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def bench_waves(path, bench, law, high_ps=400.0, edge_ps=30.0, supply_a=-2e-3, edge_of=None):
-    """A phase bench's waveform in which code c falls law(c) ps after each rising reference crossing.
+def first_crossing_ps(code):
+    return schedule.START_PS - schedule.start_phase_ps(code)
 
-    Each period takes the code of the window that holds its reference crossing.
-    edge_of(code) may give each window its own 0-100% ramp.
+
+def code_reference(time_ps, code):
+    """Both cki legs of a code's run, balanced until START_PS."""
+    return reference(time_ps, schedule.START_PS, None, first_crossing_ps(code))
+
+
+def fall_times(code, phase_of, periods=schedule.RUN_PERIODS):
+    """{period index: fall time} of the falls that a synthetic run holds."""
+    stop = schedule.stop_ps(periods)
+    first = first_crossing_ps(code)
+    falls = {index: first + index * schedule.PERIOD_PS + phase_of(index) for index in range(periods + 2)}
+    return {index: fall for index, fall in falls.items() if schedule.START_PS + 100.0 < fall < stop - 50.0}
+
+
+def read_periods(code, phase_ps=431.7, periods=schedule.RUN_PERIODS):
+    """Period indices of the last three blocks that phase.py reads, for a steady phase_ps."""
+    return sorted(fall_times(code, lambda index: phase_ps, periods))[-3 * schedule.BLOCK_PERIODS:]
+
+
+def code_run(path, code, phase_of, high_ps=400.0, edge_ps=30.0, supply_a=-2e-3, periods=schedule.RUN_PERIODS):
+    """One code's run: ckout falls phase_of(k) ps after the k-th rising crossing of cki.
+
+    The clocks start at START_PS as the deck's do, with cki crossing at
+    START_PS - lead (mod one period), lead being the code's start phase.
     """
-    windows = schedule.windows(bench)
-    time_ps = numpy.arange(0.0, windows[-1].end_ps + STEP_PS, STEP_PS)
-    falls, ramps = [], []
-    for period in range(int(windows[-1].end_ps // schedule.PERIOD_PS) + 1):
-        crossing = period * schedule.PERIOD_PS
-        code = [window.code for window in windows if window.start_ps <= crossing][-1]
-        falls.append(crossing + law(code))
-        ramps.append(edge_of(code) if edge_of else edge_ps)
-    ckout = clock_out(time_ps, falls, high_ps, ramps)
-    positive, negative = reference(time_ps)
+    stop = schedule.stop_ps(periods)
+    time_ps = numpy.arange(0.0, stop + STEP_PS / 2, STEP_PS)
+    falls = list(fall_times(code, phase_of, periods).values())
+    ckout = clock_out(time_ps, falls, high_ps, edge_ps)
+    positive, negative = code_reference(time_ps, code)
     write(path, time_ps, ckout, positive, negative, numpy.full_like(time_ps, supply_a))
-    return windows
+
+
+def bench_waves(folder, bench, law, decay=None, codes=None, **options):
+    """Write wave_CODE.dat of every code of a bench; code c falls law(c) ps after cki.
+
+    decay(code, period) adds a settling term. options may hold per-code
+    callables edge_of and high_of, and code_run's own keywords.
+    """
+    edge_of, high_of = options.pop("edge_of", None), options.pop("high_of", None)
+    for code in codes if codes is not None else schedule.codes(bench):
+        extra = dict(options)
+        if edge_of:
+            extra["edge_ps"] = edge_of(code)
+        if high_of:
+            extra["high_ps"] = high_of(code)
+        code_run(folder / schedule.wave_file(code), code,
+                 lambda period, code=code: law(code) + (decay(code, period) if decay else 0.0), **extra)

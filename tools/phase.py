@@ -1,19 +1,22 @@
 #!/usr/bin/env python3
 # =============================================================================
-# phase.py  phase, linearity and edges from the bench waveforms
+# phase.py  phase, linearity, settling and edges from the bench waveforms
 # =============================================================================
-"""Phase of each code from the waveforms that a phase deck writes.
+"""Figures of the phase decks, from the waveform files that they write.
 
-The phase of a code is the falling edge of ckout at vdd/2 against the last
-rising zero crossing of cki_p - cki_n at the bench source, as the mean over
-the measured periods of its window. Phases are unwrapped across codes.
-DNL and INL are in LSB of the same run, against the line through codes 0
-and 127.
+Each code of a phase deck runs from its own operating point and writes
+wave_CODE.dat. The phase of a code is the falling edge of ckout at vdd/2
+against the last rising zero crossing of cki_p - cki_n at the bench source.
+The last three blocks of BLOCK_PERIODS periods give the settle check and
+the reading, which is the mean of the last block. Phases are unwrapped
+across codes, and DNL and INL are in LSB of the same run, against the line
+through codes 0 and 127.
 """
 
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -24,11 +27,16 @@ import schedule  # noqa: E402
 
 WAVE_FILE = "wave.dat"
 COLUMNS = ("time", "v(ckout)", "v(cki_src_p)", "v(cki_src_n)", "i(vdd)")
-NOMINAL_LSB_PS = 200.0 / 128
+NOMINAL_LSB_PS = schedule.LSB_PS
 CARRIES = (1, 2, 4, 8, 16, 32, 64)
 STARTUP_PHASE_LSB = 0.5
 STILL_NS = 30.0                     # still state read before the clocks start
 DUTY_RANGE = (47.0, 53.0)
+SETTLE_LIMIT_LSB = 0.1
+# Block-mean steps below this are simulator noise, not a decay that can be fitted.
+SETTLE_FLOOR_LSB = 0.002
+PERIOD_SLACK = 0.1                  # edge spacing allowed off one period
+FINAL_PERIODS = 4                   # start-up: final phase from the last periods
 
 
 class WaveError(Exception):
@@ -158,46 +166,95 @@ def mean_power_mw(waves, vdd, intervals):
 
 
 # -----------------------------------------------------------------------------
-# Linearity
+# Settle check
 # -----------------------------------------------------------------------------
 
-class Readings:
-    """Phase of each window, the linearity they give, and the edge figures."""
+def remainder_lsb(means):
+    """Error left in the last of three successive block means, in LSB, or None if it has not settled.
 
-    def __init__(self, codes, phases, rise, fall, duty, power):
-        self.codes = codes
+    For a geometric decay with block ratio q = D2/D1 the rest of the series
+    after the last block is D2 q/(1 - q). Steps under SETTLE_FLOOR_LSB are
+    read as settled, and the larger of them is the bound. A first step under
+    the floor with a second above it, a ratio of 1 or more (no decay) and a
+    negative ratio (an oscillation) all give None, so none of them passes.
+    """
+    first, second, third = (value / NOMINAL_LSB_PS for value in means)
+    step_one, step_two = second - first, third - second
+    if abs(step_one) < SETTLE_FLOOR_LSB:
+        return abs(step_two) if abs(step_two) < SETTLE_FLOOR_LSB else None
+    ratio = step_two / step_one
+    if ratio < 0 or ratio >= 1:
+        return None
+    return abs(step_two) * ratio / (1 - ratio)
+
+
+# -----------------------------------------------------------------------------
+# One code
+# -----------------------------------------------------------------------------
+
+class CodeError(Exception):
+    """A code's run gives no reading: its output does not toggle once a period."""
+
+
+class Reading:
+    """Figures of one code, from the last three blocks of its run."""
+
+    def __init__(self, code, phases, rise, fall, duty, power_mw):
+        self.code = code
         self.phases = phases
+        self.block_means = [mean_phase(block) for block in numpy.split(numpy.asarray(phases), 3)]
+        self.phase = self.block_means[-1]
+        self.remainder = remainder_lsb(self.block_means)
         self.rise = rise
         self.fall = fall
         self.duty = duty
-        self.power = power
+        self.power_mw = power_mw
 
-    def unwrapped(self):
-        """{code: phase} of each code's first reading, continuous across codes."""
-        first = {}
-        for code, phase in zip(self.codes, self.phases):
-            first.setdefault(code, phase)
-        found, previous = {}, None
-        for code in sorted(first):
-            phase = first[code] if previous is None else wrap_near(first[code], previous)
-            found[code] = previous = phase
-        return found
+    @property
+    def settled(self):
+        return self.remainder is not None and self.remainder < SETTLE_LIMIT_LSB
 
-    def repeats(self):
-        """Phase differences of the codes read twice, in ps."""
-        seen, found = {}, []
-        for code, phase in zip(self.codes, self.phases):
-            if code in seen:
-                found.append(wrap_near(phase, seen[code]) - seen[code])
-            else:
-                seen[code] = phase
-        return found
+
+def read_code(code, waves, vdd, blocks=schedule.BLOCK_PERIODS):
+    count = 3 * blocks
+    falls = crossings(waves.time_ps, waves.ckout, vdd / 2, False)
+    falls = falls[falls > waves.time_ps[0] + schedule.START_PS + schedule.PERIOD_PS]
+    if falls.size < count + 1:
+        raise CodeError(f"code {code}: ckout falls {falls.size} times after the first period, fewer than {count + 1}")
+    falls = falls[-count - 1:]
+    spacing = numpy.diff(falls)
+    if numpy.any(numpy.abs(spacing - schedule.PERIOD_PS) > PERIOD_SLACK * schedule.PERIOD_PS):
+        raise CodeError(f"code {code}: ckout does not fall once a period at the end of its run "
+                        f"(spacing {spacing.min():.0f} to {spacing.max():.0f} ps)")
+    if waves.time_ps[-1] - falls[-1] > (1 + PERIOD_SLACK) * schedule.PERIOD_PS:
+        raise CodeError(f"code {code}: ckout stops toggling {waves.time_ps[-1] - falls[-1]:.0f} ps before the end")
+    falls = falls[1:]
+    phases = reference_phase(waves, falls)
+    last = (falls[-blocks] - schedule.PERIOD_PS / 2, falls[-1] + schedule.PERIOD_PS / 2)
+    rise = max(transition_ps(waves, vdd, *last, True), default=math.nan)
+    fall = max(transition_ps(waves, vdd, *last, False), default=math.nan)
+    duty = duty_pct(waves, vdd, falls[-blocks] - schedule.PERIOD_PS, falls[-1])
+    power = mean_power_mw(waves, vdd, [(falls[0], falls[-1])])
+    return Reading(code, [wrap_near(value, phases[0]) for value in phases], rise, fall, duty, power)
+
+
+# -----------------------------------------------------------------------------
+# Linearity
+# -----------------------------------------------------------------------------
+
+def unwrapped(readings):
+    """{code: phase} continuous across codes, in code order."""
+    found, previous = {}, None
+    for reading in sorted(readings, key=lambda item: item.code):
+        phase = reading.phase if previous is None else wrap_near(reading.phase, previous)
+        found[reading.code] = previous = phase
+    return found
 
 
 def linearity(phases):
     """(lsb_ps, span_ps, {code: inl}, {carry: dnl}) from {code: unwrapped phase}."""
     if 0 not in phases or 127 not in phases:
-        raise WaveError("codes 0 and 127 are both needed for the end-point line")
+        raise CodeError("codes 0 and 127 are both needed for the end-point line")
     span = phases[127] - phases[0]
     lsb = span / 127
     inl = {code: (phase - phases[0]) / lsb - code for code, phase in phases.items()}
@@ -206,45 +263,110 @@ def linearity(phases):
     return lsb, span, inl, dnl
 
 
-def read_windows(waves, windows, vdd):
-    codes, phases, rise, fall, duty = [], [], [], [], []
-    for window in windows:
-        start, stop = window.measured_from_ps, window.end_ps
-        edges = edge_times(waves, vdd, start, stop, False)
-        codes.append(window.code)
-        phases.append(mean_phase(reference_phase(waves, edges)) if edges.size else math.nan)
-        rise.append(max(transition_ps(waves, vdd, start, stop, True), default=math.nan))
-        fall.append(max(transition_ps(waves, vdd, start, stop, False), default=math.nan))
-        duty.append(duty_pct(waves, vdd, start, stop))
-    power = mean_power_mw(waves, vdd, [(window.measured_from_ps, window.end_ps) for window in windows])
-    return Readings(codes, phases, rise, fall, duty, power)
+def read_bench(folder, codes, vdd, blocks=schedule.BLOCK_PERIODS):
+    """({code: Reading}, {code: reason}) of every code of a bench run."""
+    readings, failures = {}, {}
+    for code in codes:
+        try:
+            readings[code] = read_code(code, read_waves(Path(folder, schedule.wave_file(code))), vdd, blocks)
+        except (WaveError, CodeError) as error:
+            failures[code] = str(error)
+    return readings, failures
 
 
-def report_windows(bench, readings, out):
-    """Print the figures of a phase bench as 'name = number' lines."""
-    for code, phase in zip(readings.codes, readings.phases):
-        print(f"phase of code {code}: {phase:.3f} ps", file=out)
-    if any(map(math.isnan, readings.phases)):
-        print("some window has no falling ckout edge, so the phase figures are not defined", file=out)
-        lsb = span = math.nan
-        inl, dnl, repeats = {}, dict.fromkeys(CARRIES, math.nan), [math.nan]
+def report_bench(bench, readings, failures, out):
+    """Print the figures of a phase bench as 'name = number' lines.
+
+    A figure is printed only when every code it rests on has a settled
+    reading; otherwise its value, if any, goes out as a plain line.
+    """
+    def figure(name, value, needs, digits=4):
+        missing = [code for code in needs if code not in readings]
+        unsettled = [code for code in needs if code in readings and not readings[code].settled]
+        if missing or unsettled or math.isnan(value):
+            why = f"no reading of code {missing[0]}" if missing else f"code {unsettled[0]} has not settled" if unsettled else "no value"
+            print(f"{name} not given: {why}" + (f" (reads {value:.{digits}f})" if not math.isnan(value) else ""), file=out)
+        else:
+            print(f"{name} = {value:.{digits}f}", file=out)
+
+    codes = sorted([*readings, *failures])
+    for code in codes:
+        if code in failures:
+            print(f"code {code}: {failures[code]}", file=out)
+            continue
+        reading = readings[code]
+        means = " ".join(f"{value:.3f}" for value in reading.block_means)
+        settle = "not settled" if reading.remainder is None else f"{reading.remainder:.4f} LSB left"
+        print(f"code {code}: phase {reading.phase:.3f} ps, block means {means} ps, {settle}", file=out)
+
+    remainders = [reading.remainder for reading in readings.values()]
+    if failures or None in remainders or not remainders:
+        print("settle_lsb not given: some code has no reading or has not settled", file=out)
     else:
-        lsb, span, inl, dnl = linearity(readings.unwrapped())
-        repeats = readings.repeats()
-    print(f"lsb_ps = {lsb:.5f}", file=out)
-    print(f"span_ps = {span:.4f}", file=out)
+        print(f"settle_lsb = {max(remainders):.4f}", file=out)
+
+    phases = unwrapped(readings.values())
+    try:
+        lsb, span, inl, dnl = linearity(phases)
+    except CodeError:
+        lsb = span = math.nan
+        inl, dnl = {}, {}
+    figure("lsb_ps", lsb, (0, 127), 5)
+    figure("span_ps", span, (0, 127))
     for code in sorted(inl):
         print(f"inl of code {code}: {inl[code]:+.3f} LSB", file=out)
-    print(f"inl_lsb = {max(map(abs, inl.values()), default=math.nan):.4f}", file=out)
-    if bench in ("carry", "mismatch"):
-        for carry in (CARRIES if bench == "carry" else (64,)):
-            print(f"dnl_{carry} = {dnl.get(carry, math.nan):.4f}", file=out)
-    for difference in repeats:
-        print(f"repeat_lsb = {abs(difference / lsb):.4f}", file=out)
-    for name, values in (("rise_ps", readings.rise), ("fall_ps", readings.fall), ("duty_pct", readings.duty)):
-        for value in values:
-            print(f"{name} = {value:.4f}", file=out)
-    print(f"supply_mw = {readings.power:.5f}", file=out)
+    worst = max(inl, key=lambda code: abs(inl[code]), default=None)
+    figure("inl_lsb", abs(inl[worst]) if worst is not None else math.nan, codes)
+    carries = {"carry": CARRIES, "mismatch": (64,)}.get(bench, ())
+    for carry in carries:
+        figure(f"dnl_{carry}", dnl.get(carry, math.nan), (0, 127, carry - 1, carry))
+    for name in ("rise_ps", "fall_ps", "duty_pct"):
+        for code in codes:
+            value = getattr(readings[code], name.split("_")[0]) if code in readings else math.nan
+            figure(name, value, (code,))
+    power = max((reading.power_mw for reading in readings.values()), default=math.nan)
+    figure("supply_mw", power, codes, 5)
+
+
+# -----------------------------------------------------------------------------
+# Simulation rate and accuracy
+# -----------------------------------------------------------------------------
+
+def cpu_rate(folder, codes):
+    """CPU seconds per simulated ns over the code runs, from ngspice's rusage lines in run.log."""
+    log = Path(folder, "run.log")
+    if not log.is_file():
+        return None
+    seconds = [float(value) for value in re.findall(r"Transient analysis time = (\S+)", log.read_text(errors="replace"))]
+    simulated = 0.0
+    for code in codes:
+        path = Path(folder, schedule.wave_file(code))
+        if path.is_file():
+            simulated += read_waves(path).time_ps[-1] / 1e3
+    return sum(seconds) / simulated if seconds and simulated else None
+
+
+def period_phases(waves, vdd):
+    """Phase of every falling ckout edge after the first period, in time order."""
+    falls = crossings(waves.time_ps, waves.ckout, vdd / 2, False)
+    falls = falls[falls > waves.time_ps[0] + schedule.START_PS + schedule.PERIOD_PS]
+    phases = reference_phase(waves, falls)
+    return numpy.array([wrap_near(value, phases[0]) for value in phases]) if phases.size else phases
+
+
+def compare(reference, candidate, codes, vdd):
+    """{code: worst phase difference in LSB over the periods both runs hold}."""
+    found = {}
+    for code in codes:
+        first = period_phases(read_waves(Path(reference, schedule.wave_file(code))), vdd)
+        second = period_phases(read_waves(Path(candidate, schedule.wave_file(code))), vdd)
+        count = min(first.size, second.size)
+        if count == 0:
+            raise CodeError(f"code {code}: no falling edge to compare")
+        difference = second[:count] - first[:count]
+        difference -= schedule.PERIOD_PS * numpy.round(difference / schedule.PERIOD_PS)
+        found[code] = float(numpy.max(numpy.abs(difference))) / NOMINAL_LSB_PS
+    return found
 
 
 # -----------------------------------------------------------------------------
@@ -281,17 +403,17 @@ def startup(waves, vdd, clock_start_ps, still_from_ps):
         earlier = rises[rises < fall]
         if earlier.size and fall - earlier[-1] < schedule.PERIOD_PS:
             periods.append((fall, 100.0 * (fall - earlier[-1]) / schedule.PERIOD_PS))
-    if len(periods) < schedule.MEASURED_PERIODS:
+    if len(periods) < FINAL_PERIODS:
         found.update(settle_ns=math.nan, final_phase_ps=math.nan)
         return found
     phases = reference_phase(waves, [fall for fall, _ in periods])
-    final = mean_phase(phases[-schedule.MEASURED_PERIODS:])
+    final = mean_phase(phases[-FINAL_PERIODS:])
     good = [abs(wrap_near(phase, final) - final) <= STARTUP_PHASE_LSB * NOMINAL_LSB_PS and DUTY_RANGE[0] <= duty <= DUTY_RANGE[1]
             for phase, (_, duty) in zip(phases, periods)]
     settled = len(good)
     while settled > 0 and good[settled - 1]:
         settled -= 1
-    if settled == len(good) or len(good) - settled < schedule.MEASURED_PERIODS:
+    if settled == len(good) or len(good) - settled < FINAL_PERIODS:
         found.update(settle_ns=math.nan, final_phase_ps=final)
         return found
     found.update(settle_ns=(periods[settled][0] - clock_start_ps) / 1e3, final_phase_ps=final)
@@ -322,25 +444,37 @@ def supply_volts(text):
 
 def main(argv=None, out=sys.stdout):
     parser = argparse.ArgumentParser(description="phase figures of a bench run")
-    parser.add_argument("bench", choices=[*schedule.SEQUENCES, "startup"])
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder with wave.dat")
+    parser.add_argument("bench", choices=[*schedule.CODES, "startup"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder with the waveform files")
     parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"), help="supply in V")
+    parser.add_argument("--reference", help="run folder of a reference run: print the differences, not the figures")
     args = parser.parse_args(argv)
     try:
         vdd = supply_volts(args.vdd)
-        waves = read_waves(Path(args.dir, WAVE_FILE))
         if args.bench == "startup":
+            waves = read_waves(Path(args.dir, WAVE_FILE))
             clock = schedule.STARTUP_CLOCK_NS * 1e3
             report_startup(startup(waves, vdd, clock, clock - STILL_NS * 1e3), out)
-        else:
-            windows = schedule.windows(args.bench)
-            if waves.time_ps[-1] < windows[-1].end_ps * 0.999:
-                raise WaveError(f"the run ends at {waves.time_ps[-1]:.0f} ps, before the last window ({windows[-1].end_ps:.0f} ps)")
-            report_windows(args.bench, read_windows(waves, windows, vdd), out)
-    except WaveError as error:
+            return 0
+        codes = schedule.codes(args.bench)
+        if args.reference:
+            differences = compare(args.reference, args.dir, codes, vdd)
+            for code, difference in differences.items():
+                print(f"code {code}: {difference:.4f} LSB from the reference", file=out)
+            worst = max(differences, key=differences.get)
+            rate = cpu_rate(args.dir, codes)
+            print(f"worst difference {differences[worst]:.4f} LSB at code {worst}, "
+                  f"rate {rate if rate is None else round(rate, 3)} CPU s per simulated ns", file=out)
+            return 0
+        readings, failures = read_bench(args.dir, codes, vdd)
+        report_bench(args.bench, readings, failures, out)
+        rate = cpu_rate(args.dir, codes)
+        if rate is not None:
+            print(f"rate: {rate:.3f} CPU s per simulated ns", file=out)
+        return 1 if failures else 0
+    except (WaveError, CodeError) as error:
         print(f"phase.py: {error}", file=sys.stderr)
         return 2
-    return 0
 
 
 if __name__ == "__main__":
