@@ -8,7 +8,7 @@ BENCH   ?= whole
 CORNER  ?= tt
 SIM_LOG  = build/signoff/pi.sim.$(BENCH)/spec/$(BENCH)/$(CORNER)/post.log
 
-.PHONY: sim bench test pytest signoff stimuli deps clean
+.PHONY: sim bench accuracy accuracy-table test pytest signoff stimuli deps clean
 
 # -----------------------------------------------------------------------------
 # Simulation
@@ -16,13 +16,43 @@ SIM_LOG  = build/signoff/pi.sim.$(BENCH)/spec/$(BENCH)/$(CORNER)/post.log
 
 sim: BENCH = whole
 sim: bench
-	@grep -h "phase of code" $(SIM_LOG)
+	@grep -h "^code " $(SIM_LOG)
 
 bench: deps stimuli
 	signoff sim signoff/pi.toml $(BENCH) --corner $(CORNER)
 
 stimuli:
 	$(PYTHON) tools/schedule.py
+
+# -----------------------------------------------------------------------------
+# Transient accuracy
+# -----------------------------------------------------------------------------
+# The whole deck at tt, 8 periods a code, under each candidate setting and
+# under the reference at a 0.25 ps step. Parameters of one candidate are
+# joined by '+', and tmax_ps=1000 leaves the step to the tolerances and the
+# clock corners. It takes about 40 minutes on one core.
+
+ACCURACY_DIR        = build/accuracy
+ACCURACY_PERIODS    = 8
+ACCURACY_REFERENCE  = tmax_ps=0.25
+ACCURACY_CANDIDATES = tmax_ps=1 tmax_ps=2 tmax_ps=5 tmax_ps=1000 \
+                      tmax_ps=2+tstep_ps=1 tmax_ps=5+reltol=1e-5 tmax_ps=1000+reltol=1e-5
+
+accuracy: deps stimuli
+	@for setting in $(ACCURACY_REFERENCE) $(ACCURACY_CANDIDATES); do \
+	    at=$$(echo $$setting | tr '+' ' ' | sed 's/[^ ]*/--at &/g'); \
+	    signoff sim signoff/pi.toml whole --corner tt --at periods=$(ACCURACY_PERIODS) $$at \
+	        --out $(ACCURACY_DIR)/$$setting > /dev/null; \
+	done
+	@$(MAKE) --no-print-directory accuracy-table
+
+# The table alone, from runs already in ACCURACY_DIR
+accuracy-table:
+	@for setting in $(ACCURACY_REFERENCE) $(ACCURACY_CANDIDATES); do \
+	    echo "== $$setting"; \
+	    $(PYTHON) tools/phase.py whole --vdd 1.2 --dir $(ACCURACY_DIR)/$$setting/spec/whole/tt* \
+	        --reference $(ACCURACY_DIR)/$(ACCURACY_REFERENCE)/spec/whole/tt* | tail -1; \
+	done
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

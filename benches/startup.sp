@@ -2,23 +2,25 @@
 * =============================================================================
 * startup.sp  start-up from the worst still state, code 0
 * =============================================================================
-* Both clocks sit in the same polarity through a 1 us supply ramp, and start
+* Both clocks sit in the same polarity through the supply ramp, and start
 * toggling at tclock. phase.py takes the still state from the 30 ns before it.
 
 .include chain.inc
 .include stimulus_startup.inc
 
-vdd    vdd      0  PWL(0 0 1u {vdd})
-vhold  hold_src 0  PWL(0 0 1u {vdd/2})
+vdd    vdd      0  PWL(0 0 {tramp} {vdd})
+vhold  hold_src 0  PWL(0 0 {tramp} {vdd/2})
 * eight units with a 1 ns rise
 iiref  0        iref_src  PWL(0 0 1n 62.5u)
 
+.options reltol = {reltol}
+.tran {tstep_ps * 1e-12} {tstop} 0 {tmax_ps * 1e-12}
 .save v(ckout) v(cki_src_p) v(cki_src_n) i(vdd)
-.tran 10p {tstop}
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
+rusage trantime
 wrdata wave.dat v(ckout) v(cki_src_p) v(cki_src_n) i(vdd)
 .endc

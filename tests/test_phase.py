@@ -180,27 +180,44 @@ def test_unsettled_codes_give_no_figures(tmp_path, decay):
     assert "dnl_64" not in figures(text)
 
 
+def lsb(values):
+    return [value * LSB for value in values]
+
+
 def test_remainder_of_a_quiet_code_is_its_noise():
-    assert phase.remainder_lsb([0.0, 0.001 * LSB, 0.0015 * LSB]) == pytest.approx(0.0005, abs=1e-9)
+    assert phase.remainder_lsb(lsb([0.3, 0.0, 0.001, 0.0015])) == pytest.approx(0.001, abs=1e-9)
 
 
 def test_remainder_after_a_still_block_must_not_pass():
-    # A first step under the floor and a second above it is a start, not a decay.
-    assert phase.remainder_lsb([0.0, 0.0, 0.05 * LSB]) is None
+    # A step under the floor and a larger one after it is a start, not a decay.
+    assert phase.remainder_lsb(lsb([0.0, 0.0, 0.0, 0.05])) is None
+    assert phase.remainder_lsb(lsb([0.0, 0.5, 0.5005, 0.52])) is None
 
 
 @pytest.mark.parametrize("means, expected", [
-    ([0.0, 0.4, 0.6], 0.2),            # q = 0.5, the rest is 0.2
-    ([0.6, 0.2, 0.0], 0.2),            # the same from above
-    ([0.0, 0.9, 1.17], 0.27 * 0.3 / 0.7),
+    ([-0.8, 0.0, 0.4, 0.6], 0.2),                 # q = 0.5, the rest is 0.2
+    ([1.4, 0.6, 0.2, 0.0], 0.2),                  # the same from above
+    ([-3.0, 0.0, 0.9, 1.17], 0.27 * 0.3 / 0.7),
 ])
 def test_remainder_of_known_series(means, expected):
-    assert phase.remainder_lsb([value * LSB for value in means]) == pytest.approx(expected, rel=1e-9)
+    assert phase.remainder_lsb(lsb(means)) == pytest.approx(expected, rel=1e-9)
 
 
-@pytest.mark.parametrize("means", [[0.0, 0.2, 0.4], [0.0, 0.2, 0.5], [0.0, 0.2, 0.1]])
+@pytest.mark.parametrize("means", [[-0.2, 0.0, 0.2, 0.4], [0.0, 0.1, 0.2, 0.5], [0.0, 0.3, 0.2, 0.1],
+                                   [0.0, 0.2, 0.1, 0.15]])
 def test_remainder_without_decay_is_none(means):
-    assert phase.remainder_lsb([value * LSB for value in means]) is None
+    assert phase.remainder_lsb(lsb(means)) is None
+
+
+def test_two_modes_that_stall_one_block_must_not_pass():
+    # The last three means alone give q = 0.1 and 0.01 LSB; the block before shows q = 0.9.
+    assert phase.remainder_lsb(lsb([0.0, 1.0, 1.9, 1.99])) == pytest.approx(0.09 * 0.9 / 0.1)
+
+
+@pytest.mark.parametrize("count", [3, 5])
+def test_remainder_wants_four_means(count):
+    with pytest.raises(ValueError):
+        phase.remainder_lsb([0.0] * count)
 
 
 @pytest.mark.parametrize("late_code", [0, 127])

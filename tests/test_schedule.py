@@ -1,58 +1,132 @@
 # =============================================================================
-# test_schedule.py  code windows and stimulus of the phase decks
+# test_schedule.py  code runs and stimulus of the phase decks
 # =============================================================================
 
+import math
+import re
+
+import numpy
 import pytest
 
 import schedule
 
-
-@pytest.mark.parametrize("bench", sorted(schedule.SEQUENCES))
-def test_code_steps_where_the_waveforms_meet(bench):
-    # 100 ps (mod 400 ps) after a rising zero crossing of cki
-    for window in schedule.windows(bench)[1:]:
-        assert window.start_ps % 400.0 == pytest.approx(schedule.CODE_STEP_PS)
+LSB = 200.0 / 128
 
 
-@pytest.mark.parametrize("bench", sorted(schedule.SEQUENCES))
-def test_windows_measure_whole_periods_after_settling(bench):
-    for window in schedule.windows(bench):
-        assert window.measured_from_ps - window.start_ps >= schedule.SETTLE_PERIODS * schedule.PERIOD_PS
-        assert (window.end_ps - window.measured_from_ps) / schedule.PERIOD_PS == schedule.MEASURED_PERIODS
+def evaluate(text, **values):
+    """Value of one numparam word of the stimulus, for the given parameters."""
+    text = text.strip()
+    if text.startswith("{"):
+        text = text[1:-1]
+    scope = {"min": min, "max": max, "floor": math.floor, **values}
+    return eval(text, {"__builtins__": {}}, scope)
 
 
-@pytest.mark.parametrize("bench", sorted(schedule.SEQUENCES))
-def test_one_code_read_from_both_sides(bench):
-    codes = schedule.SEQUENCES[bench]
-    twice = [code for code in set(codes) if codes.count(code) == 2]
-    assert len(twice) == 1
-    first, second = [index for index, code in enumerate(codes) if code == twice[0]]
-    assert first > 0
-    assert (codes[first - 1] - twice[0]) * (codes[second - 1] - twice[0]) < 0
+def pwl_sources(text):
+    """{source name: [(time word, level word)]} of every PWL source."""
+    found = {}
+    for name, body in re.findall(r"(?m)^(v\w+) \S+ vdd\n((?:\+.*\n)+)", text):
+        words = re.findall(r"\{[^}]*\}|[^\s()+]+", " ".join(line[1:] for line in body.split("\n")).replace("PWL", ""))
+        found[name] = list(zip(words[0::2], words[1::2]))
+    return found
 
 
-def test_code_pins_follow_the_windows():
-    for bit in range(schedule.BITS):
-        points = schedule.code_points("carry", bit, levels=(0, 1))
-        for window in schedule.windows("carry"):
-            middle = (window.start_ps + window.end_ps) / 2
-            level = [level for time, level in points if time <= middle][-1]
-            assert level == (window.code >> bit) & 1
+def leg(pairs, lead):
+    times = numpy.array([evaluate(time, lead=lead) for time, _ in pairs]) * 1e12
+    levels = numpy.array([evaluate(level, lead=lead) for _, level in pairs])
+    return times, levels
 
 
-def rising_edges(points):
-    return [time for (time, level), (_, before) in zip(points[1:], points) if level == 0.0 and before == -schedule.SWING_V]
+def rising_crossings(time, value):
+    above = value > 0
+    index = numpy.nonzero(~above[:-1] & above[1:])[0]
+    return time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
 
 
-def test_clock_starts_balanced_and_lags_by_a_quarter():
-    start = schedule.BALANCED_START_PS
-    inphase = schedule.clock_points(0.0, 3000.0, start)
-    quadrature = schedule.clock_points(schedule.QUADRATURE_PS, 3000.0, start)
+# -----------------------------------------------------------------------------
+# Start phase
+# -----------------------------------------------------------------------------
+
+def test_start_phase_follows_the_ideal_law():
+    assert schedule.start_phase_ps(0) == pytest.approx(200.0)
+    assert schedule.start_phase_ps(64) == pytest.approx(300.0)
+    assert schedule.start_phase_ps(127) == pytest.approx(200.0 + 127 * LSB)
+
+
+@pytest.mark.parametrize("code", [-1, 128])
+def test_start_phase_refuses_codes_outside_the_range(code):
+    with pytest.raises(ValueError):
+        schedule.start_phase_ps(code)
+
+
+def test_unknown_bench_refused():
+    with pytest.raises(KeyError):
+        schedule.codes("nokit")
+
+
+# -----------------------------------------------------------------------------
+# Clocks of the phase decks
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bench", sorted(schedule.CODES))
+def test_clocks_start_balanced_where_each_code_crosses(bench):
+    sources = pwl_sources(schedule.stimulus(bench))
+    assert sorted(sources) == ["vcki_n", "vcki_p", "vckq_n", "vckq_p"]
     middle = -schedule.SWING_V / 2
-    assert [level for time, level in inphase if time <= start - schedule.CLOCK_EDGE_PS / 4] == [middle, middle]
-    assert [level for time, level in quadrature if time <= start] == [middle, middle]
-    assert rising_edges(quadrature)[0] - rising_edges(inphase)[0] == pytest.approx(schedule.QUADRATURE_PS)
-    assert rising_edges(inphase)[0] % schedule.PERIOD_PS == pytest.approx(schedule.CLOCK_EDGE_PS / 2)
+    for code in schedule.codes(bench):
+        lead = schedule.start_phase_ps(code)
+        legs = {name: leg(pairs, lead) for name, pairs in sources.items()}
+        for times, levels in legs.values():
+            assert numpy.all(numpy.diff(times) > 0)
+            assert numpy.all(levels[times <= schedule.START_PS] == pytest.approx(middle))
+        grid = numpy.arange(0.0, schedule.stop_ps(), 0.5)
+        inphase = numpy.interp(grid, *legs["vcki_p"]) - numpy.interp(grid, *legs["vcki_n"])
+        quadrature = numpy.interp(grid, *legs["vckq_p"]) - numpy.interp(grid, *legs["vckq_n"])
+        # Leaving the balanced state is no crossing; the first lies a period after START_PS - lead.
+        joined = grid > schedule.START_PS + schedule.CLOCK_EDGE_PS / 2
+        first = rising_crossings(grid[joined], inphase[joined])[0]
+        assert first - schedule.PERIOD_PS == pytest.approx(schedule.START_PS - lead, abs=0.01)
+        assert rising_crossings(grid[joined], quadrature[joined])[0] - first == pytest.approx(schedule.QUADRATURE_PS, abs=0.01)
+        assert numpy.max(numpy.abs(inphase + quadrature)) <= 2 * schedule.SWING_V + 1e-9
+
+
+@pytest.mark.parametrize("bench, code", [(bench, code) for bench in sorted(schedule.CODES) for code in schedule.codes(bench)])
+def test_joined_clock_matches_its_steady_waveform(bench, code):
+    lead = schedule.start_phase_ps(code)
+    sources = pwl_sources(schedule.stimulus(bench))
+    grid = numpy.arange(schedule.START_PS + schedule.CLOCK_EDGE_PS / 2, schedule.stop_ps(), 0.5)
+    frame = grid - schedule.START_PS + lead
+    for name, delay in (("vcki_p", 0.0), ("vckq_p", schedule.QUADRATURE_PS)):
+        steady = schedule.steady_points(delay, -schedule.PERIOD_PS, schedule.stop_ps() + lead + schedule.PERIOD_PS)
+        expected = numpy.interp(frame, *zip(*steady))
+        assert numpy.interp(grid, *leg(sources[name], lead)) == pytest.approx(expected, abs=1e-6)
+
+
+# -----------------------------------------------------------------------------
+# Code pins and control block
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("code", [0, 1, 42, 64, 127])
+def test_code_pins_follow_the_parameter(code):
+    lines = [line for line in schedule.code_sources() if line.startswith("vcode")]
+    assert len(lines) == schedule.BITS
+    for bit, line in enumerate(lines):
+        assert evaluate(line.split(None, 3)[3], code=code, vdd=1.2) == pytest.approx(1.2 * ((code >> bit) & 1))
+
+
+@pytest.mark.parametrize("bench", sorted(schedule.CODES))
+def test_control_block_runs_each_code_from_its_own_operating_point(bench):
+    text = schedule.stimulus(bench)
+    block = text[text.index(".control"):text.index(".endc")]
+    runs = re.findall(r"alterparam code = (\d+)\nalterparam lead = (\S+)\nreset\nrun\n(?:.*\n)*?wrdata (\S+) ", block)
+    assert [int(code) for code, _, _ in runs] == schedule.codes(bench)
+    for code, lead, wave in runs:
+        assert float(lead) == schedule.start_phase_ps(int(code))
+        assert wave == schedule.wave_file(int(code))
+
+
+def test_committed_stimulus_is_fresh():
+    assert schedule.main(["--check"]) == 0
 
 
 def test_held_clock_waits_for_its_start():
@@ -60,12 +134,3 @@ def test_held_clock_waits_for_its_start():
     assert all(level == 0.0 for time, level in points if time <= 1e6)
     assert points[2][0] > 1e6
     assert points[3][1] == -schedule.SWING_V
-
-
-def test_committed_stimulus_is_fresh():
-    assert schedule.main(["--check"]) == 0
-
-
-def test_unknown_bench_refused():
-    with pytest.raises(KeyError):
-        schedule.windows("nokit")

@@ -60,8 +60,8 @@ def fall_times(code, phase_of, periods=schedule.RUN_PERIODS):
 
 
 def read_periods(code, phase_ps=431.7, periods=schedule.RUN_PERIODS):
-    """Period indices of the last three blocks that phase.py reads, for a steady phase_ps."""
-    return sorted(fall_times(code, lambda index: phase_ps, periods))[-3 * schedule.BLOCK_PERIODS:]
+    """Period indices of the blocks that phase.py reads, for a steady phase_ps."""
+    return sorted(fall_times(code, lambda index: phase_ps, periods))[-4 * schedule.BLOCK_PERIODS:]
 
 
 def code_run(path, code, phase_of, high_ps=400.0, edge_ps=30.0, supply_a=-2e-3, periods=schedule.RUN_PERIODS):

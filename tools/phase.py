@@ -7,7 +7,7 @@
 Each code of a phase deck runs from its own operating point and writes
 wave_CODE.dat. The phase of a code is the falling edge of ckout at vdd/2
 against the last rising zero crossing of cki_p - cki_n at the bench source.
-The last three blocks of BLOCK_PERIODS periods give the settle check and
+The last four blocks of BLOCK_PERIODS periods give the settle check and
 the reading, which is the mean of the last block. Phases are unwrapped
 across codes, and DNL and INL are in LSB of the same run, against the line
 through codes 0 and 127.
@@ -35,6 +35,7 @@ DUTY_RANGE = (47.0, 53.0)
 SETTLE_LIMIT_LSB = 0.1
 # Block-mean steps below this are simulator noise, not a decay that can be fitted.
 SETTLE_FLOOR_LSB = 0.002
+SETTLE_BLOCKS = 4
 PERIOD_SLACK = 0.1                  # edge spacing allowed off one period
 FINAL_PERIODS = 4                   # start-up: final phase from the last periods
 
@@ -170,22 +171,32 @@ def mean_power_mw(waves, vdd, intervals):
 # -----------------------------------------------------------------------------
 
 def remainder_lsb(means):
-    """Error left in the last of three successive block means, in LSB, or None if it has not settled.
+    """Error left in the last of four successive block means, in LSB, or None if it has not settled.
 
-    For a geometric decay with block ratio q = D2/D1 the rest of the series
-    after the last block is D2 q/(1 - q). Steps under SETTLE_FLOOR_LSB are
-    read as settled, and the larger of them is the bound. A first step under
-    the floor with a second above it, a ratio of 1 or more (no decay) and a
-    negative ratio (an oscillation) all give None, so none of them passes.
+    For a geometric decay with block ratio q = D3/D2 the rest of the series
+    after the last block is D3 q/(1 - q). The block before the last three
+    must show the same kind of decay, and the larger of the two ratios is
+    used, because two modes of opposite sign can stall the means for one
+    block and fake a fast decay. Steps under SETTLE_FLOOR_LSB are read as
+    settled when the last two are; a step under the floor followed by a
+    larger one, a ratio of 1 or more (no decay) and a negative ratio (an
+    oscillation) all give None, so none of them passes.
     """
-    first, second, third = (value / NOMINAL_LSB_PS for value in means)
-    step_one, step_two = second - first, third - second
-    if abs(step_one) < SETTLE_FLOOR_LSB:
-        return abs(step_two) if abs(step_two) < SETTLE_FLOOR_LSB else None
-    ratio = step_two / step_one
-    if ratio < 0 or ratio >= 1:
+    values = [value / NOMINAL_LSB_PS for value in means]
+    steps = [later - earlier for earlier, later in zip(values, values[1:])]
+    if len(steps) != SETTLE_BLOCKS - 1:
+        raise ValueError(f"the settle check takes {SETTLE_BLOCKS} block means, not {len(means)}")
+    if all(abs(step) < SETTLE_FLOOR_LSB for step in steps[-2:]):
+        return max(abs(step) for step in steps[-2:])
+    ratios = []
+    for earlier, later in zip(steps, steps[1:]):
+        if abs(earlier) < SETTLE_FLOOR_LSB:
+            return None
+        ratios.append(later / earlier)
+    if min(ratios) < 0 or max(ratios) >= 1:
         return None
-    return abs(step_two) * ratio / (1 - ratio)
+    ratio = max(ratios)
+    return abs(steps[-1]) * ratio / (1 - ratio)
 
 
 # -----------------------------------------------------------------------------
@@ -197,12 +208,12 @@ class CodeError(Exception):
 
 
 class Reading:
-    """Figures of one code, from the last three blocks of its run."""
+    """Figures of one code, from the last blocks of its run."""
 
     def __init__(self, code, phases, rise, fall, duty, power_mw):
         self.code = code
         self.phases = phases
-        self.block_means = [mean_phase(block) for block in numpy.split(numpy.asarray(phases), 3)]
+        self.block_means = [mean_phase(block) for block in numpy.split(numpy.asarray(phases), SETTLE_BLOCKS)]
         self.phase = self.block_means[-1]
         self.remainder = remainder_lsb(self.block_means)
         self.rise = rise
@@ -216,7 +227,7 @@ class Reading:
 
 
 def read_code(code, waves, vdd, blocks=schedule.BLOCK_PERIODS):
-    count = 3 * blocks
+    count = SETTLE_BLOCKS * blocks
     falls = crossings(waves.time_ps, waves.ckout, vdd / 2, False)
     falls = falls[falls > waves.time_ps[0] + schedule.START_PS + schedule.PERIOD_PS]
     if falls.size < count + 1:
