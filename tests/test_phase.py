@@ -301,10 +301,16 @@ def test_difference_from_a_reference(tmp_path):
     (tmp_path / "candidate").mkdir()
     waves.bench_waves(tmp_path / "reference", "mismatch", straight)
     waves.bench_waves(tmp_path / "candidate", "mismatch", lambda code: straight(code) + (0.1 if code == 63 else -0.02))
+    # One early period off by 0.5 ps shows as a single period, not in the reading.
+    path = tmp_path / "candidate" / schedule.wave_file(0)
+    data = phase.read_waves(path)
+    early = (data.time_ps > 1000.0) & (data.time_ps < 1600.0)
+    ckout = numpy.where(early, numpy.interp(data.time_ps - 0.5, data.time_ps, data.ckout), data.ckout)
+    waves.write(path, data.time_ps, ckout, *waves.code_reference(data.time_ps, 0), data.supply)
     shutil.copy(CASES / "rusage.log", tmp_path / "candidate" / "run.log")
     code, text = run("mismatch", tmp_path / "candidate", extra=["--reference", str(tmp_path / "reference")])
     assert code == 0
-    assert "worst difference 0.0640 LSB at code 63" in text
+    assert "worst difference 0.0640 LSB at code 63 (single periods 0.3072 LSB)" in text
     # 4 runs of 24 periods and 20 ps, and 8 CPU s in all
     assert f"rate {round(8.0 / (4 * schedule.stop_ps() / 1e3), 3)} CPU s" in text
 

@@ -365,18 +365,23 @@ def period_phases(waves, vdd):
     return numpy.array([wrap_near(value, phases[0]) for value in phases]) if phases.size else phases
 
 
-def compare(reference, candidate, codes, vdd):
-    """{code: worst phase difference in LSB over the periods both runs hold}."""
+def compare(reference, candidate, codes, vdd, blocks=schedule.BLOCK_PERIODS):
+    """{code: (reading, worst period)} phase differences in LSB over the periods both runs hold.
+
+    The reading is the mean of the last block of those periods, as a run's
+    own reading is; the worst period is the largest single difference.
+    """
     found = {}
     for code in codes:
         first = period_phases(read_waves(Path(reference, schedule.wave_file(code))), vdd)
         second = period_phases(read_waves(Path(candidate, schedule.wave_file(code))), vdd)
         count = min(first.size, second.size)
-        if count == 0:
-            raise CodeError(f"code {code}: no falling edge to compare")
+        if count < blocks:
+            raise CodeError(f"code {code}: fewer than {blocks} falling edges to compare")
         difference = second[:count] - first[:count]
         difference -= schedule.PERIOD_PS * numpy.round(difference / schedule.PERIOD_PS)
-        found[code] = float(numpy.max(numpy.abs(difference))) / NOMINAL_LSB_PS
+        found[code] = (abs(float(numpy.mean(difference[count - blocks:]))) / NOMINAL_LSB_PS,
+                       float(numpy.max(numpy.abs(difference))) / NOMINAL_LSB_PS)
     return found
 
 
@@ -470,11 +475,12 @@ def main(argv=None, out=sys.stdout):
         codes = schedule.codes(args.bench)
         if args.reference:
             differences = compare(args.reference, args.dir, codes, vdd)
-            for code, difference in differences.items():
-                print(f"code {code}: {difference:.4f} LSB from the reference", file=out)
-            worst = max(differences, key=differences.get)
+            for code, (reading, period) in differences.items():
+                print(f"code {code}: reading {reading:.4f} LSB, worst period {period:.4f} LSB from the reference", file=out)
+            worst = max(differences, key=lambda code: differences[code][0])
+            period = max(value for _, value in differences.values())
             rate = cpu_rate(args.dir, codes)
-            print(f"worst difference {differences[worst]:.4f} LSB at code {worst}, "
+            print(f"worst difference {differences[worst][0]:.4f} LSB at code {worst} (single periods {period:.4f} LSB), "
                   f"rate {rate if rate is None else round(rate, 3)} CPU s per simulated ns", file=out)
             return 0
         readings, failures = read_bench(args.dir, codes, vdd)
