@@ -13,7 +13,8 @@ vhold  hold_src 0  PWL(0 0 {tramp} {vdd/2})
 * eight units with a 1 ns rise
 iiref  0        iref_src  PWL(0 0 1n 62.5u)
 
-.options reltol = {reltol}
+* reltol is the configuration's, whose .option line comes first and wins
+.options trtol = {trtol}
 .tran {tstep_ps * 1e-12} {tstop} 0 {tmax_ps * 1e-12}
 .save v(ckout) v(cki_src_p) v(cki_src_n) i(vdd)
 

@@ -13,5 +13,6 @@ vhold  hold_src 0  {vdd/2}
 * eight units, present at the operating point
 iiref  0  iref_src  62.5u
 
-.options reltol = {reltol}
+* reltol is the configuration's, whose .option line comes first and wins
+.options trtol = {trtol}
 .tran {tstep_ps * 1e-12} {(start_ps + periods * period_ps) * 1e-12} 0 {tmax_ps * 1e-12}
