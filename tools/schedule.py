@@ -32,13 +32,13 @@ LSB_PS        = 200.0 / 128
 # that the start falls where that code's load waveform crosses its middle.
 
 START_PS      = 20.0
-RUN_PERIODS   = 24
+RUN_PERIODS   = 40
 BLOCK_PERIODS = 4                   # three blocks end each run, for the settle check
 CLOCK_PERIODS = 128                 # clock corners written, the longest run allowed
 
 # Transient settings, chosen against a reference run at a 0.25 ps step
 TSTEP_PS      = 10.0
-TMAX_PS       = 2.0
+TMAX_PS       = 1.5
 TRTOL         = 7.0
 
 CODES = {
