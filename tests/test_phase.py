@@ -222,11 +222,11 @@ def test_remainder_wants_four_means(count):
 
 @pytest.mark.parametrize("late_code", [0, 127])
 def test_worst_code_sets_settle_lsb_in_both_orders(tmp_path, late_code):
+    # The late code is left with 0.06 LSB, the others with 0.02 LSB.
     def decay(code, period):
-        return (1.0 if code == late_code else 0.3) * 0.8 ** period
+        return (0.06 if code == late_code else 0.02) / left_after_last_block(1.0, 0.9, code) * 0.9 ** period
     waves.bench_waves(tmp_path, "mismatch", straight, decay=decay)
-    found = figures(run("mismatch", tmp_path)[1])
-    assert found["settle_lsb"] == [pytest.approx(left_after_last_block(1.0, 0.8, late_code), rel=0.1)]
+    assert figures(run("mismatch", tmp_path)[1])["settle_lsb"] == [pytest.approx(0.06, rel=0.1)]
 
 
 # -----------------------------------------------------------------------------
