@@ -27,15 +27,16 @@ stimuli:
 # -----------------------------------------------------------------------------
 # Transient accuracy
 # -----------------------------------------------------------------------------
-# The whole deck at tt, 8 periods a code, under each candidate setting and
-# under the reference at a 0.25 ps step, about 25 minutes on one core.
+# The whole deck at tt, 24 periods a code, under each candidate setting and
+# under the reference at a 0.25 ps step, about 70 minutes on one core. The
+# step error grows over the first periods, so a shorter run reads low.
 # Parameters of one candidate are joined by '+', and tmax_ps=1000 leaves the
 # step to the tolerances and the clock corners. reltol is not a candidate,
 # because the .option line of [spice] in signoff/pi.toml comes first in a run
 # and wins over a deck's.
 
 ACCURACY_DIR        = build/accuracy
-ACCURACY_PERIODS    = 8
+ACCURACY_PERIODS    = 24
 ACCURACY_REFERENCE  = tmax_ps=0.25
 ACCURACY_CANDIDATES = tmax_ps=1 tmax_ps=1.5 tmax_ps=2 tmax_ps=5 tmax_ps=1000 tmax_ps=2+tstep_ps=1 \
                       tmax_ps=1000+trtol=1 tmax_ps=5+trtol=1 tmax_ps=2+trtol=1
