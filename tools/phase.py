@@ -303,7 +303,7 @@ def report_bench(bench, readings, failures, out):
     codes = sorted([*readings, *failures])
     for code in codes:
         if code in failures:
-            print(f"code {code}: {failures[code]}", file=out)
+            print(failures[code] if failures[code].startswith(f"code {code}:") else f"code {code}: {failures[code]}", file=out)
             continue
         reading = readings[code]
         means = " ".join(f"{value:.3f}" for value in reading.block_means)
