@@ -336,13 +336,13 @@ def startup_waves(path, tau_ns, offset_ps, duty_pct=50.0, toggles_still=False):
 
 
 def first_settled_edge_ns(tau_ns, offset_ps):
-    """The first edge whose offset is within 0.5 LSB, after the clocks start."""
+    """The first edge within 0.5 LSB of the final phase, the mean of the last four periods."""
     clock = schedule.STARTUP_CLOCK_NS * 1e3
-    period = clock // schedule.PERIOD_PS + 1
-    while offset_ps * math.exp(-(period * schedule.PERIOD_PS - clock) / (tau_ns * 1e3)) > 0.5 * LSB:
-        period += 1
-    offset = offset_ps * math.exp(-(period * schedule.PERIOD_PS - clock) / (tau_ns * 1e3))
-    return (period * schedule.PERIOD_PS + 300.0 + offset - clock) / 1e3
+    periods = numpy.arange(clock // schedule.PERIOD_PS + 1, (clock + schedule.STARTUP_RUN_NS * 1e3) // schedule.PERIOD_PS)
+    offsets = offset_ps * numpy.exp(-(periods * schedule.PERIOD_PS - clock) / (tau_ns * 1e3))
+    final = numpy.mean(offsets[-4:])
+    first = numpy.nonzero(numpy.abs(offsets - final) <= 0.5 * LSB)[0][0]
+    return (periods[first] * schedule.PERIOD_PS + 300.0 + offsets[first] - clock) / 1e3
 
 
 def test_startup_settling_time(tmp_path):
