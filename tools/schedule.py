@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
 # =============================================================================
-# schedule.py  code windows and bench stimulus of the phase decks
+# schedule.py  code runs and stimulus of the phase decks
 # =============================================================================
-"""Code windows of the phase benches, and the stimulus decks made from them.
+"""Code runs of the phase benches, and the stimulus files made from them.
 
 Run as a script it writes benches/stimulus_BENCH.inc for every bench, which
 the decks include. Those files are generated, and say so in their first line.
 """
 
 import argparse
-import dataclasses
 import sys
 from pathlib import Path
 
