@@ -315,6 +315,17 @@ def test_difference_from_a_reference(tmp_path):
     assert f"rate {round(8.0 / (4 * schedule.stop_ps() / 1e3), 3)} CPU s" in text
 
 
+@pytest.mark.parametrize("off_code", [0, 127])
+def test_worst_difference_in_both_orders(tmp_path, off_code):
+    (tmp_path / "reference").mkdir()
+    (tmp_path / "candidate").mkdir()
+    waves.bench_waves(tmp_path / "reference", "mismatch", straight)
+    waves.bench_waves(tmp_path / "candidate", "mismatch", lambda code: straight(code) + (0.2 if code == off_code else 0.05))
+    text = run("mismatch", tmp_path / "candidate", extra=["--reference", str(tmp_path / "reference")])[1]
+    assert f"worst difference 0.1280 LSB at code {off_code}" in text
+    assert "rate None" in text
+
+
 # -----------------------------------------------------------------------------
 # Start-up
 # -----------------------------------------------------------------------------
@@ -433,3 +444,4 @@ def test_supply_must_be_given(tmp_path, vdd, monkeypatch):
 def test_startup_missing_file_fails(tmp_path, capsys):
     assert run("startup", tmp_path)[0] == 2
     assert "no such waveform file" in capsys.readouterr().err
+
