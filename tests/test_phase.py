@@ -315,6 +315,17 @@ def test_difference_from_a_reference(tmp_path):
     assert f"rate {round(8.0 / (4 * schedule.stop_ps() / 1e3), 3)} CPU s" in text
 
 
+@pytest.mark.parametrize("off_code", [0, 127])
+def test_worst_difference_in_both_orders(tmp_path, off_code):
+    (tmp_path / "reference").mkdir()
+    (tmp_path / "candidate").mkdir()
+    waves.bench_waves(tmp_path / "reference", "mismatch", straight)
+    waves.bench_waves(tmp_path / "candidate", "mismatch", lambda code: straight(code) + (0.2 if code == off_code else 0.05))
+    text = run("mismatch", tmp_path / "candidate", extra=["--reference", str(tmp_path / "reference")])[1]
+    assert f"worst difference 0.1280 LSB at code {off_code}" in text
+    assert "rate None" in text
+
+
 # -----------------------------------------------------------------------------
 # Start-up
 # -----------------------------------------------------------------------------
@@ -336,13 +347,13 @@ def startup_waves(path, tau_ns, offset_ps, duty_pct=50.0, toggles_still=False):
 
 
 def first_settled_edge_ns(tau_ns, offset_ps):
-    """The first edge whose offset is within 0.5 LSB, after the clocks start."""
+    """The first edge within 0.5 LSB of the final phase, the mean of the last four periods."""
     clock = schedule.STARTUP_CLOCK_NS * 1e3
-    period = clock // schedule.PERIOD_PS + 1
-    while offset_ps * math.exp(-(period * schedule.PERIOD_PS - clock) / (tau_ns * 1e3)) > 0.5 * LSB:
-        period += 1
-    offset = offset_ps * math.exp(-(period * schedule.PERIOD_PS - clock) / (tau_ns * 1e3))
-    return (period * schedule.PERIOD_PS + 300.0 + offset - clock) / 1e3
+    periods = numpy.arange(clock // schedule.PERIOD_PS + 1, (clock + schedule.STARTUP_RUN_NS * 1e3) // schedule.PERIOD_PS)
+    offsets = offset_ps * numpy.exp(-(periods * schedule.PERIOD_PS - clock) / (tau_ns * 1e3))
+    final = numpy.mean(offsets[-4:])
+    first = numpy.nonzero(numpy.abs(offsets - final) <= 0.5 * LSB)[0][0]
+    return (periods[first] * schedule.PERIOD_PS + 300.0 + offsets[first] - clock) / 1e3
 
 
 def test_startup_settling_time(tmp_path):
@@ -433,3 +444,4 @@ def test_supply_must_be_given(tmp_path, vdd, monkeypatch):
 def test_startup_missing_file_fails(tmp_path, capsys):
     assert run("startup", tmp_path)[0] == 2
     assert "no such waveform file" in capsys.readouterr().err
+
