@@ -47,7 +47,8 @@ xshift        shift  vbc    vss    vss  sg13_lv_nmos w=1u   l=1.5u m=2
 * -----------------------------------------------------------------------------
 * Eight cascoded cell units sink 62.5 uA from a PMOS diode of 19 bleed
 * fingers. Each bleed source in pi_interp has 128 of the same fingers, so it
-* carries 6.7 times this current (0.42 mA) and follows the DAC over corners.
+* follows the DAC over corners. Its lower drain voltage takes 3 to 5% off the
+* 6.7 ratio, which leaves 0.40 to 0.41 mA a side.
 
 xbleed_source bleed_foot iref   vss        vss sg13_lv_nmos w=5u  l=2.5u ng=2
 +                                                           m=8

@@ -5,9 +5,9 @@
 * junction areas themselves.
 *
 * sel follows code through two inverters. seln takes an always-on pass gate in
-* place of the first inverter, so both reach their switch gates one stage
-* apart from code and cross near the same instant. A cell of weight k uses
-* this driver with m = k, so every unit sees the same drive and load.
+* place of the first inverter, so both reach their switch gates after two
+* stages. A cell of weight k uses this driver with m = k, so every unit sees
+* the same drive and load.
 
 .subckt pi_dac_driver vdd vss code sel seln
 
@@ -17,6 +17,8 @@
 xinv_n    invert code   vss    vss  sg13_lv_nmos  w=0.3u  l=0.13u
 xinv_p    invert code   vdd    vdd  sg13_lv_pmos  w=0.6u  l=0.13u
 
+* Minimum width slows seln just enough that both switches overlap by 5 to
+* 8 ps on either edge (tt), so the cell's common node never floats.
 xpass_n   pass   vdd    code   vss  sg13_lv_nmos  w=0.15u l=0.13u
 xpass_p   pass   vss    code   vdd  sg13_lv_pmos  w=0.3u  l=0.13u
 
