@@ -33,8 +33,10 @@ STARTUP_PHASE_LSB = 0.5
 STILL_NS = 30.0                     # still state read before the clocks start
 DUTY_RANGE = (47.0, 53.0)
 SETTLE_LIMIT_LSB = 0.1
-# Block-mean steps below this are simulator noise, not a decay that can be fitted.
-SETTLE_FLOOR_LSB = 0.002
+# Block-mean steps below this are simulator noise, not a decay that can be
+# fitted. Settled codes of the whole chain scatter by up to 0.004 ps from
+# block to block at the chosen step.
+SETTLE_FLOOR_LSB = 0.005
 SETTLE_BLOCKS = 4
 PERIOD_SLACK = 0.1                  # edge spacing allowed off one period
 FINAL_PERIODS = 4                   # start-up: final phase from the last periods

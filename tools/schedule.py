@@ -18,7 +18,7 @@ from pathlib import Path
 
 PERIOD_PS     = 800.0
 QUADRATURE_PS = 200.0
-SWING_V       = 0.4
+SWING_V       = 0.25
 CLOCK_EDGE_PS = 40.0 / 0.6          # 0-100% ramp of a 40 ps 20-80% edge
 BITS          = 7
 LSB_PS        = 200.0 / 128
@@ -31,7 +31,7 @@ LSB_PS        = 200.0 / 128
 # that the start falls where that code's load waveform crosses its middle.
 
 START_PS      = 20.0
-RUN_PERIODS   = 40
+RUN_PERIODS   = 32
 BLOCK_PERIODS = 4                   # three blocks end each run, for the settle check
 CLOCK_PERIODS = 128                 # clock corners written, the longest run allowed
 
