@@ -8,7 +8,7 @@ BENCH   ?= whole
 CORNER  ?= tt
 SIM_LOG  = build/signoff/pi.sim.$(BENCH)/spec/$(BENCH)/$(CORNER)/post.log
 
-.PHONY: sim bench step accuracy accuracy-table test pytest signoff stimuli deps clean
+.PHONY: sim bench step crossings accuracy accuracy-table test pytest signoff stimuli deps clean
 
 # -----------------------------------------------------------------------------
 # Simulation
@@ -29,6 +29,16 @@ step:
 	@for corner in tt ss_cold ss_hot ff_cold; do \
 	    signoff sim signoff/pi.toml step --corner $$corner || exit 1; \
 	done
+
+# Crossed corners, outside CI: the shortest bench of each block at the five
+# corners of crossings/crossed.toml, with their figures in
+# build/crossings/spec/table.md.
+CROSSED_CORNERS = ss_cold_fastpass,ff_hot_low,sf,fs,tt_hot_high
+CROSSED_BENCHES = dac_dc stability loads d2s_delay
+
+crossings: deps stimuli
+	signoff sim crossings/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
+	    -j 4 --out build/crossings
 
 # -----------------------------------------------------------------------------
 # Transient accuracy
