@@ -8,8 +8,8 @@
 * -----------------------------------------------------------------------------
 * Tail reference
 * -----------------------------------------------------------------------------
-* Every tail mirrors (vdd - Vgs)/R of one rppd resistor, so the swing of each
-* rppd-loaded stage tracks its loads. One unit is about 52 uA at tt.
+* Every tail mirrors (vdd - Vgs)/R of one rppd resistor, about 52 uA a unit
+* at tt.
 
 xrref vdd   nref  vss   rppd             w=0.5u l=20u
 xnref nref  nref  vss   vss sg13_lv_nmos w=2u   l=1u
@@ -17,40 +17,56 @@ xnref nref  nref  vss   vss sg13_lv_nmos w=2u   l=1u
 * -----------------------------------------------------------------------------
 * Limiter
 * -----------------------------------------------------------------------------
-* Stage 1 takes the load nodes directly. Its pair is the largest of the
-* converter because it sets most of the offset, and L = 0.5 um keeps the
-* kit's length mismatch, which does not shrink with area, small. Six tail
-* units into 2.4 kohm give a gain of about 3.7 at tt and 2.8 at ss_hot. The
-* loads are 2 um wide because the kit's width mismatch of rppd is absolute.
+* The first stage sets most of the offset, so its pair keeps a large area.
+* Its input capacitance sits on the load and costs little, but its drain
+* capacitance and the second stage's gate set the slowest pole of the chain.
+* Eleven units into 1.2 kohm give a gain of about 3.5 at about 3 GHz.
 
-xt1   tail1 nref  vss   vss sg13_lv_nmos w=2u   l=1u    m=6
-xm1p  o1n   in_p  tail1 vss sg13_lv_nmos w=32u  l=0.5u  ng=4
-xm1n  o1p   in_n  tail1 vss sg13_lv_nmos w=32u  l=0.5u  ng=4
-xr1p  vdd   o1p   vss   rppd             w=2u   l=18u
-xr1n  vdd   o1n   vss   rppd             w=2u   l=18u
+xt1   tail1 nref  vss   vss sg13_lv_nmos w=2u   l=1u    m=11
+xm1p  o1n   in_p  tail1 vss sg13_lv_nmos w=64u  l=0.4u  ng=16
+xm1n  o1p   in_n  tail1 vss sg13_lv_nmos w=64u  l=0.4u  ng=16
+xr1p  vdd   o1p   vss   rppd             w=2u   l=8.5u
+xr1n  vdd   o1n   vss   rppd             w=2u   l=8.5u
 
-* Stage 2 limits. Four tail units into 4.7 kohm give about 0.8 V of full
-* swing at tt, far wider than the linear range of the output pair. Its pair
-* is sized for offset too, as stage 1 divides it by 4 only. Both stages give
-* a gain of about 13 at tt and 8 at ss_hot.
+* second stage, 2 um2 a side for offset
 xt2   tail2 nref  vss   vss sg13_lv_nmos w=2u   l=1u    m=4
 xm2p  o2n   o1p   tail2 vss sg13_lv_nmos w=8u   l=0.25u ng=2
 xm2n  o2p   o1n   tail2 vss sg13_lv_nmos w=8u   l=0.25u ng=2
-xr2p  vdd   o2p   vss   rppd             w=1u   l=18u
-xr2n  vdd   o2n   vss   rppd             w=1u   l=18u
+xr2p  vdd   o2p   vss   rppd             w=1u   l=10u
+xr2n  vdd   o2n   vss   rppd             w=1u   l=10u
+
+* Three small stages at high current density follow. They add gain at little
+* delay each, so the output pair is fully steered within a few tens of ps
+* of the crossing and sees the same edge at every code.
+xt3   tail3 nref  vss   vss sg13_lv_nmos w=2u   l=1u    m=3
+xm3p  o3n   o2p   tail3 vss sg13_lv_nmos w=4u   l=0.18u
+xm3n  o3p   o2n   tail3 vss sg13_lv_nmos w=4u   l=0.18u
+xr3p  vdd   o3p   vss   rppd             w=1u   l=12u
+xr3n  vdd   o3n   vss   rppd             w=1u   l=12u
+
+xt4   tail4 nref  vss   vss sg13_lv_nmos w=2u   l=1u    m=2
+xm4p  o4n   o3p   tail4 vss sg13_lv_nmos w=1.5u l=0.13u
+xm4n  o4p   o3n   tail4 vss sg13_lv_nmos w=1.5u l=0.13u
+xr4p  vdd   o4p   vss   rppd             w=1u   l=16u
+xr4n  vdd   o4n   vss   rppd             w=1u   l=16u
+
+* last stage drives the output pair, so it gets more current and less R
+xt5   tail5 nref  vss   vss sg13_lv_nmos w=2u   l=1u    m=3
+xm5p  o5n   o4p   tail5 vss sg13_lv_nmos w=2u   l=0.13u
+xm5n  o5p   o4n   tail5 vss sg13_lv_nmos w=2u   l=0.13u
+xr5p  vdd   o5p   vss   rppd             w=1u   l=12u
+xr5n  vdd   o5n   vss   rppd             w=1u   l=12u
 
 * -----------------------------------------------------------------------------
 * Complementary output stage
 * -----------------------------------------------------------------------------
 * A pair with a PMOS mirror load turns the limited swing into one clock with
-* no bias loop, and its output swings from the tail node to vdd. Five tail
-* units (about 260 uA at tt) drive the buffer input. The pair is wide for
-* headroom, since its tail sits near 0.09 V at ss_cold.
+* no bias loop. Six units keep the edge within the buffer's limits at ss_hot.
 
-xt3   tail3 nref  vss   vss sg13_lv_nmos w=2u   l=1u    m=5
-xm3d  mirror o2n  tail3 vss sg13_lv_nmos w=5u   l=0.13u
-xm3o  out   o2p   tail3 vss sg13_lv_nmos w=5u   l=0.13u
-xp3d  mirror mirror vdd vdd sg13_lv_pmos w=6u   l=0.13u
-xp3o  out   mirror vdd  vdd sg13_lv_pmos w=6u   l=0.13u
+xt6   tail6 nref  vss   vss sg13_lv_nmos w=2u   l=1u    m=6
+xm6d  mirror o5n  tail6 vss sg13_lv_nmos w=6u   l=0.13u ng=2
+xm6o  out   o5p   tail6 vss sg13_lv_nmos w=6u   l=0.13u ng=2
+xp6d  mirror mirror vdd vdd sg13_lv_pmos w=6u   l=0.13u ng=2
+xp6o  out   mirror vdd  vdd sg13_lv_pmos w=6u   l=0.13u ng=2
 
 .ends pi_d2s
