@@ -7,6 +7,10 @@
 .include ../circuits/pi_buf.sp
 .include th_load.sp
 
+* The balanced start holds every stage at its crossing, where the chain's
+* gain is highest, and Newton needs more iterations there at ss_cold.
+.option itl1=1000 itl6=1000
+
 * -----------------------------------------------------------------------------
 * Code and timing
 * -----------------------------------------------------------------------------

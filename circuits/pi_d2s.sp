@@ -9,10 +9,14 @@
 * Tail reference
 * -----------------------------------------------------------------------------
 * Every tail mirrors (vdd - Vgs)/R of one rppd resistor, about 52 uA a unit
-* at tt.
+* at tt. The gate capacitor holds nref while the tails settle from the
+* balanced operating point into switching. Without it, the charge that the
+* tail drains couple in drifts the stage currents, and so the delay, over
+* several periods.
 
 xrref vdd   nref  vss   rppd             w=0.5u l=20u
 xnref nref  nref  vss   vss sg13_lv_nmos w=2u   l=1u
+xcref vss   nref  vss   vss sg13_lv_nmos w=10u  l=10u   m=2
 
 * -----------------------------------------------------------------------------
 * Limiter
@@ -61,9 +65,9 @@ xr5n  vdd   o5n   vss   rppd             w=1u   l=12u
 * Complementary output stage
 * -----------------------------------------------------------------------------
 * A pair with a PMOS mirror load turns the limited swing into one clock with
-* no bias loop. Six units keep the edge within the buffer's limits at ss_hot.
+* no bias loop.
 
-xt6   tail6 nref  vss   vss sg13_lv_nmos w=2u   l=1u    m=6
+xt6   tail6 nref  vss   vss sg13_lv_nmos w=2u   l=1u    m=5
 xm6d  mirror o5n  tail6 vss sg13_lv_nmos w=6u   l=0.13u ng=2
 xm6o  out   o5p   tail6 vss sg13_lv_nmos w=6u   l=0.13u ng=2
 xp6d  mirror mirror vdd vdd sg13_lv_pmos w=6u   l=0.13u ng=2
