@@ -12,7 +12,7 @@
 * at tt. The gate capacitor holds nref while the tails settle from the
 * balanced operating point into switching. Without it, the charge that the
 * tail drains couple in drifts the stage currents, and so the delay, over
-* several periods.
+* several periods. Two 100 um2 gates give about 1.6 pF.
 
 xrref vdd   nref  vss   rppd             w=0.5u l=20u
 xnref nref  nref  vss   vss sg13_lv_nmos w=2u   l=1u
@@ -24,7 +24,7 @@ xcref vss   nref  vss   vss sg13_lv_nmos w=10u  l=10u   m=2
 * The first stage sets most of the offset, so its pair keeps a large area.
 * Its input capacitance sits on the load and costs little, but its drain
 * capacitance and the second stage's gate set the slowest pole of the chain.
-* Eleven units into 1.2 kohm give a gain of about 3.5 at about 3 GHz.
+* Eleven units into 1.1 kohm give a gain of about 3.6 at 2.9 GHz (tt).
 
 xt1   tail1 nref  vss   vss sg13_lv_nmos w=2u   l=1u    m=11
 xm1p  o1n   in_p  tail1 vss sg13_lv_nmos w=64u  l=0.4u  ng=16
@@ -41,7 +41,8 @@ xr2n  vdd   o2n   vss   rppd             w=1u   l=10u
 
 * Three small stages at high current density follow. They add gain at little
 * delay each, so the output pair is fully steered within a few tens of ps
-* of the crossing and sees the same edge at every code.
+* of the crossing and sees the same edge at every code. The third stage is
+* the largest of them, as its offset is divided by a gain of only 9.
 xt3   tail3 nref  vss   vss sg13_lv_nmos w=2u   l=1u    m=3
 xm3p  o3n   o2p   tail3 vss sg13_lv_nmos w=4u   l=0.18u
 xm3n  o3p   o2n   tail3 vss sg13_lv_nmos w=4u   l=0.18u
@@ -65,7 +66,8 @@ xr5n  vdd   o5n   vss   rppd             w=1u   l=12u
 * Complementary output stage
 * -----------------------------------------------------------------------------
 * A pair with a PMOS mirror load turns the limited swing into one clock with
-* no bias loop.
+* no bias loop. Five units give the buffer an edge that keeps its output
+* edges and duty inside their limits at ss_hot.
 
 xt6   tail6 nref  vss   vss sg13_lv_nmos w=2u   l=1u    m=5
 xm6d  mirror o5n  tail6 vss sg13_lv_nmos w=6u   l=0.13u ng=2
