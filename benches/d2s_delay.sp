@@ -7,8 +7,7 @@
 .include ../circuits/pi_buf.sp
 .include th_load.sp
 
-* The balanced start holds every stage at its crossing, where the chain's
-* gain is highest, and Newton needs more iterations there at ss_cold.
+* more Newton iterations for the operating point near the crossing
 .option itl1=1000 itl6=1000
 
 * -----------------------------------------------------------------------------
@@ -56,11 +55,16 @@ bbleedn vdd_load in_n i = {ibleed}*tanh((v(vdd_load) - v(in_n))/0.02)
 * Clock states, 1 with the pair steered to in_n. Both pairs start in that
 * state at tstart, where the steady waveform of the code crosses zero on a
 * load of time constant tau (lead is the time from the in-phase edge).
+* The balancing current is 20 nA stronger on in_p, so the operating point
+* lies just before the crossing. An exact balance leaves the converter and
+* buffers at their trip points, where the operating point failed to converge
+* at ss_cold. The 38 uV that the extra current leaves on the load is far
+* below the resolution of the settle row.
 vsqi sqi 0 pulse(1 0 {tdi} {tedge} {tedge} {period/2-tedge} {period})
 vsqq sqq 0 pulse(1 0 {tdq} {tedge} {tedge} {period/2-tedge} {period})
 vbal bal 0 pwl(0 1 {tstart-tedge/2} 1 {tstart+tedge/2} 0)
 
-bpairp in_p 0 i = {itail}*({wi}*(1 - v(sqi)) + {wq}*(1 - v(sqq)) + 0.5*v(bal))*tanh(v(in_p)/0.02)
+bpairp in_p 0 i = {itail}*({wi}*(1 - v(sqi)) + {wq}*(1 - v(sqq)) + 0.50002*v(bal))*tanh(v(in_p)/0.02)
 bpairn in_n 0 i = {itail}*({wi}*v(sqi) + {wq}*v(sqq) - 0.5*v(bal))*tanh(v(in_n)/0.02)
 
 * -----------------------------------------------------------------------------

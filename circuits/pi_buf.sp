@@ -10,7 +10,7 @@
 * trip point, which sets the duty cycle because the rising converter edge is
 * the slower one.
 xn1 first  in     vss vss sg13_lv_nmos w=0.8u l=0.13u
-xp1 first  in     vdd vdd sg13_lv_pmos w=3u   l=0.13u
+xp1 first  in     vdd vdd sg13_lv_pmos w=2.7u l=0.13u
 
 * taper of about 2 a stage up to the switch gate and 15 fF of wire
 xn2 second first  vss vss sg13_lv_nmos w=1.6u l=0.13u
