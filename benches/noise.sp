@@ -27,13 +27,15 @@ iiref  0        iref_src  62.5u
 * Clocks
 * -----------------------------------------------------------------------------
 * Each leg is a held level (run = 0) or a 1.25 GHz clock with 40 ps 20-80%
-* edges (run = 1), from vdd through 50 ohm. With run = 1 the clocks start at
-* the held state and ckq lags cki by 200 ps.
+* edges (run = 1), from vdd through 50 ohm. The held state, cki high and
+* ckq low, is one of the two quarters of the period in which the pairs point
+* to opposite outputs. With run = 1 the clocks leave it 100 ps after the
+* rising crossing of ckq, which lags cki by 200 ps.
 
-vcki_p  cki_src_p  vdd  pulse({-swing*run} 0 0 66.7p 66.7p 333.3p 800p)
-vcki_n  cki_src_n  vdd  pulse({-swing*(1-run)} {-swing} 0 66.7p 66.7p 333.3p 800p)
-vckq_p  ckq_src_p  vdd  pulse({-swing + trim*(1-run)} 0 200p 66.7p 66.7p 333.3p 800p)
-vckq_n  ckq_src_n  vdd  pulse({-trim*(1-run)} {-swing} 200p 66.7p 66.7p 333.3p 800p)
+vcki_p  cki_src_p  vdd  ac 1 pulse(0 {-swing*run} 266.7p 66.7p 66.7p 333.3p 800p)
+vcki_n  cki_src_n  vdd  pulse({-swing} {-swing*(1-run)} 266.7p 66.7p 66.7p 333.3p 800p)
+vckq_p  ckq_src_p  vdd  pulse({trim*(1-run) - swing} {(trim - swing)*(1-run)} 66.7p 66.7p 66.7p 333.3p 800p)
+vckq_n  ckq_src_n  vdd  pulse({-trim*(1-run)} {-swing*run - trim*(1-run)} 66.7p 66.7p 66.7p 333.3p 800p)
 rcki_p  cki_src_p  cki_p  50
 rcki_n  cki_src_n  cki_n  50
 rckq_p  ckq_src_p  ckq_p  50
@@ -85,7 +87,6 @@ end
 * Noise at the crossing state
 * -----------------------------------------------------------------------------
 noise v(xdut.xd2s.o5p, xdut.xd2s.o5n) vcki_p dec 20 1meg 50g
-setplot noise2
 set output_rms = "$&onoise_total"
 echo stage noise: $output_rms V rms
 
@@ -96,8 +97,11 @@ alterparam run = 1
 reset
 tran 10p 8.8n 0 1p
 let stage = v(xdut.xd2s.o5p) - v(xdut.xd2s.o5n)
+* secant over the middle of the stage swing, where it is still linear
 let slope = -1
-meas tran slope deriv stage when stage=0 rise=last
+meas tran before when stage=-0.05 rise=8
+meas tran after when stage=0.05 rise=8
+let slope = 0.1/(after - before)
 if slope <= 0
   echo noise: no rising crossing of the stage difference
   quit 1

@@ -71,8 +71,22 @@ xr5n  vdd   o5n   vss   rppd             w=1u   l=12u
 
 xt6   tail6 nref  vss   vss sg13_lv_nmos w=2u   l=1u    m=5
 xm6d  mirror o5n  tail6 vss sg13_lv_nmos w=6u   l=0.13u ng=2
-xm6o  out   o5p   tail6 vss sg13_lv_nmos w=6u   l=0.13u ng=2
+xm6o  stage o5p   tail6 vss sg13_lv_nmos w=6u   l=0.13u ng=2
 xp6d  mirror mirror vdd vdd sg13_lv_pmos w=6u   l=0.13u ng=2
-xp6o  out   mirror vdd  vdd sg13_lv_pmos w=6u   l=0.13u ng=2
+xp6o  stage mirror vdd  vdd sg13_lv_pmos w=6u   l=0.13u ng=2
+
+* -----------------------------------------------------------------------------
+* Rail restore
+* -----------------------------------------------------------------------------
+* The first inverter is small, so it loads the mirror output little and
+* draws little crowbar current from its slow edge. Its strong PMOS raises the
+* trip point, which sets the duty cycle because the rising edge of the
+* mirror output is the slower one.
+xn7   restore stage vss vss sg13_lv_nmos w=0.8u l=0.13u
+xp7   restore stage vdd vdd sg13_lv_pmos w=2.7u l=0.13u
+
+* taper of about 2 toward the buffer
+xn8   out   restore vss vss sg13_lv_nmos w=1.6u l=0.13u
+xp8   out   restore vdd vdd sg13_lv_pmos w=4u   l=0.13u
 
 .ends pi_d2s
