@@ -9,9 +9,12 @@ Before design work, the plan of the phase interpolator was examined by
 working concrete cases through it by hand: headroom, range, stability and
 start-up at the worst corner with real loads, and the CPU time of the longest
 run. A second reading of the plan and the specification added cases C1 to C4.
-Each finding is listed below with its failing case, severity, fix and the run
-or test that covers it. Where a finding is not covered yet, the row of
-``signoff/pending`` that holds it is named.
+The second revision of the plan (current-source assisted loads, a DC-coupled
+limiter, settled static readings, the stability row and the drawn core's own
+row) was read once more and gave D1 to D5, and the first cut's measurements
+gave F1 to F7. Each finding is listed below with its failing case, severity,
+fix and the run or test that covers it. Where a finding is not covered yet,
+the row of ``signoff/pending`` that holds it is named.
 
 2. Findings
 ===========
@@ -32,44 +35,48 @@ stretch finding touches a stretch row only.
      - A code step leaves a slow error in the integrating loads, so a
        reading taken too soon is off by several LSB.
      - blocking
-     - Code pins step 100 ps (mod 400 ps) after a rising crossing of cki,
-       where the steady waveforms of two codes meet. Decks start balanced.
-       Each bench reads one code twice, entered from both sides, and the
-       two readings must agree within 0.1 LSB.
-     - Rows ``repeat_whole``, ``repeat_carry`` and ``repeat_mismatch``;
-       ``tests/test_schedule.py`` for the step times and the repeated code.
-       See section 3.1 for what the first cut showed.
+     - The plan stepped the codes where two codes' waveforms meet. The DAC's
+       own delay moves that point with the corner and the step (failure
+       notes 1.6 and 4.3), so every phase deck now reads each code from its
+       own operating point, started balanced at its crossing, and no code
+       step happens inside a reading.
+     - Rows ``settle_whole``, ``settle_carry``, ``settle_mismatch``;
+       ``tests/test_schedule.py`` checks the start of every code. The step
+       error itself is the datasheet figure of ``make step``.
    * - R2
      - A 35 ns coupling constant cannot meet the 200 ns start-up row.
      - blocking
-     - Coupling constant at most 15 ns at wcs. ``settle_ns`` counts from the
-       clocks starting after a 1 us supply ramp with both clocks held in the
-       same polarity, until the phase is within 0.5 LSB of final and the duty
-       within 47 to 53%.
-     - Row ``startup`` at every corner (``benches/startup.sp``).
+     - The converter is DC-coupled and has no coupling constant.
+       ``settle_ns`` counts from the clocks starting after a 250 ns supply
+       ramp and 100 ns of still clocks, until the phase is within 0.5 LSB
+       of final and the duty within 47 to 53%.
+     - Row ``startup`` at every corner.
    * - R3
      - A slow converter pulls the low codes early, near the quadrature edge.
      - major
-     - Converter equivalent pole at most 15 ps at every corner.
-     - Bench ``d2s_ac`` prints the pole; rows ``inl`` and ``agree``. The
-       model is not built (pending row ``model``).
+     - Fast limiter stages; the code-dependent delay of the converter is
+       held by its own row.
+     - Row ``d2s_code_delay`` (``d2s_delay``); rows ``inl`` and ``agree``.
+       The model is not built (pending row ``model``).
    * - R4
      - Converter offset becomes duty error that the nominal run never sees.
      - major
-     - See C1. The mismatch bench prints ``duty_pct`` in every draw.
-     - Row ``duty_mismatch`` (30 draws, 47 to 53%).
+     - Larger slope (D2) and a large first limiter pair; no duty loop (D1).
+     - Row ``duty_mismatch`` (30 draws, 47 to 53%); offset sigma of
+       ``d2s_ac`` with 30 draws.
    * - R5
      - Unit-current sigma assumes a gm/I that the stack does not allow.
      - major
      - Unit source area at least 10 um2.
      - Row ``dnl_mismatch``; ``dac_unit`` with 30 draws gives the unit
-       sigma (section 3.3).
+       sigma (section 3.4).
    * - R6
      - The weaker pair's tail cannot follow the input common-mode dip.
      - major
-     - Tail capacitance kept small; a tt sweep of codes 0 to 40 on the
-       schematic shows the effect.
-     - Rows ``inl`` and ``dnl_carry_*``; the sweep in section 3.2.
+     - Clock swing lowered to 0.25 V a leg; the law is measured with the
+       real DAC at every corner.
+     - ``interp_law`` at four corners (failure note 2.13); rows ``inl``
+       and ``dnl_carry_*``.
    * - R7
      - A cap_cmim neutralizer does not track the overlap capacitance.
      - major
@@ -79,41 +86,42 @@ stretch finding touches a stretch row only.
    * - R8
      - CI time rests on an unmeasured simulation rate.
      - major
-     - Rate measured on the whole chain at tt; decks start balanced; each
-       binary cell is one device with m equal to its weight.
-     - The rate and the CI time in section 3.4 and the README.
+     - Rate and accuracy measured against a 0.25 ps reference
+       (``make accuracy``); each binary cell is one device with m equal to
+       its weight.
+     - The rate and the CI time in section 3.5 and the README.
    * - R9
      - The jitter estimate omits the coupling network and the DAC.
      - minor (stretch)
-     - ``.noise`` with both pairs steered, referred to the converter input.
+     - ``.noise`` at the balanced crossing state of the whole chain, which
+       holds the loads, the DAC and the converter; there is no coupling
+       network.
      - Stretch row ``jitter`` (``benches/noise.sp``).
    * - R10
      - With the clocks still, ckout parks near mid-rail.
      - minor
-     - The start-up bench prints the still-state supply current and ckout
-       level.
-     - ``startup`` figures ``still_ua`` and ``still_ckout_v``.
+     - With the clocks still one load falls and the DC-coupled converter
+       holds ckout at vdd.
+     - ``startup`` figures ``still_ua`` and ``still_ckout_v``; row
+       ``still_toggles``.
    * - R11
      - A complementary four-high stage has no headroom at ss_cold.
      - major
-     - Short stacks in the converter, and its operating point shown at
-       ss_cold.
-     - Rows at ss_cold of the ``whole`` bench; section 3.3.
+     - The converter uses NMOS stages with resistor loads and one pair
+       with a PMOS mirror, at most three devices high.
+     - Rows at ss_cold of the ``whole`` bench; ``d2s_delay`` at ss_cold.
    * - C1
      - Converter offset of a few millivolts puts most chips outside
        50 +/- 3% duty, while every nominal row passes.
      - major
-     - The mismatch bench fails when any draw's duty leaves 47 to 53%. The
-       converter puts a preamp ahead of its coupling, so the offset of the
-       stages behind it is divided by the preamp gain; a duty loop was
-       tried and removed (section 3.3).
+     - The mismatch bench fails when any draw's duty leaves 47 to 53%.
      - Row ``duty_mismatch``.
    * - C2
      - Tail capacitance bends the law by several LSB at mid-scale.
      - major
      - Budget the bow as tail capacitance times dip over 1 mA, and keep the
        tail capacitance small.
-     - Row ``inl``; section 3.2.
+     - Row ``inl``; ``interp_law`` (failure note 2.13).
    * - C3
      - A model fed one unit current cannot see a wrong DAC weight at a
        corner, so its monotonicity and DNL rows pass a reversed carry.
@@ -125,10 +133,90 @@ stretch finding touches a stretch row only.
      - A duty loop with two slow poles can oscillate while the clocks are
        still, and no bench checks it.
      - major
-     - The start-up bench fails if ckout toggles in the 30 ns before the
-       clocks start. The converter has no loop in this cut; a loop that is
-       added comes with a stability bench with the clocks still.
-     - Row ``still_toggles``; pending row ``loop_stability``.
+     - The converter has no loop.
+     - Row ``still_toggles``; row ``stability`` for the loops that exist.
+   * - D1
+     - A duty loop is still closed when the clocks stop, and AC analysis
+       cannot show its running stability.
+     - blocking
+     - No loop in the converter.
+     - Rows ``duty_mismatch`` and ``still_toggles``; ``stability`` holds
+       the bias reference loop, the only amplifier loop.
+   * - D2
+     - A gain of 30 in 30 ps is out of reach at ss_cold.
+     - major
+     - PMOS bleed sources carry most of the load current, so R_L rises to
+       1.9 kohm and the crossing slope to 0.34 to 0.42 mV/ps (the plan
+       aimed at 0.5, failure note 2.11).
+     - Row ``d2s_code_delay``; row ``inl``.
+   * - D3
+     - Converter offset bends the law at the end codes, and no bench sees
+       it.
+     - major
+     - Offsets held as time: converter, bleed and load mismatch.
+     - Row ``duty_mismatch``; ``make model-mc`` is not built (pending row
+       ``model_mc``).
+   * - D4
+     - A settle check on the change between periods passes a large
+       remaining error, and a code re-read from its own operating point
+       replays the same transient.
+     - major
+     - The remaining error is bounded by the geometric remainder of the
+       last block means, and a code with no decay gives no reading; the
+       re-read codes are gone.
+     - Rows ``settle_*``; ``tests/test_phase.py`` (a decay of known
+       remainder within 10%, and series that have not settled).
+   * - D5
+     - A free time step saves time but costs accuracy, and a loop's
+       settling would multiply the mismatch bench.
+     - major
+     - Maximum step of 1.5 ps, within 0.035 LSB of a 0.25 ps reference;
+       no loop; four mismatch codes.
+     - ``make accuracy``; CI time in the README.
+   * - F1
+     - The converter's inverter stages run in weak inversion at ss_cold and
+       ss_hot, so ckout never toggles there, and bend the law by 28 ps.
+     - blocking
+     - DC-coupled NMOS limiter stages; the complementary stages only see a
+       limited, full swing.
+     - ``d2s_delay`` at four corners; rows of ``whole`` at ss_cold and
+       ss_hot; row ``d2s_code_delay``.
+   * - F2
+     - At 0.12 mV/ps a converter offset of a few millivolts stops the edges
+       or moves the duty by tens of percent.
+     - major
+     - Three to four times the slope, and a large first limiter pair.
+     - Row ``duty_mismatch``.
+   * - F3
+     - With ideal tails the law reads 2.1 to 2.35 LSB and 3.1 LSB with the
+       DAC, so nothing is left for the converter.
+     - major
+     - Swing lowered to 0.25 V a leg; open, see failure note 2.13.
+     - ``interp_law``; row ``inl``.
+   * - F4
+     - The DAC's delay moves the clean step time, and code steps left up
+       to 82 ps of error.
+     - major
+     - One driver of equal delay for every unit; static readings from each
+       code's own operating point.
+     - ``make step``; rows ``settle_*``.
+   * - F5
+     - Every transient was capped at a 1 ps step by its print step.
+     - major
+     - The step is chosen by measurement (failure note 4.6).
+     - ``make accuracy``; CI time in the README.
+   * - F6
+     - The bias reference loop closes through the iref pin and its
+       stability is not shown.
+     - major
+     - Tian's double injection across the reference cascode drain, at
+       every corner.
+     - Row ``stability``.
+   * - F7
+     - The noise bench's operating point saturates the converter.
+     - minor (stretch)
+     - Balanced crossing state found by bisection (failure note 4.8).
+     - Stretch row ``jitter``.
 
 3. First measurements
 =====================

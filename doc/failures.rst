@@ -50,6 +50,56 @@ stepping, at every corner. The converged currents equal the settled
 currents of a start-up transient, so the operating points are used as they
 are.
 
+1.5 Unit drivers first broke before they made
+---------------------------------------------
+
+In the second revision every unit has its own sel and seln driver
+(``pi_dac_driver``, one instance a cell with m equal to its weight) and
+spare drivers load every code pin with 64 units. Bit 0 and bit 6 now
+switch within 0.02 ps of each other at tt (scratch run). With a 0.3/0.6 um
+pass gate seln ran 3 to 10 ps ahead of sel, so a rising bit left its cell
+off and the common node dipped 40 mV. A minimum pass gate makes both edges
+overlap by 5 to 8 ps, and the dip falls to 22 to 35 mV.
+
+1.6 The plan's step time is clean only for small steps
+------------------------------------------------------
+
+With the unit drivers and the code step 320 ps after a rising crossing of
+cki, the ``step`` bench (``make step``) reads the following settling times
+to 0.5 LSB and errors one period after the step. The step time that leaves
+no error moves with the corner and the step size, because the DAC's own
+delay does. The static rows no longer depend on it, since each code is
+read from its own operating point (4.5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0 to 127
+     - 127 to 0
+     - 63 to 64
+     - 64 to 63
+   * - tt
+     - 12.9 ns, -21.6 LSB
+     - 3.09 ns, +1.9 LSB
+     - 5.59 ns, +2.0 LSB
+     - 6.38 ns, +2.4 LSB
+   * - ss_cold
+     - 13.7 ns, +15.2 LSB
+     - 15.1 ns, -26.0 LSB
+     - 8.78 ns, -4.1 LSB
+     - 8.78 ns, -4.2 LSB
+   * - ss_hot
+     - 14.5 ns, +11.8 LSB
+     - 15.1 ns, -15.3 LSB
+     - 0.79 ns, +0.44 LSB
+     - 0.79 ns, +0.33 LSB
+   * - ff_cold
+     - 11.3 ns, -39.6 LSB
+     - 7.88 ns, +9.4 LSB
+     - 5.58 ns, +3.4 LSB
+     - 6.38 ns, +4.0 LSB
+
 2. Interpolator
 ===============
 
@@ -126,6 +176,49 @@ had no bias and the cells took about 130 ns to reach their current. The
 phase decks now hold iref at 62.5 uA from the operating point, and only the
 start-up deck ramps it.
 
+2.9 The bleed source cannot reach 0.12 V of Vdsat at ss_hot
+------------------------------------------------------------
+
+The PMOS bleed sources (1280 um by 1 um a side) report 0.156 to 0.18 V of
+Vdsat at ss_hot for every size from W/L = 640 to 1600 (``loads``), so the
+plan's 0.12 V is out of reach. At ff_cold the bleed touches triode by 11 mV
+at the waveform peaks (``interp_law``). The bleed was kept, with its DC
+margin of 31 to 78 mV over the corners.
+
+2.10 The balanced operating point misreads the load
+---------------------------------------------------
+
+With both pairs half on, the AC load read 904 ohm and 2.0 ns at tt, because
+the pairs' own output resistance sits across it. The ``loads`` bench now
+steers the pairs, as in operation, and reads 1447 ohm and 3.78 ns.
+
+2.11 The bleed's output resistance cost slope
+---------------------------------------------
+
+The bleed's finite output resistance takes the load from 1.9 kohm to
+1.45 kohm at tt and 1.05 kohm at ff_cold. The first load capacitors
+(2 pF) then gave 2.32 ns at ff_cold, under the 2.5 ns that the law needs,
+and C_L was raised to 2.5 to 2.76 pF. The crossing slope fell to 0.34 to
+0.42 mV/ps against the plan's 0.5 mV/ps.
+
+2.12 The bleed ratio set the common mode at ss_hot
+--------------------------------------------------
+
+A bleed mirror ratio of 6.4 put the output common mode at 0.803 V at
+ss_hot, below the converter's 0.84 V. A ratio of 6.74 (19 fingers against
+eight cell units) gives 0.848 V there and 1.177 V at ff_cold.
+
+2.13 The law with the real DAC stays near 2 LSB
+-----------------------------------------------
+
+The law of pi_core with pi_bias (``interp_law``, each code settled) reads
+INL of 2.20, 1.98, 2.77 and 2.46 LSB at tt, ss_cold, ss_hot and ff_cold,
+against 1.2 LSB in the plan's budget. It is an S shape, about +2 LSB at
+codes 16 to 32 and -1 LSB at codes 96 to 112, as the tail-charge mechanism
+predicts. Recorded attempts at tt: a clock swing of 0.25, 0.3 and 0.4 V a
+leg gave 2.20, 2.32 and 3.05 LSB, so the swing is 0.25 V; a pair length of
+0.3 um gave 1.98 LSB (scratch run, tt only).
+
 3. Converter and buffers
 ========================
 
@@ -180,7 +273,8 @@ the end codes and mid-scale (scratch runs at tt). At ss_cold the stage NMOS
 runs in weak inversion and the gain at 1.25 GHz is 1.5 dB, at ss_hot 19 dB,
 and ckout does not toggle at either (``d2s_tran``). Longer channels doubled
 the current without speeding the stages. A faster, current-biased front end
-is the fix under way.
+is the fix under way. The bench ``d2s_tran`` of these runs was replaced
+by ``d2s_delay`` in the second revision.
 
 3.7 A duty loop moves the sampling edge after every code step
 -------------------------------------------------------------
@@ -199,12 +293,55 @@ about 3, and the duty spread over mismatch is an open row.
 Two resistively loaded NMOS stages (gain about 1.7 each at tt) ahead of the
 coupling took the converter to 7.75 dB of gain at 1.25 GHz at ss_cold (from
 1.5 dB), but ckout still does not toggle there, and the delay still differs
-by 28.6 ps between code 0 and code 64 at tt (``d2s_tran``, emulated load).
+by 28.6 ps between code 0 and code 64 at tt (the first cut's ``d2s_tran``, emulated load).
 Node-by-node timing puts only about 3 ps of that in the preamp; the rest
 arises in the single-ended inverter stages, whose inputs still swing only
 about 150 mV when they switch. Their cross-coupled loads added about 10 ps
 of it and were removed. More gain in fast resistive stages, so that the
 inverters switch already saturated, is the next step.
+
+3.9 The first DC-coupled limiter was far too slow
+-------------------------------------------------
+
+The second revision's converter is a chain of rppd-loaded NMOS stages fed
+straight from the loads, then a pair with a PMOS mirror load and no loop.
+Its first version (two limiter stages, a 32 um by 0.5 um input pair on
+2.4 kohm for offset) toggled at every corner, but the code-dependent delay
+of ``d2s_delay`` read 8.85, 9.42, 13.30 and 8.58 LSB at tt, ss_cold,
+ss_hot and ff_cold. Each linear stage spent about 100 ps, so the chain was
+still linear when the slope kink of each code arrived, and a pole of
+100 ps turns a kink 100 ps away into about 13.5 ps. A cascode with its gate
+at vdd pushed the input pair into triode at the 1.01 V common mode and was
+removed, and an inverter behind the mirror stage sat below its trip point
+at ss_cold and was removed too.
+
+3.10 Speed against offset in the first stage
+--------------------------------------------
+
+Twelve variants of the limiter were run at tt with ``d2s_delay`` (most on a
+reduced set of codes in scratch runs). A small first stage reached
+2.9 LSB of code-dependent delay but 7.1 mV of offset; a 32 um by 0.5 um
+first pair gave 3.6 to 5 LSB at 2.3 to 3.5 mV; the first stage's area sets
+about 2 mV of a 2.3 mV offset in every variant. The design kept (a 64 um by
+0.4 um pair on 1.1 kohm, then four small stages at high current density)
+reads 2.98, 3.27, 6.56 and 1.99 LSB at tt, ss_cold, ss_hot and ff_cold,
+with 1.72 mV of offset sigma over 30 draws at tt, at 1.47 mA. Two effects
+remain: the first stage's pole of about 70 ps turns the kinks before the
+crossing into about -4.4 ps at codes 16 to 48, and stages 2 to 5 are still
+linear when the kinks after the crossing arrive at codes 96 to 112
+(+4.1 ps). At ss_hot the rppd-referenced tails lose about a third of their
+current, so the error doubles there. A tail reference that does not fall
+at ss_hot, or more first-stage current, is the next step.
+
+3.11 The tail reference drifted after the balanced start
+--------------------------------------------------------
+
+The tail reference node moved by about 0.3 mV over six periods after the
+balanced start, as the tails drew their switching charge, and the delay
+drifted with it (``d2s_settle`` 0.168 LSB at ss_hot). A 1.6 pF gate
+capacitor on the reference holds it (0.009 LSB). A wide 8 um by 1 um mirror
+that would have held the current at ss_hot loaded the reference fourfold
+and failed the settle check at tt (0.225 LSB).
 
 4. Benches
 ==========
@@ -264,3 +401,56 @@ LSB at codes 32 to 48), make-before-break drive from cross-coupled NAND gates
 high crossing (-11 ps on the 63 to 64 carry). Per-bit drivers sized with the
 bit weight loaded each code pin by its weight behind the 50 ohm source, so
 bit 6 switched about 17 ps after bit 0.
+
+4.4 The first cut needed 85 periods a code to settle
+----------------------------------------------------
+
+Read from its own operating point, code 0 of the first cut at tt still had
+0.12 LSB left after 76 periods, because the converter's AC coupling and
+bias started from the balanced state with a mode of about 0.93 a period.
+The DC-coupled converter of the second revision has no such node. The
+whole chain at tt now leaves at most 0.023 LSB after 32 periods
+(``whole``, schematic).
+
+4.5 Each code now runs from its own operating point
+---------------------------------------------------
+
+A code step injects charge that no step time removes at every corner
+(1.6), so the phase decks no longer step the codes. Each code is set by
+``alterparam``, simulated from its own operating point with the clocks
+balanced, and started where its steady load waveform crosses its middle.
+The settle check replaces the re-read codes: from the last block means of
+four periods each it bounds what is left by the geometric remainder, and a
+code whose means do not decay gives no reading. Steps under 0.005 LSB are
+taken as settled, because settled codes scatter by up to 0.004 ps from
+block to block at the chosen step.
+
+4.6 A free time step misreads the phase
+---------------------------------------
+
+Against a reference run at a 0.25 ps maximum step (``make accuracy``, whole
+deck at tt, 8 periods a code, first cut), a free step misread a code by
+10 LSB and a 5 ps maximum step by 0.30 LSB; 1.5 ps read within 0.035 LSB at
+1.7 CPU s for each simulated ns, and is the setting of every phase deck.
+ngspice keeps one maximum step through a transient, so the start-up deck
+cannot free the step during its supply ramp and runs the whole ramp at
+2 ps. The reltol of a deck is overridden by the configuration's option
+line, which comes first.
+
+4.7 The start-up ramp was too short
+-----------------------------------
+
+After a 250 ns ramp and 50 ns of still clocks, ckout of the first cut
+flipped at 272.6 ns at tt while the supply current was still falling. The
+clocks now stay still for 100 ns after the ramp.
+
+4.8 The jitter estimate needs a balanced crossing state
+-------------------------------------------------------
+
+At code 64 the two tails differ by one unit, so with the pairs steered to
+opposite outputs the loads sit 11 mV apart and the limiter saturates. The
+``noise`` bench now holds cki steered and ckq a little short of it, found
+by bisection until the loads are within 20 uV, takes ``.noise`` at the
+last limiter stage, and divides by that node's slope in a running
+transient. A first transient started from the still state, with both
+pairs pointing the same way, took longer than the run to recover.

@@ -184,8 +184,20 @@ def lsb(values):
     return [value * LSB for value in values]
 
 
-def test_remainder_of_a_quiet_code_is_its_noise():
-    assert phase.remainder_lsb(lsb([0.3, 0.0, 0.001, 0.0015])) == pytest.approx(0.001, abs=1e-9)
+def test_remainder_of_a_quiet_code_is_bounded_by_the_slowest_mode():
+    # steps of 0.001 and 0.0005 LSB, read as a decay of 0.9 a block
+    assert phase.remainder_lsb(lsb([0.3, 0.0, 0.001, 0.0015])) == pytest.approx(0.009, abs=1e-9)
+
+
+def test_remainder_of_a_code_that_falls_quiet_keeps_its_decay():
+    # steps 0.4, 0.2 and 0.001 LSB: the rest of the 0.5 decay after the 0.2 step
+    assert phase.remainder_lsb(lsb([0.0, 0.4, 0.6, 0.601])) == pytest.approx(0.2 * 0.25 / 0.5)
+    # the same with a last step of the other sign
+    assert phase.remainder_lsb(lsb([0.0, 0.4, 0.6, 0.599])) == pytest.approx(0.2 * 0.25 / 0.5)
+    # a quiet last step after steps that grew is no decay
+    assert phase.remainder_lsb(lsb([0.0, 0.2, 0.6, 0.601])) is None
+    # nor after an oscillation
+    assert phase.remainder_lsb(lsb([0.0, 0.4, 0.2, 0.201])) is None
 
 
 def test_remainder_after_a_still_block_must_not_pass():

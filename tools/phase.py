@@ -33,10 +33,12 @@ STARTUP_PHASE_LSB = 0.5
 STILL_NS = 30.0                     # still state read before the clocks start
 DUTY_RANGE = (47.0, 53.0)
 SETTLE_LIMIT_LSB = 0.1
-# Block-mean steps below this are simulator noise, not a decay that can be
-# fitted. Settled codes of the whole chain scatter by up to 0.004 ps from
-# block to block at the chosen step.
-SETTLE_FLOOR_LSB = 0.005
+# Block-mean steps below this are under a third of the reading's measured
+# accuracy (0.035 LSB against the reference run), so their ratio is noise.
+# Such steps are bounded as if the slowest mode of the chain were decaying,
+# the bias filter's 22 ns, which gives 0.86 a block of four periods.
+SETTLE_FLOOR_LSB = 0.01
+SETTLE_SLOWEST_RATIO = 0.9
 SETTLE_BLOCKS = 4
 PERIOD_SLACK = 0.1                  # edge spacing allowed off one period
 FINAL_PERIODS = 4                   # start-up: final phase from the last periods
@@ -179,17 +181,28 @@ def remainder_lsb(means):
     after the last block is D3 q/(1 - q). The block before the last three
     must show the same kind of decay, and the larger of the two ratios is
     used, because two modes of opposite sign can stall the means for one
-    block and fake a fast decay. Steps under SETTLE_FLOOR_LSB are read as
-    settled when the last two are; a step under the floor followed by a
-    larger one, a ratio of 1 or more (no decay) and a negative ratio (an
-    oscillation) all give None, so none of them passes.
+    block and fake a fast decay. A step under SETTLE_FLOOR_LSB has no
+    readable ratio, so it is bounded with SETTLE_SLOWEST_RATIO, and a last
+    step under the floor after a larger one also keeps the decay that the
+    larger one showed. A step under the floor followed by a larger one, a
+    ratio of 1 or more (no decay) and a negative ratio (an oscillation) all
+    give None, so none of them passes.
     """
     values = [value / NOMINAL_LSB_PS for value in means]
     steps = [later - earlier for earlier, later in zip(values, values[1:])]
     if len(steps) != SETTLE_BLOCKS - 1:
         raise ValueError(f"the settle check takes {SETTLE_BLOCKS} block means, not {len(means)}")
-    if all(abs(step) < SETTLE_FLOOR_LSB for step in steps[-2:]):
-        return max(abs(step) for step in steps[-2:])
+    slowest = SETTLE_SLOWEST_RATIO / (1 - SETTLE_SLOWEST_RATIO)
+    first, second, last = steps
+    if abs(second) < SETTLE_FLOOR_LSB and abs(last) < SETTLE_FLOOR_LSB:
+        return slowest * max(abs(second), abs(last))
+    if abs(last) < SETTLE_FLOOR_LSB:
+        if abs(first) < SETTLE_FLOOR_LSB:
+            return None
+        ratio = second / first
+        if not 0 <= ratio < 1:
+            return None
+        return max(slowest * abs(last), abs(second) * ratio * ratio / (1 - ratio))
     ratios = []
     for earlier, later in zip(steps, steps[1:]):
         if abs(earlier) < SETTLE_FLOOR_LSB:
@@ -198,7 +211,7 @@ def remainder_lsb(means):
     if min(ratios) < 0 or max(ratios) >= 1:
         return None
     ratio = max(ratios)
-    return abs(steps[-1]) * ratio / (1 - ratio)
+    return abs(last) * ratio / (1 - ratio)
 
 
 # -----------------------------------------------------------------------------
