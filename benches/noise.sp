@@ -19,6 +19,9 @@ noise  added jitter of the chain at its crossing state
 .param trim  = 0
 .param run   = 0
 
+* the balanced chain sits at its trip point, which needs more Newton steps
+.option itl1=1000 itl6=1000
+
 vdd    vdd      0  {vdd}
 vhold  hold_src 0  {vdd/2}
 iiref  0        iref_src  62.5u
