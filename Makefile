@@ -38,7 +38,7 @@ CROSSED_BENCHES = dac_dc stability loads d2s_delay
 
 crossings: deps stimuli
 	signoff sim crossings/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
-	    -j 4 --out build/crossings
+	    -j 8 --out build/crossings
 
 # -----------------------------------------------------------------------------
 # Transient accuracy

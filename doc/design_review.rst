@@ -218,72 +218,70 @@ stretch finding touches a stretch row only.
      - Balanced crossing state found by bisection (failure note 4.8).
      - Stretch row ``jitter``.
 
-3. First measurements
-=====================
+3. Measurements
+===============
 
-The figures below come from the schematic at tt unless they name another
-corner, and each names the run that made it.
+The figures below come from the schematic of the second revision, in the
+signoff run recorded in the README, unless they name another run.
 
-3.1 Code steps and settling (R1)
---------------------------------
+3.1 Settled readings (R1, D4)
+-----------------------------
 
-Stepping the codes 100 ps after a rising crossing of cki does not leave the
-loads on their new steady waveform. A step moves the tail voltages, and the
-charge this takes leaves through whichever pair device conducts; at 100 ps
-the two pairs point to opposite outputs, so the charge of both tails adds
-in the load, and the converter's coupling turns the decaying load error
-into a slower tail of the opposite sign. In scratch runs of ``whole`` at tt
-with 12 settle periods, code 112 read twice differed by 11.2 LSB with the
-step at 100 ps and by 1.0 LSB at 300 ps, where both pairs point the same
-way. The decks keep the plan's step time with longer windows (30 lead
-periods, 16 settle periods, 24 after a step of more than 16 codes), and the
-rows ``repeat_*`` report what is left. The plan's step time assumes a DAC
-that switches at once; with the code inverters, switch gate charge and tail
-nodes the clean point lies near 320 ps (mod 400 ps) at tt, and a switch
-drive of equal delay for every unit brings the error of a 63-code step
-under 5 ps there (failure notes 1.3, 4.1 and 4.3). Neither is in the
-signed-off tree yet.
+Every code of the phase decks is simulated from its own operating point,
+with the clocks balanced and started where that code's load waveform
+crosses its middle, for 32 periods. The error left in the last block of
+four periods is at most 0.085 LSB (``whole`` at ss_hot), 0.009 LSB
+(``carry``) and 0.090 LSB (``mismatch``, 30 draws). A code step is no
+longer part of any static reading. The step bench records what a step
+leaves one period later (failure note 1.6), up to 40 LSB after the step 0
+to 127 at ff_cold, so the settling after a step is a datasheet figure.
 
-3.2 Interpolator law, tail and neutralization (R6, R7, C2)
-----------------------------------------------------------
+3.2 Interpolator law, tail and neutralization (R6, R7, C2, F3)
+--------------------------------------------------------------
 
-In a tt sweep of codes 0 to 40 on the schematic (``benches/interp_sweep.sp``,
-pi_interp with ideal tail currents and 50 fF of tail capacitance, codes held
-one at a time, run by hand in a scratch folder), the
-excursion of the weaker tail grows from 3.5 mV at code 0 to 54 mV at code
-16 and 85 mV at code 40, against 102 mV for a conducting pair. The phase
-error of those codes against the line through codes 0 and 127 is 0 at
-codes 0 to 3, +0.38 LSB at 8, +2.12 at 16, +2.78 at 20, +1.84 at 32 and
-+0.65 at 40. Raising the bench tail capacitance from 20 to 100 fF raised
-the INL from 2.04 to 2.90 LSB, and the DAC presents 100 to 175 fF a tail
-(the pair adds about 170 fF), so C2 holds: the bow grows with tail
-capacitance. ``interp_law`` gives INL of 2.12, 2.35, 2.22 and 2.14 LSB at
-tt, ss_cold, ss_hot and ff_cold with ideal tails, over the plan's budget.
+With the real DAC and pi_bias (``interp_law``), the law reads 2.20, 1.98,
+2.77 and 2.46 LSB of INL at tt, ss_cold, ss_hot and ff_cold, an S shape
+with about +2 LSB at codes 16 to 32. A lower clock swing helped (3.05 LSB
+at 0.4 V, 2.20 LSB at 0.25 V, tt), pair size and the code-dependent tail
+capacitance hardly moved it, and a fixed capacitance on the tails made it
+worse (failure notes 2.13 and 2.14). The neutralization residue of an idle
+pair with the new loads is 0.07 mV peak to peak at tt and 0.09 mV at
+ff_cold (scratch runs). The carries 0 to 1 through 3 to 4 read -0.070 to
+-0.073 LSB at tt in the whole chain.
 
-The neutralization residue of an idle pair with cki toggling is 0.026 mV
-peak to peak at tt with the cross-coupled dummies and 2.46 mV without
-them, and 0.018 to 0.037 mV at the other corners. Without the dummies the
-law reads 6.9 LSB of INL at tt.
+3.3 Converter, duty and offset (R3, R4, R11, F1, F2)
+----------------------------------------------------
 
-3.3 Converter pole, operating point and duty (R3, R4, R11, C1, C4)
-------------------------------------------------------------------
+The DC-coupled limiter toggles at every corner, and ckout rests low with
+no edge while the clocks are still. Its code-dependent delay
+(``d2s_delay``) is 2.98, 3.27, 6.56 and 1.99 LSB at tt, ss_cold, ss_hot and
+ff_cold, far above the 0.4 LSB aimed at, and it sets most of the whole
+chain's INL (2.47, 2.94, 5.45 and 1.39 LSB). The output stage's pair runs
+at Vgs 0.626 V against Vth 0.507 V at ss_cold, in moderate inversion
+(first limiter version, failure note 3.9). The input offset is 1.72 mV
+sigma over 30 draws at tt (``d2s_ac``), and the duty over 30 draws of the
+whole chain spans 42.8 to 59.0% (row ``duty_mismatch``, open).
 
-The converter's equivalent pole is far from 15 ps. Self-biased inverter
-stages at their trip point have about 9.1 GHz of gain-bandwidth at tt and
-2.3 GHz at ss_cold. With a resistive preamp ahead of the coupling
-(``d2s_ac``), the gain at 1.25 GHz is 38.2 dB at tt and 7.75 dB at ss_cold,
-the delay from the input crossing to the falling ckout edge about 520 ps at
-tt, and the delay differs by 28.6 ps between code 0 and code 64
-(``d2s_tran`` with the interpolator's load emulated), most of it in the
-inverter stages. At ss_cold the inverter stages sit at 0.551 V with vdd at
-1.08 V and the stage NMOS (Vth 0.529 V) runs in weak inversion; ckout does
-not toggle at ss_cold or ss_hot (R11 holds). The coupling time constant is
-7.6 ns at tt and 9.4 ns at wcs.
+The time-offset budget, term by term at tt, reads as follows.
 
-A duty loop with an activity detector (open while the clocks are still, so
-that it could neither oscillate nor wind up, C4) gave 48.3 to 48.8% at tt,
-but after every code step it moved the falling edge while it settled over
-100 ns, so it was removed.
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Figure
+     - Time offset, sigma
+   * - Converter
+     - 1.72 mV over 0.38 to 0.46 mV/ps
+     - 3.7 to 4.5 ps
+   * - Bleed mismatch
+     - 0.6 uA times 3.9 ns over 1 mA
+     - 2.3 ps
+   * - rsil mismatch
+     - 0.062% of 0.19 V (scratch run, 30 draws)
+     - 0.24 ps
+   * - Sum of squares
+     -
+     - 4.4 to 5.1 ps, against 3.5 ps
 
 3.4 DAC unit (R5)
 -----------------
@@ -294,9 +292,17 @@ ss_cold, so the 3 sigma DNL at 63 to 64 is near 0.46 LSB against 1 LSB. The
 total is 999.75 uA at tt and spreads by 3 uA over the corners, and the
 stack needs 0.33 V at ss_cold.
 
-3.5 Simulation rate (R8)
-------------------------
+3.5 Simulation rate (R8, D5, F5)
+--------------------------------
 
-The whole chain simulates at about 5 s of one core for each ns at tt (a
-131 ns run of ``whole`` took 10 to 11 minutes). The core alone, with an ideal
-probe in place of the converter, runs at about 2.2 s/ns.
+At a maximum step of 1.5 ps the whole chain simulates at about 4 s of one
+core for each simulated ns at tt with every core busy. On the first cut
+this step read every code within 0.035 LSB of a 0.25 ps reference run
+(``make accuracy``), a 2 ps step 0.060 LSB, and a free step 10 LSB. The
+comparison has not been repeated on the second revision. A whole CI run
+takes about 52 minutes on 8 cores.
+
+3.6 Crossed corners
+-------------------
+
+CROSSED

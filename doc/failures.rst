@@ -219,6 +219,25 @@ predicts. Recorded attempts at tt: a clock swing of 0.25, 0.3 and 0.4 V a
 leg gave 2.20, 2.32 and 3.05 LSB, so the swing is 0.25 V; a pair length of
 0.3 um gave 1.98 LSB (scratch run, tt only).
 
+2.14 Pair size and tail capacitance move the law little
+-------------------------------------------------------
+
+A third attempt on the law (``interp_law``, scratch trials at tt) gave the
+following INL: pairs of 48 um by 0.3 um, 2.06 LSB; 40 um by 0.25 um,
+2.04 LSB; 60 um by 0.3 um, 1.98 LSB; DAC cascodes of 2 um fingers at
+0.25 um, which cut the conducting tail from 1002 to 800 fF, 2.23 LSB; a
+fixed 150 fF cap_cmim on each tail, 2.89 LSB. So the code-dependent part of
+the tail capacitance buys nothing, while the fixed part, seen by the weak
+pair, drives the hump at codes 16 to 48. The 60 um by 0.3 um pair read
+1.98, 1.80, 2.41 and 2.30 LSB at the four corners, but its ss_hot reading
+did not settle within the bench's windows (0.159 LSB). The whole-chain
+INL at tt has the opposite sign at those codes (-2.47 LSB at code 48,
+``whole``), so a smaller law hump alone was not expected to lower it, and
+the 0.35 um pair is kept. The trial was not run in the whole chain. A bleed device of 2 um length lost
+output resistance, because its headroom at ff_cold (138 mV) shrank, and the
+same headroom rules out a bleed cascode. Narrower DAC switches, which
+target the idle tail's junction, were not run.
+
 3. Converter and buffers
 ========================
 

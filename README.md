@@ -20,57 +20,96 @@ code is a static pin bus.
 
 ## 1. Status
 
-This is the first cut: every block is transistors and kit passives, drawn in
-no layout yet. Sign-off uses the `signoff` command, which this project needs
-and does not contain; only a run whose last line is `SIGNOFF PASS` is signed
-off. Every row that is not met yet, and every part that is not built yet
-(layout, model, error budget, datasheet), stands in `signoff/pending`, which
-CI prints.
+This is the second revision, on transistors and kit passives, drawn in no
+layout yet. PMOS bleed sources carry most of the load current, so the rsil
+loads can be large and the crossing slope rises to about 0.4 mV/ps, and the
+converter is a DC-coupled limiter of rppd-loaded NMOS stages with a PMOS
+mirror stage behind it and no loop. Sign-off uses the `signoff` command,
+which this project needs and does not contain; only a run whose last line is
+`SIGNOFF PASS` is signed off. Every row that is not met yet, and every part
+that is not built yet (layout, model, error budget, datasheet), stands in
+`signoff/pending`, which CI prints.
 
-## 2. Results
+## 2. Ports
+
+The top cell `pi_top` has the following ports. The benches drive every
+input through 50 ohm with finite edges.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V, -20 to 105 C |
+| iref | input | 62.5 uA into the pin, 1 ns rise |
+| cki_p, cki_n | input | in-phase clock, 1.25 GHz, CML legs between vdd and vdd - 0.25 V, 40 ps 20-80% edges |
+| ckq_p, ckq_n | input | quadrature clock, the same levels, lagging cki by 200 ps |
+| code[6:0] | input | static binary code at rail levels, code[6] is the MSB |
+| ckout | output | rail-to-rail sampling clock into the gate of the track-and-hold switch |
+
+The phase of a code is the falling edge of ckout at vdd/2 against the rising
+zero crossing of cki_p - cki_n at the bench source. With the clocks still,
+ckout rests low, so the switch is off.
+
+## 3. Results
 
 All figures come from the schematic (no layout is drawn yet), in one
-`signoff run signoff/pi.toml` of this first cut on 8 cores. A dash means that
-ckout does not toggle there, so the bench gives no figure.
+`signoff run signoff/pi.toml` of the second revision on 8 cores. Each code
+is simulated from its own operating point, and a reading counts only when
+its settle check bounds the error left in it under 0.1 LSB. The mismatch
+figures were read again by `tools/phase.py` from that run's waveforms after
+its settle floor was raised to 0.01 LSB (failure note 4.5).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| lsb, mean step (ps) | 1.516 to 1.609 | 1.573 | | | | met |
-| span (ps) | 190 to 206 | 199.8 | - | - | 199.9 | open |
-| inl (LSB) | at most 2.5 | 27.1 | - | - | 10.9 | open |
-| dnl_carry_1 / _2 / _4 / _8 (LSB) | within 0.5 | -2.77 / -0.503 / 0.033 / -0.364 | | | | _4 and _8 met |
-| dnl_carry_16 / _32 / _64 (LSB) | within 0.5 | -1.47 / -5.67 / -15.8 | | | | open |
-| dnl_mismatch, 30 draws (LSB) | within 1 | 12 draws -53 to -14, 18 without edges | | | | open |
-| edge_rise / edge_fall (ps) | at most 45 | 25.0 / 23.1 | - | - | 17.1 / 15.3 | open |
-| duty (%) | 47 to 53 | 49.5 to 55.7 | - | - | 49.9 to 51.7 | open |
-| power (mW) | at most 4 | 2.40 | | | | met |
-| startup, settle_ns (ns) | at most 200 | 90.7 | - | - | 63.3 | open |
-| jitter, stretch (ps) | at most 0.3 | not measured | | | | stretch |
+| lsb, mean step (ps) | 1.516 to 1.609 | 1.564 | | | | met |
+| span (ps) | 190 to 206 | 198.60 | 198.66 | 198.71 | 198.53 | met |
+| inl (LSB) | at most 2.5 | 2.47 | 2.94 | 5.45 | 1.39 | open |
+| inl_stretch (LSB) | at most 1 | 2.47 | 2.94 | 5.45 | 1.39 | stretch |
+| dnl_carry_1 / 2 / 4 / 8 (LSB) | within 0.5 | -0.070 / -0.070 / -0.073 / -0.075 | | | | met |
+| dnl_carry_16 / 32 / 64 (LSB) | within 0.5 | -0.071 / -0.043 / +0.051 | | | | met |
+| dnl_mismatch, 30 draws (LSB) | within 1 | -0.317 to +0.382 | | | | met |
+| edge_rise (ps) | at most 45 | 20.98 | 29.83 | 32.65 | 14.54 | met |
+| edge_fall (ps) | at most 45 | 18.22 | 26.37 | 28.83 | 12.61 | met |
+| duty (%) | 47 to 53 | 51.09 to 51.15 | 48.76 to 48.84 | 48.50 to 49.20 | 51.28 to 51.29 | met |
+| power (mW) | at most 4 | 3.34 | | | | met |
+| startup, settle_ns (ns) | at most 200 | 29.8 | 49.9 | 90.0 | 21.7 | met |
+| stability, margin_deg | at least 45 | 124.7 | 114.1 | 133.0 | 121.2 | met |
+| jitter, stretch (ps) | at most 0.3 | 1.81 | 2.08 | 2.07 | 1.97 | stretch |
 | model rows and agree | | no model yet | | | | open |
 
 The rows of the project's own configuration give the following.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| repeat_whole, code 112 read twice (LSB) | at most 0.1 | 10.8 at tt, 3.8 at ff_cold | open |
-| repeat_carry, code 63 read twice (LSB) | at most 0.1 | 20.9 at tt | open |
-| repeat_mismatch (LSB) | at most 0.1 | 16.9 to 59.2 | open |
-| duty_mismatch (%) | 47 to 53 | 6.4 to 90.9 | open |
-| still_toggles (edges) | 0 | 0, but 1 at ff_cold | open |
+| settle_whole (LSB) | at most 0.1 | 0.015, 0.023, 0.085, 0.005 at the four corners | met |
+| settle_carry (LSB) | at most 0.1 | 0.009 at tt | met |
+| settle_mismatch (LSB) | at most 0.1 | at most 0.090 over 30 draws | met |
+| duty_mismatch (%) | 47 to 53 | 42.8 to 59.0 over 30 draws | open |
+| still_toggles (edges) | 0 | 0 at every corner | met |
+| d2s_code_delay (LSB) | at most 0.4 | 2.98, 3.27, 6.56, 1.99 | open |
+| d2s_settle (LSB) | at most 0.1 | 0.016, 0.015, 0.021, 0.045 | met |
+| d2s_duty (%) | 47 to 53 | 51.11, 48.73, 49.45, 51.24 | met |
+| d2s_rise / d2s_fall (ps) | at most 45 | 20.8 / 18.1 at tt, 32.5 / 28.7 at ss_hot | met |
 
-With the clocks held still after the supply ramp, the IP draws 1850 uA at
-tt with ckout parked high (1416 uA at ss_cold, 1520 uA at ss_hot and
-2666 uA at ff_cold, from the startup bench). The main open problems are the
-converter, which is too slow at the slow corners and bends the law by about
-28 ps between the end codes and mid-scale, and the charge that a code step
-injects into the integrating loads. Both are described in
-`doc/failures.rst` and `doc/design_review.rst`.
+With the clocks held still after the supply ramp, the IP draws 2.69 mA at
+tt (2.67 mA at ss_cold, 2.48 mA at ss_hot and 3.13 mA at ff_cold), and
+ckout rests at 0 V with no edge (``startup``). The main open problems are
+the converter's code-dependent delay, which bends the law by up to 6.6 LSB
+at ss_hot, the law itself (about 2 LSB against the 1.2 LSB budgeted), and
+the duty cycle over mismatch. They are described in `doc/failures.rst` and
+`doc/design_review.rst`.
 
-A whole CI run took about 60 minutes on 8 cores (the spec check 46 minutes,
-the planted fault 12, the tests under a minute). The whole chain simulates
-at about 5 s of one core for each simulated ns at tt.
+The crossed corners (slow and cold on fast passives, fast and hot at low
+supply on slow passives, sf and fs, and typical at 1.32 V and 105 C) run
+the shortest bench of each block by `make crossings`, outside CI. Their
+results are in `doc/design_review.rst`, section 3.6.
 
-## 3. Use
+The whole CI run took about 52 minutes on 8 cores (the spec check 49
+minutes, the planted fault 1.5 minutes, the tests under two minutes). The
+whole chain simulates at about 4 s of one core for each simulated ns at tt
+with every core busy, at a maximum step of 1.5 ps, which read every code
+within 0.035 LSB of a 0.25 ps reference run on the first cut's circuits
+(`make accuracy`).
+
+## 4. Use
 
 Two commands do all set-up from a fresh clone.
 
@@ -82,11 +121,19 @@ Two commands do all set-up from a fresh clone.
 `make bench BENCH=carry CORNER=ss_cold` runs one bench at one corner. Both
 commands install the Python packages of `requirements.txt` (numpy, pytest)
 first. They need ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, `signoff`
-and GNU make on the machine. `.ci/run` installs make where it is missing,
-prints `signoff/pending`, checks that the generated stimulus files are
-fresh, and runs `make test`.
+and GNU make on the machine. `.ci/run` installs make, python3 and pip where
+they are missing, prints `signoff/pending`, checks that the generated
+stimulus files are fresh, and runs `make test`.
 
-## 4. Files
+Three targets run outside CI, and their results are recorded in the docs.
+
+| Command | What it does |
+|---|---|
+| `make step` | settling time to 0.5 LSB after the steps 0 to 127 and 63 to 64, at the four corners |
+| `make crossings` | the shortest bench of each block at the five crossed corners of `crossings/crossed.toml` |
+| `make accuracy` | the whole deck at tt under candidate time steps against a 0.25 ps reference |
+
+## 5. Files
 
 The repository is laid out as follows.
 
@@ -94,8 +141,9 @@ The repository is laid out as follows.
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE |
 | `benches/` | ngspice decks; `stimulus_*.inc` are generated by `tools/schedule.py` |
-| `tools/phase.py` | phase, DNL, INL, edges, duty, power and start-up figures from a deck's waveforms |
-| `tools/schedule.py` | code windows and stimulus of the phase decks |
+| `tools/phase.py` | phase, settle check, DNL, INL, edges, duty, power and start-up figures from a deck's waveforms |
+| `tools/schedule.py` | start phase, run length and stimulus of the phase decks |
 | `tests/` | tests of the tools; `cases/` holds inputs written for them, `faults/` the planted faults |
-| `signoff/` | `pi.toml`, the locked `pi.limits.toml`, and `pending` |
+| `signoff/` | `pi.toml`, the locked `pi.limits.toml` and `pi_core.limits.toml`, and `pending` |
+| `crossings/` | the configuration of the crossed corners |
 | `doc/` | design review, failure notes |
