@@ -305,4 +305,57 @@ takes about 52 minutes on 8 cores.
 3.6 Crossed corners
 -------------------
 
-CROSSED
+``make crossings`` ran the shortest bench of each block once at five
+crossed corners: ss at 1.08 V and -20 C on fast passives
+(ss_cold_fastpass), ff at 1.08 V and 105 C on slow passives (ff_hot_low),
+sf and fs at 1.2 V and 27 C, and tt at 1.32 V and 105 C (tt_hot_high).
+Every block works at each of them. The table gives the main figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reference loop margin
+     - Load tau, common mode
+     - Converter code delay
+     - Duty behind the converter
+     - DAC total
+   * - ss_cold_fastpass
+     - 123.1 deg
+     - 2.65 ns, 0.934 V
+     - 2.53 LSB
+     - 47.90%
+     - 997.6 uA
+   * - ff_hot_low
+     - 133.2 deg
+     - 5.08 ns, 0.855 V
+     - 5.08 LSB
+     - 52.20%
+     - 1004.7 uA
+   * - sf
+     - 125.0 deg
+     - 3.76 ns, 1.023 V
+     - 3.05 LSB
+     - 50.87%
+     - 999.2 uA
+   * - fs
+     - 124.3 deg
+     - 3.79 ns, 1.018 V
+     - 2.90 LSB
+     - 51.04%
+     - 1000.3 uA
+   * - tt_hot_high
+     - 135.3 deg
+     - 4.33 ns, 1.113 V
+     - 3.78 LSB
+     - 52.20%
+     - 1001.3 uA
+
+The converter's code-dependent delay misses its 0.4 LSB row there as it
+does at the four locked corners (pending row ``d2s_code_delay``). The load
+time constant stays above 2.5 ns and the common mode above 0.84 V at every
+crossing, and the converter's edges stay under 29 ps. ``dac_dc`` reads a
+cascode margin of -47 mV at ff_hot_low and tt_hot_high, because the bench
+holds both tails at a fixed 0.38 V, while the tails of the running core sit
+at 0.48 V or more at 105 C; the whole chain was not run at the crossed
+corners.
