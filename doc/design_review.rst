@@ -298,9 +298,12 @@ stack needs 0.33 V at ss_cold.
 At a maximum step of 1.5 ps the whole chain simulates at about 4 s of one
 core for each simulated ns at tt with every core busy. On the first cut
 this step read every code within 0.035 LSB of a 0.25 ps reference run
-(``make accuracy``), a 2 ps step 0.060 LSB, and a free step 10 LSB. The
-comparison has not been repeated on the second revision. A whole CI run
-takes about 52 minutes on 8 cores.
+(``make accuracy``), a 2 ps step 0.060 LSB, and a free step 10 LSB. On
+the second revision, with 24 periods a code, the 1.5 ps step reads codes 0,
+16, 32 and 48 within 0.048, 0.012, 0.045 and 0.072 LSB of the reference,
+which stopped at the bench's 25-minute limit after code 48, so the 0.05 LSB
+aimed at is missed at code 48. A whole CI run takes about 52 minutes on
+8 cores.
 
 3.6 Crossed corners
 -------------------

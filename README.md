@@ -105,9 +105,13 @@ results are in `doc/design_review.rst`, section 3.6.
 The whole CI run took about 52 minutes on 8 cores (the spec check 49
 minutes, the planted fault 1.5 minutes, the tests under two minutes). The
 whole chain simulates at about 4 s of one core for each simulated ns at tt
-with every core busy, at a maximum step of 1.5 ps, which read every code
-within 0.035 LSB of a 0.25 ps reference run on the first cut's circuits
-(`make accuracy`).
+with every core busy, at a maximum step of 1.5 ps. On the first cut's
+circuits that step read every code within 0.035 LSB of a 0.25 ps reference
+run (`make accuracy`); on this revision it reads codes 0, 16, 32 and 48
+within 0.048, 0.012, 0.045 and 0.072 LSB of the reference (24 periods at
+tt, the reference stopping at its 25-minute limit after code 48). The INL
+of 2.47 LSB at tt therefore lies within the measured step error of its
+limit.
 
 ## 4. Use
 
