@@ -454,7 +454,10 @@ deck at tt, 8 periods a code, first cut), a free step misread a code by
 ngspice keeps one maximum step through a transient, so the start-up deck
 cannot free the step during its supply ramp and runs the whole ramp at
 2 ps. The reltol of a deck is overridden by the configuration's option
-line, which comes first.
+line, which comes first. On the second revision the same 1.5 ps step reads
+code 48 0.072 LSB off the reference (24 periods at tt), over the 0.05 LSB
+aimed at, and the reference run of the whole deck does not finish within
+the bench's 25 minutes (it stopped after code 48).
 
 4.7 The start-up ramp was too short
 -----------------------------------
