@@ -230,8 +230,10 @@ signoff run recorded in the README, unless they name another run.
 Every code of the phase decks is simulated from its own operating point,
 with the clocks balanced and started where that code's load waveform
 crosses its middle, for 32 periods. The error left in the last block of
-four periods is at most 0.085 LSB (``whole`` at ss_hot), 0.009 LSB
-(``carry``) and 0.090 LSB (``mismatch``, 30 draws). A code step is no
+four periods is at most 0.085 LSB (``whole`` at ss_hot), 0.078 LSB
+(``carry``) and 0.090 LSB (``mismatch``, 30 draws). Most of these bounds
+come from steps under the 0.01 LSB floor, read as if the slowest mode of
+the chain were decaying. A code step is no
 longer part of any static reading. The step bench records what a step
 leaves one period later (failure note 1.6), up to 40 LSB after the step 0
 to 127 at ff_cold, so the settling after a step is a datasheet figure.
@@ -302,7 +304,7 @@ this step read every code within 0.035 LSB of a 0.25 ps reference run
 the second revision, with 24 periods a code, the 1.5 ps step reads codes 0,
 16, 32 and 48 within 0.048, 0.012, 0.045 and 0.072 LSB of the reference,
 which stopped at the bench's 25-minute limit after code 48, so the 0.05 LSB
-aimed at is missed at code 48. A whole CI run takes about 52 minutes on
+aimed at is missed at code 48. A whole CI run takes about 45 minutes on
 8 cores.
 
 3.6 Crossed corners

@@ -427,9 +427,9 @@ bit 6 switched about 17 ps after bit 0.
 Read from its own operating point, code 0 of the first cut at tt still had
 0.12 LSB left after 76 periods, because the converter's AC coupling and
 bias started from the balanced state with a mode of about 0.93 a period.
-The DC-coupled converter of the second revision has no such node. The
-whole chain at tt now leaves at most 0.023 LSB after 32 periods
-(``whole``, schematic).
+The DC-coupled converter of the second revision has no such node. In the
+whole chain at tt the block means of every code change by under 0.25 ps
+between the last blocks of a 32-period run (``whole``, schematic).
 
 4.5 Each code now runs from its own operating point
 ---------------------------------------------------
@@ -440,9 +440,13 @@ A code step injects charge that no step time removes at every corner
 balanced, and started where its steady load waveform crosses its middle.
 The settle check replaces the re-read codes: from the last block means of
 four periods each it bounds what is left by the geometric remainder, and a
-code whose means do not decay gives no reading. Steps under 0.005 LSB are
-taken as settled, because settled codes scatter by up to 0.004 ps from
-block to block at the chosen step.
+code whose means do not decay gives no reading. At first, steps under
+0.002 LSB counted as settled, and two mismatch draws lost their code 127
+reading, whose means moved by 0.004 to 0.008 LSB a block with no clean
+ratio. Such steps lie under a third of the reading's measured accuracy, so
+steps under 0.01 LSB are now bounded as if the slowest mode of the chain
+(the bias filter, 0.86 a block) were decaying, which gives at most 0.09 LSB
+over the 30 draws.
 
 4.6 A free time step misreads the phase
 ---------------------------------------

@@ -50,12 +50,11 @@ ckout rests low, so the switch is off.
 
 ## 3. Results
 
-All figures come from the schematic (no layout is drawn yet), in one
-`signoff run signoff/pi.toml` of the second revision on 8 cores. Each code
-is simulated from its own operating point, and a reading counts only when
-its settle check bounds the error left in it under 0.1 LSB. The mismatch
-figures were read again by `tools/phase.py` from that run's waveforms after
-its settle floor was raised to 0.01 LSB (failure note 4.5).
+All figures come from the schematic (no layout is drawn yet), in the
+`signoff run signoff/pi.toml` of `.ci/run` in a clean clone of this
+revision on 8 cores. Each code is simulated from its own operating point,
+and a reading counts only when its settle check bounds the error left in it
+under 0.1 LSB.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -79,8 +78,8 @@ The rows of the project's own configuration give the following.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| settle_whole (LSB) | at most 0.1 | 0.015, 0.023, 0.085, 0.005 at the four corners | met |
-| settle_carry (LSB) | at most 0.1 | 0.009 at tt | met |
+| settle_whole (LSB) | at most 0.1 | 0.072, 0.075, 0.085, 0.072 at the four corners | met |
+| settle_carry (LSB) | at most 0.1 | 0.078 at tt | met |
 | settle_mismatch (LSB) | at most 0.1 | at most 0.090 over 30 draws | met |
 | duty_mismatch (%) | 47 to 53 | 42.8 to 59.0 over 30 draws | open |
 | still_toggles (edges) | 0 | 0 at every corner | met |
@@ -91,7 +90,7 @@ The rows of the project's own configuration give the following.
 
 With the clocks held still after the supply ramp, the IP draws 2.69 mA at
 tt (2.67 mA at ss_cold, 2.48 mA at ss_hot and 3.13 mA at ff_cold), and
-ckout rests at 0 V with no edge (``startup``). The main open problems are
+ckout rests at 0 V with no edge (`startup`). The main open problems are
 the converter's code-dependent delay, which bends the law by up to 6.6 LSB
 at ss_hot, the law itself (about 2 LSB against the 1.2 LSB budgeted), and
 the duty cycle over mismatch. They are described in `doc/failures.rst` and
@@ -102,8 +101,9 @@ supply on slow passives, sf and fs, and typical at 1.32 V and 105 C) run
 the shortest bench of each block by `make crossings`, outside CI. Their
 results are in `doc/design_review.rst`, section 3.6.
 
-The whole CI run took about 52 minutes on 8 cores (the spec check 49
-minutes, the planted fault 1.5 minutes, the tests under two minutes). The
+A whole `.ci/run` in a clean clone took 2726 s, about 45 minutes, on
+8 cores (the spec check 43 minutes, the planted fault 1.4 minutes, the
+tests under one minute), over the 30 minutes aimed at. The
 whole chain simulates at about 4 s of one core for each simulated ns at tt
 with every core busy, at a maximum step of 1.5 ps. On the first cut's
 circuits that step read every code within 0.035 LSB of a 0.25 ps reference
