@@ -3,9 +3,7 @@
 * d2s_delay.sp  code-dependent delay of converter and buffers
 * =============================================================================
 
-.include ../circuits/pi_d2s.sp
-.include ../circuits/pi_buf.sp
-.include th_load.sp
+.include d2s_load.inc
 
 * more Newton iterations for the operating point near the crossing
 .option itl1=1000 itl6=1000
@@ -32,25 +30,11 @@
 * -----------------------------------------------------------------------------
 * Emulated interpolator load
 * -----------------------------------------------------------------------------
-* rsil of about 1.9 kohm and cap_cmim of about 1.8 pF a side, which the
-* converter input raises to about 2 pF. Pair, DAC and bleed are bench current
-* sources, each folded by tanh over 20 mV near its rail, as the real devices
-* leave saturation there.
-
-vload vdd_load 0 {vdd}
-vconv vdd_conv 0 {vdd}
-vbuf  vdd_buf  0 {vdd}
-
-xrlp vdd_load in_p 0 rsil     w=2u  l=540u
-xrln vdd_load in_n 0 rsil     w=2u  l=540u
-xclp in_p     0      cap_cmim w=35u l=35u
-xcln in_n     0      cap_cmim w=35u l=35u
+* The load, bleed, converter and switch are in d2s_load.inc. Pair and DAC
+* are bench current sources, folded near their rails as the bleed is.
 
 * differential probe for the load time constant, idle in the transient
 iprobe in_n in_p dc 0 ac 1
-
-bbleedp vdd_load in_p i = {ibleed}*tanh((v(vdd_load) - v(in_p))/0.02)
-bbleedn vdd_load in_n i = {ibleed}*tanh((v(vdd_load) - v(in_n))/0.02)
 
 * Clock states, 1 with the pair steered to in_n. Both pairs start in that
 * state at tstart, where the steady waveform of the code crosses zero on a
@@ -66,17 +50,6 @@ vbal bal 0 pwl(0 1 {tstart-tedge/2} 1 {tstart+tedge/2} 0)
 
 bpairp in_p 0 i = {itail}*({wi}*(1 - v(sqi)) + {wq}*(1 - v(sqq)) + 0.50002*v(bal))*tanh(v(in_p)/0.02)
 bpairn in_n 0 i = {itail}*({wi}*v(sqi) + {wq}*v(sqq) - 0.5*v(bal))*tanh(v(in_n)/0.02)
-
-* -----------------------------------------------------------------------------
-* Converter, buffers and switch
-* -----------------------------------------------------------------------------
-
-xconv vdd_conv 0 in_p in_n d2s_out pi_d2s
-xbuf  vdd_buf  0 d2s_out ckout pi_buf
-xload ckout hold_in 0 th_load
-
-vhold hold_src 0 {vdd/2}
-rhold hold_src hold_in 50
 
 .save v(in_p) v(in_n) v(ckout) v(d2s_out) i(vconv) i(vbuf)
 

@@ -3,9 +3,7 @@
 * d2s_still.sp  still-clock state and recovery of converter and buffers
 * =============================================================================
 
-.include ../circuits/pi_d2s.sp
-.include ../circuits/pi_buf.sp
-.include th_load.sp
+.include d2s_load.inc
 
 * -----------------------------------------------------------------------------
 * Emulated load with the clocks held
@@ -24,34 +22,11 @@
 .param wq     = {(code + 0.5)/128}
 .param wi     = {1 - wq}
 
-vload vdd_load 0 {vdd}
-vconv vdd_conv 0 {vdd}
-vbuf  vdd_buf  0 {vdd}
-
-xrlp vdd_load in_p 0 rsil     w=2u  l=540u
-xrln vdd_load in_n 0 rsil     w=2u  l=540u
-xclp in_p     0      cap_cmim w=35u l=35u
-xcln in_n     0      cap_cmim w=35u l=35u
-
-bbleedp vdd_load in_p i = {ibleed}*tanh((v(vdd_load) - v(in_p))/0.02)
-bbleedn vdd_load in_n i = {ibleed}*tanh((v(vdd_load) - v(in_n))/0.02)
-
 vsqi sqi 0 pulse(0 1 {tstart} {tedge} {tedge} {period/2-tedge} {period})
 vsqq sqq 0 pulse(0 1 {tstart+200p} {tedge} {tedge} {period/2-tedge} {period})
 
 bpairp in_p 0 i = {itail}*({wi}*(1 - v(sqi)) + {wq}*(1 - v(sqq)))*tanh(v(in_p)/0.02)
 bpairn in_n 0 i = {itail}*({wi}*v(sqi) + {wq}*v(sqq))*tanh(v(in_n)/0.02)
-
-* -----------------------------------------------------------------------------
-* Converter, buffers and switch
-* -----------------------------------------------------------------------------
-
-xconv vdd_conv 0 in_p in_n d2s_out pi_d2s
-xbuf  vdd_buf  0 d2s_out ckout pi_buf
-xload ckout hold_in 0 th_load
-
-vhold hold_src 0 {vdd/2}
-rhold hold_src hold_in 50
 
 .save v(in_p) v(in_n) v(ckout) i(vconv) i(vbuf)
 
