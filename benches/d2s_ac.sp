@@ -3,6 +3,7 @@
 * d2s_ac.sp  converter bias, gain and noise at the crossing
 * =============================================================================
 
+.include ../circuits/pi_bias.sp
 .include ../circuits/pi_d2s.sp
 .include ../circuits/pi_buf.sp
 .include th_load.sp
@@ -20,6 +21,7 @@
 vload vdd_load 0 {vdd}
 vconv vdd_conv 0 {vdd}
 vbuf  vdd_buf  0 {vdd}
+vbias vdd_bias 0 {vdd}
 
 xrlc  vdd_load cm 0 rsil w=2u l=540u
 ibcm  vdd_load cm {ibleed}
@@ -30,10 +32,14 @@ einp  in_p 0 vol='v(cm) + 0.5*v(test)'
 einn  in_n 0 vol='v(cm) - 0.5*v(test)'
 
 * -----------------------------------------------------------------------------
-* Converter, buffers and switch
+* Bias, converter, buffers and switch
 * -----------------------------------------------------------------------------
 
-xconv vdd_conv 0 in_p in_n d2s_out pi_d2s
+iiref 0        iref_src 62.5u
+riref iref_src iref     50
+xbias vdd_bias 0 iref vbn vbc vbp pi_bias
+
+xconv vdd_conv 0 vbp in_p in_n d2s_out pi_d2s
 xbuf  vdd_buf  0 d2s_out ckout pi_buf
 xload ckout hold_in 0 th_load
 

@@ -5,8 +5,10 @@
 * converter input raises to about 2 pF. The bleed is a bench current source,
 * folded by tanh over 20 mV near its rail, as the real device leaves
 * saturation there. The deck adds the pair currents into in_p and in_n and
-* sets ibleed.
+* sets ibleed. pi_bias runs from its own supply and gives the converter its
+* tail reference (vbp).
 
+.include ../circuits/pi_bias.sp
 .include ../circuits/pi_d2s.sp
 .include ../circuits/pi_buf.sp
 .include th_load.sp
@@ -14,6 +16,7 @@
 vload vdd_load 0 {vdd}
 vconv vdd_conv 0 {vdd}
 vbuf  vdd_buf  0 {vdd}
+vbias vdd_bias 0 {vdd}
 
 xrlp vdd_load in_p 0 rsil     w=2u  l=540u
 xrln vdd_load in_n 0 rsil     w=2u  l=540u
@@ -24,10 +27,14 @@ bbleedp vdd_load in_p i = {ibleed}*tanh((v(vdd_load) - v(in_p))/0.02)
 bbleedn vdd_load in_n i = {ibleed}*tanh((v(vdd_load) - v(in_n))/0.02)
 
 * -----------------------------------------------------------------------------
-* Converter, buffers and switch
+* Bias, converter, buffers and switch
 * -----------------------------------------------------------------------------
 
-xconv vdd_conv 0 in_p in_n d2s_out pi_d2s
+iiref 0        iref_src 62.5u
+riref iref_src iref     50
+xbias vdd_bias 0 iref vbn vbc vbp pi_bias
+
+xconv vdd_conv 0 vbp in_p in_n d2s_out pi_d2s
 xbuf  vdd_buf  0 d2s_out ckout pi_buf
 xload ckout hold_in 0 th_load
 

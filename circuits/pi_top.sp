@@ -15,7 +15,7 @@
 xbias  vdd vss iref vbn vbc vbp                                pi_bias
 xcore  vdd vss vbn vbc vbp code0 code1 code2 code3 code4 code5 code6
 +      cki_p cki_n ckq_p ckq_n out_p out_n                     pi_core
-xd2s   vdd vss out_p out_n d2s_out                             pi_d2s
+xd2s   vdd vss vbp out_p out_n d2s_out                         pi_d2s
 xbuf   vdd vss d2s_out ckout                                   pi_buf
 
 * -----------------------------------------------------------------------------

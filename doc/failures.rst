@@ -362,6 +362,100 @@ capacitor on the reference holds it (0.009 LSB). A wide 8 um by 1 um mirror
 that would have held the current at ss_hot loaded the reference fourfold
 and failed the settle check at tt (0.225 LSB).
 
+3.12 Faster first stages and a tail reference from pi_bias
+---------------------------------------------------------
+
+This is the third recorded attempt on ``d2s_code_delay``. Crossing times
+taken at every stage output of the converter on the load of ``d2s_delay``
+(scratch runs, eight codes) showed where the error arises. At tt the first
+stage's drain node, half of whose 50 fF is the second stage's gate, turned
+the kinks before the crossing into -2.65 LSB at code 32 before the second
+stage. The kinks 25 to 50 ps after the crossing (codes 96 to 112) grew by
+about 0.5 LSB at every later stage, because the limiter is never driven
+into hard limiting. The last limiter output still ramps over about 100 ps
+on each side of its crossing, and the pairs of stages 3 to 5 stay linear
+over most of the swing. At ss_hot the mirror stage and the first inverter
+add about 2.5 LSB more at code 96, because the PMOS mirror turns off slowly.
+
+The converter now mirrors its tail reference from vbp of pi_bias through 16
+bleed fingers, so that its current follows the iref pin and no longer
+(vdd - Vgs)/R of an rppd resistor. pi_d2s gains the port vbp. The first
+stage has 16 tail units on 0.75 kohm (gain 3.3 at 6.0 GHz at tt, against
+3.6 at 2.9 GHz), the second stage five units on 1.8 kohm, and the third
+stage four units on 2.3 kohm. The mirror diode is 8 um wide against 6 um
+for the output device, and the first inverter's NMOS is 1 um. The following
+table compares ``d2s_delay`` before and after the change. Every other row of
+the bench holds at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code delay before
+     - Code delay after
+     - Converter current after
+     - Duty after
+   * - tt
+     - 2.98 LSB
+     - 2.40 LSB
+     - 1892 uA (1524 uA before)
+     - 50.4%
+   * - ss_cold
+     - 3.27 LSB
+     - 2.30 LSB
+     - 1682 uA
+     - 48.3%
+   * - ss_hot
+     - 6.56 LSB
+     - 4.53 LSB
+     - 1620 uA (1033 uA before)
+     - 48.5%
+   * - ff_cold
+     - 1.99 LSB
+     - 1.72 LSB
+     - 2055 uA
+     - 52.0%
+
+The row is still missed at every corner, and ss_hot still reads about twice
+tt although its current now falls by only 14%, because its stages run at
+lower mobility and the output stage adds most of the difference. The input offset
+rose from 1.72 to OFFSET mV sigma over 30 draws at tt (``d2s_ac``), because
+the first pair runs at a higher current density and lower gain. A second
+pair of 1 um2 a side (instead of 2 um2) read 2.97 mV, and the trials that
+brought the offset back to about 1.85 mV (a 4 um2 second pair, or a 96 um
+first pair) each added 0.2 to 0.4 LSB of code delay at tt.
+
+The other trials (scratch runs at tt unless noted) did no better:
+
+- A cascode with its gate at vdd on the first pair sat with its source at
+  0.49 V, because of the body effect, so the pair ran in triode and the
+  stage gain fell to 0.43.
+- A 32 um by 0.8 um first pair of the same area was slower (77 ps of group
+  delay against 72 ps) at a gain of 2.5.
+- Capacitors that neutralize the first pair's gate-drain capacitance added
+  as much capacitance to its drain node as they removed, and the group delay
+  at 1 GHz rose from 38 to 46 ps (20 fF) and 53 ps (40 fF).
+- Wider pairs in stages 3 to 5, which limit at a smaller input, loaded the
+  stage before them and read 3.37 LSB.
+- Smaller and faster stages 2 to 5 (2.25 mA in all) held the error at the
+  third stage to 0.83 LSB, but ckout read 4.67 LSB, because the output
+  stage, driven by a weaker fifth stage, added up to 4.7 LSB.
+- A smaller PMOS mirror and a first inverter with a higher trip point cut
+  ss_hot to 4.23 LSB, but took the duty cycle to 40.6% at tt and 29.8% at
+  ss_hot.
+
+A linear part whose impulse response has a spread sigma moves the crossing
+of code c by the slope change (2c/128 of the slope) times the part of the
+response that lies more than 1.56c ps beyond its mean. For a Gaussian
+response the worst code then reads about 0.001 sigma^2 ps (sigma in ps), so
+the 0.4 LSB of the row needs the converter to stay linear for no more than
+about 25 ps rms from its input to the stage where it limits, at every
+corner. The present chain stays linear for about four times that. Reaching
+the row needs a limiter that switches fully within a few tens of ps of the
+crossing. The resistive stages reach about 10 GHz of gain-bandwidth each,
+and the converter now draws about 0.37 mA more than before at tt, which
+leaves little of the 4 mW limit for faster stages.
+
 4. Benches
 ==========
 
