@@ -27,7 +27,7 @@ xcref vss   nref  vss   vss sg13_lv_nmos w=10u  l=10u   m=2
 * Its drain node holds the slowest pole of the chain, and a kink in the load
 * slope that arrives while this stage is linear moves the crossing by a
 * code-dependent amount, so the node is kept light. Sixteen units into
-* 0.75 kohm give a gain of about 3.3 at 6.0 GHz (tt).
+* 0.75 kohm give a gain of about 3.3 at 4.4 GHz (tt).
 
 xt1   tail1 nref  vss   vss sg13_lv_nmos w=2u   l=1u    m=16
 xm1p  o1n   in_p  tail1 vss sg13_lv_nmos w=64u  l=0.4u  ng=16

@@ -380,7 +380,7 @@ add about 2.5 LSB more at code 96, because the PMOS mirror turns off slowly.
 The converter now mirrors its tail reference from vbp of pi_bias through 16
 bleed fingers, so that its current follows the iref pin and no longer
 (vdd - Vgs)/R of an rppd resistor. pi_d2s gains the port vbp. The first
-stage has 16 tail units on 0.75 kohm (gain 3.3 at 6.0 GHz at tt, against
+stage has 16 tail units on 0.75 kohm (gain 3.3 at 4.4 GHz at tt, against
 3.6 at 2.9 GHz), the second stage five units on 1.8 kohm, and the third
 stage four units on 2.3 kohm. The mirror diode is 8 um wide against 6 um
 for the output device, and the first inverter's NMOS is 1 um. The following
@@ -418,12 +418,31 @@ the bench holds at every corner.
 
 The row is still missed at every corner, and ss_hot still reads about twice
 tt although its current now falls by only 14%, because its stages run at
-lower mobility and the output stage adds most of the difference. The input offset
-rose from 1.72 to OFFSET mV sigma over 30 draws at tt (``d2s_ac``), because
-the first pair runs at a higher current density and lower gain. A second
-pair of 1 um2 a side (instead of 2 um2) read 2.97 mV, and the trials that
-brought the offset back to about 1.85 mV (a 4 um2 second pair, or a 96 um
-first pair) each added 0.2 to 0.4 LSB of code delay at tt.
+lower mobility and the output stage adds most of the difference. The input
+offset rose from 1.72 to 2.15 mV sigma over 30 draws at tt (``d2s_ac``),
+because the first pair runs at a higher current density and lower gain. A
+second pair of 1 um2 a side (instead of 2 um2) read 2.97 mV, and the trials
+that brought the offset back to about 1.85 mV (a 4 um2 second pair, or a 96
+um first pair) each added 0.2 to 0.4 LSB of code delay at tt.
+
+The whole chain at tt (``whole``, schematic) now reads INL 1.52 LSB
+against 2.47 LSB, 3.78 mW of supply power against 3.34 mW, duty 50.3 to
+50.4% and a settle figure of 0.088 LSB (limit 0.1 LSB). The other corners of
+``whole`` were not run.
+
+The duty drift with code within one mismatch draw comes from the offset of
+the interpolator pairs, not from the converter. Scratch runs of
+``mismatch`` (two draws at tt, with and without 2 mV in series with the
+gate of the in-phase pair's positive device) moved the duty by +3.4% at
+code 0, +1.5% at codes 63 and 64 and +0.1% at code 127 in both draws, and
+the phase of code 0 by 13.7 ps. Each pair's offset therefore moves the duty
+by about 1.7% per mV at the codes where that pair carries the current, so
+code 0 follows the in-phase pair and code 127 the quadrature pair. The
+integrating load turns the small change of the pair's current pulse width
+into a differential level, which the crossing sees as a time offset about
+ten times larger. By comparison, 4 mV at the converter input moves the duty
+by 2.2% (0.55% per mV), and equally at codes 0 and 127 (48.2% at both
+against 50.4%, ``d2s_delay`` load, scratch run).
 
 The other trials (scratch runs at tt unless noted) did no better:
 
@@ -433,8 +452,9 @@ The other trials (scratch runs at tt unless noted) did no better:
 - A 32 um by 0.8 um first pair of the same area was slower (77 ps of group
   delay against 72 ps) at a gain of 2.5.
 - Capacitors that neutralize the first pair's gate-drain capacitance added
-  as much capacitance to its drain node as they removed, and the group delay
-  at 1 GHz rose from 38 to 46 ps (20 fF) and 53 ps (40 fF).
+  as much capacitance to its drain node as they removed. The group delay of
+  the first stage alone at 1 GHz rose from 38 to 46 ps (20 fF) and 53 ps
+  (40 fF).
 - Wider pairs in stages 3 to 5, which limit at a smaller input, loaded the
   stage before them and read 3.37 LSB.
 - Smaller and faster stages 2 to 5 (2.25 mA in all) held the error at the
