@@ -36,7 +36,7 @@ xr1p  vdd   o1p   vss   rppd             w=2u   l=5.8u
 xr1n  vdd   o1n   vss   rppd             w=2u   l=5.8u
 
 * The second stage's gate is half the load of o1, but a pair of 1 um2 a
-* side raised the offset from 1.7 to 3.0 mV sigma, so it keeps 2 um2. More
+* side read 3.0 mV of offset sigma against 2.15 mV, so it keeps 2 um2. More
 * current on a lower load keeps its own pole short.
 xt2   tail2 nref  vss   vss sg13_lv_nmos w=2u   l=1u    m=5
 xm2p  o2n   o1p   tail2 vss sg13_lv_nmos w=8u   l=0.25u ng=2
@@ -48,7 +48,7 @@ xr2n  vdd   o2n   vss   rppd             w=1u   l=7u
 * linear over most of the swing, so a slope kink that follows the crossing
 * by 25 to 50 ps (codes 96 to 112) still reaches the output stage. The third
 * stage is the largest of them, as its offset is divided by a gain of only
-* about 5.
+* about 7.
 xt3   tail3 nref  vss   vss sg13_lv_nmos w=2u   l=1u    m=4
 xm3p  o3n   o2p   tail3 vss sg13_lv_nmos w=4u   l=0.18u
 xm3n  o3p   o2n   tail3 vss sg13_lv_nmos w=4u   l=0.18u
