@@ -457,3 +457,99 @@ def test_startup_missing_file_fails(tmp_path, capsys):
     assert run("startup", tmp_path)[0] == 2
     assert "no such waveform file" in capsys.readouterr().err
 
+
+
+# -----------------------------------------------------------------------------
+# Core bench
+# -----------------------------------------------------------------------------
+
+def run_core(folder):
+    return run("core", folder)
+
+
+def test_core_reads_the_rising_zero_crossing(tmp_path):
+    waves.core_waves(tmp_path, bowed)
+    code, text = run_core(tmp_path)
+    assert code == 0
+    found = code_phases(text)
+    assert sorted(found) == schedule.codes("core")
+    for number, value in found.items():
+        assert value == pytest.approx(bowed(number), abs=0.01)
+    found = figures(text)
+    assert found["inl_lsb"] == [pytest.approx(0.8 * math.sin(math.pi * 64 / 127), abs=0.01)]
+    assert found["lsb_ps"] == [pytest.approx(LSB, abs=1e-4)]
+    assert found["settle_lsb"] == [pytest.approx(0.0, abs=0.002)]
+    for name in ("rise_ps", "fall_ps", "duty_pct"):
+        assert name not in found
+
+
+def test_core_keeps_the_sign_of_the_difference(tmp_path):
+    # Swapped legs turn the rising crossing into the falling one, 330 ps later.
+    waves.core_waves(tmp_path, bowed, swapped=True)
+    found = code_phases(run_core(tmp_path)[1])
+    for number, value in found.items():
+        expected = bowed(number) + 330.0
+        assert phase.wrap_near(value, expected) == pytest.approx(expected, abs=0.01)
+
+
+def test_core_inl_is_in_lsb_of_its_own_run(tmp_path):
+    # Twice the step and twice the bow in ps: the same INL in LSB, twice the LSB.
+    waves.core_waves(tmp_path, lambda code: OFFSET_PS + 2 * (bowed(code) - OFFSET_PS))
+    found = figures(run_core(tmp_path)[1])
+    assert found["lsb_ps"] == [pytest.approx(2 * LSB, abs=1e-4)]
+    assert found["inl_lsb"] == [pytest.approx(0.8 * math.sin(math.pi * 64 / 127), abs=0.01)]
+
+
+@pytest.mark.parametrize("worst", [32, 96])
+def test_core_worst_inl_in_both_orders(tmp_path, worst):
+    bend = {32: 1.1, 96: -1.1}
+    bend[worst] *= 2
+    waves.core_waves(tmp_path, lambda code: OFFSET_PS + LSB * (code + bend.get(code, 0.0)))
+    assert figures(run_core(tmp_path)[1])["inl_lsb"] == [pytest.approx(2.2, abs=0.01)]
+
+
+def test_core_unsettled_code_gives_no_inl(tmp_path):
+    amplitude = 0.4 / left_after_last_block(1.0, 0.9)
+    waves.core_waves(tmp_path, straight, decay=lambda code, period: amplitude * 0.9 ** period if code == 64 else 0.0)
+    code, text = run_core(tmp_path)
+    found = figures(text)
+    assert found["settle_lsb"] == [pytest.approx(0.4, rel=0.1)]
+    assert "inl_lsb" not in found
+    assert "inl_lsb not given: code 64 has not settled" in text
+
+
+def test_core_refuses_a_ckout_file(tmp_path):
+    waves.core_waves(tmp_path, straight)
+    waves.bench_waves(tmp_path, "whole", straight, codes=[64])
+    code, text = run_core(tmp_path)
+    assert code == 1
+    assert "code 64:" in text and "header is" in text
+    assert "inl_lsb" not in figures(text)
+
+
+@pytest.mark.parametrize("line, words", [
+    ("0.1e-9 0.9 0.9 abc 1.0 -2e-3", "not a row of numbers"),
+    ("0.1e-9 0.9 0.9 1.0 -2e-3", "expected 6 finite numbers"),
+])
+def test_core_garbled_file_fails(tmp_path, line, words):
+    waves.core_waves(tmp_path, straight)
+    path = tmp_path / schedule.wave_file(127)
+    rows = path.read_text().split("\n")
+    rows.insert(50, line)
+    path.write_text("\n".join(rows))
+    code, text = run_core(tmp_path)
+    assert code == 1
+    assert words in text
+    assert "inl_lsb" not in figures(text)
+
+
+def test_core_flat_difference_gives_no_reading(tmp_path):
+    waves.core_waves(tmp_path, straight)
+    path = tmp_path / schedule.wave_file(0)
+    data = phase.read_waves(path, phase.CORE_COLUMNS)
+    level = numpy.full_like(data.time_ps, 0.9)
+    waves.write_core(path, data.time_ps, level + 0.01, level, *waves.code_reference(data.time_ps, 0), data.supply)
+    code, text = run_core(tmp_path)
+    assert code == 1
+    assert "code 0: out_p - out_n rises through zero 0 times" in text
+    assert "inl_lsb" not in figures(text)

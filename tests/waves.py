@@ -5,7 +5,7 @@
 import numpy
 
 import schedule
-from phase import COLUMNS
+from phase import COLUMNS, CORE_COLUMNS
 
 VDD = 1.2
 STEP_PS = 2.0
@@ -93,3 +93,43 @@ def bench_waves(folder, bench, law, decay=None, codes=None, **options):
             extra["high_ps"] = high_of(code)
         code_run(folder / schedule.wave_file(code), code,
                  lambda period, code=code: law(code) + (decay(code, period) if decay else 0.0), **extra)
+
+
+# -----------------------------------------------------------------------------
+# Core bench
+# -----------------------------------------------------------------------------
+
+CORE_SWING_V = 0.2
+CORE_COMMON_V = 0.9
+
+
+def write_core(path, time_ps, out_p, out_n, positive, negative, supply):
+    rows = numpy.column_stack([time_ps * 1e-12, out_p, out_n, positive, negative, supply])
+    with open(path, "w") as stream:
+        stream.write(" ".join(CORE_COLUMNS) + "\n")
+        for row in rows:
+            stream.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def core_run(path, code, phase_of, high_ps=330.0, edge_ps=120.0, swapped=False, periods=schedule.RUN_PERIODS):
+    """One code's run of the core bench: out_p - out_n rises through zero phase_of(k) ps after cki.
+
+    The difference stays above zero for high_ps, so a reading of the wrong
+    edge or of the swapped difference lands high_ps off.
+    """
+    stop = schedule.stop_ps(periods)
+    time_ps = numpy.arange(0.0, stop + STEP_PS / 2, STEP_PS)
+    rises = numpy.array(list(fall_times(code, phase_of, periods).values()))
+    difference = (clock_out(time_ps, rises + high_ps, high_ps, edge_ps) / VDD - 0.5) * CORE_SWING_V
+    out_p, out_n = CORE_COMMON_V + difference / 2, CORE_COMMON_V - difference / 2
+    if swapped:
+        out_p, out_n = out_n, out_p
+    positive, negative = code_reference(time_ps, code)
+    write_core(path, time_ps, out_p, out_n, positive, negative, numpy.full_like(time_ps, -2e-3))
+
+
+def core_waves(folder, law, decay=None, codes=None, **options):
+    """Write wave_CODE.dat of every code of the core bench; code c rises law(c) ps after cki."""
+    for code in codes if codes is not None else schedule.codes("core"):
+        core_run(folder / schedule.wave_file(code), code,
+                 lambda period, code=code: law(code) + (decay(code, period) if decay else 0.0), **options)

@@ -6,7 +6,8 @@
 
 Each code of a phase deck runs from its own operating point and writes
 wave_CODE.dat. The phase of a code is the falling edge of ckout at vdd/2
-against the last rising zero crossing of cki_p - cki_n at the bench source.
+against the last rising zero crossing of cki_p - cki_n at the bench source;
+the core bench reads the rising zero crossing of out_p - out_n instead.
 The last four blocks of BLOCK_PERIODS periods give the settle check and
 the reading, which is the mean of the last block. Phases are unwrapped
 across codes, and DNL and INL are in LSB of the same run, against the line
@@ -27,6 +28,7 @@ import schedule  # noqa: E402
 
 WAVE_FILE = "wave.dat"
 COLUMNS = ("time", "v(ckout)", "v(cki_src_p)", "v(cki_src_n)", "i(vdd)")
+CORE_COLUMNS = ("time", "v(out_p)", "v(out_n)", "v(cki_src_p)", "v(cki_src_n)", "i(vdd)")
 NOMINAL_LSB_PS = schedule.LSB_PS
 CARRIES = (1, 2, 4, 8, 16, 32, 64)
 STARTUP_PHASE_LSB = 0.5
@@ -49,7 +51,11 @@ class WaveError(Exception):
 
 
 class Waves:
-    """Time in ps, voltages in V, supply current in A (ngspice's sign)."""
+    """Time in ps, voltages in V, supply current in A (ngspice's sign).
+
+    ckout holds the output that a bench reads: ckout itself, or out_p - out_n
+    for the core bench.
+    """
 
     def __init__(self, time_ps, ckout, reference, supply):
         self.time_ps = time_ps
@@ -62,14 +68,14 @@ class Waves:
 # Reading
 # -----------------------------------------------------------------------------
 
-def read_waves(path):
+def read_waves(path, columns=COLUMNS):
     path = Path(path)
     if not path.is_file():
         raise WaveError(f"{path}: no such waveform file (did the deck run its wrdata?)")
     lines = path.read_text(errors="replace").split("\n")
     header = lines[0].split()
-    if [name.lower() for name in header] != list(COLUMNS):
-        raise WaveError(f"{path}: header is {' '.join(header) or 'empty'}, expected {' '.join(COLUMNS)}")
+    if [name.lower() for name in header] != list(columns):
+        raise WaveError(f"{path}: header is {' '.join(header) or 'empty'}, expected {' '.join(columns)}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         if not line.strip():
@@ -79,8 +85,8 @@ def read_waves(path):
             values = [float(word) for word in words]
         except ValueError:
             raise WaveError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
-        if len(values) != len(COLUMNS) or not all(map(math.isfinite, values)):
-            raise WaveError(f"{path}:{number}: expected {len(COLUMNS)} finite numbers, read {len(words)}")
+        if len(values) != len(columns) or not all(map(math.isfinite, values)):
+            raise WaveError(f"{path}:{number}: expected {len(columns)} finite numbers, read {len(words)}")
         rows.append(values)
     if len(rows) < 3:
         raise WaveError(f"{path}: only {len(rows)} rows of data")
@@ -88,6 +94,8 @@ def read_waves(path):
     time_ps = data[:, 0] * 1e12
     if numpy.any(numpy.diff(time_ps) <= 0):
         raise WaveError(f"{path}: time does not increase from row to row")
+    if len(columns) == len(CORE_COLUMNS):
+        return Waves(time_ps, data[:, 1] - data[:, 2], data[:, 3] - data[:, 4], data[:, 5])
     return Waves(time_ps, data[:, 1], data[:, 2] - data[:, 3], data[:, 4])
 
 
@@ -121,6 +129,13 @@ def transition_ps(waves, vdd, start, stop, rising):
         if ends.size:
             found.append(ends[0] - begin)
     return found
+
+
+def output_edges(waves, vdd, core=False):
+    """Reading edges of the output: rising zero crossings of out_p - out_n, or falling ckout at vdd/2."""
+    if core:
+        return crossings(waves.time_ps, waves.ckout, 0.0, True)
+    return crossings(waves.time_ps, waves.ckout, vdd / 2, False)
 
 
 def reference_phase(waves, edges):
@@ -241,26 +256,29 @@ class Reading:
         return self.remainder is not None and self.remainder < SETTLE_LIMIT_LSB
 
 
-def read_code(code, waves, vdd, blocks=schedule.BLOCK_PERIODS):
+def read_code(code, waves, vdd, blocks=schedule.BLOCK_PERIODS, core=False):
     count = SETTLE_BLOCKS * blocks
-    falls = crossings(waves.time_ps, waves.ckout, vdd / 2, False)
+    output, verb, verbs = ("out_p - out_n", "rise through zero", "rises through zero") if core else ("ckout", "fall", "falls")
+    falls = output_edges(waves, vdd, core)
     falls = falls[falls > waves.time_ps[0] + schedule.START_PS + schedule.PERIOD_PS]
     if falls.size < count + 1:
-        raise CodeError(f"code {code}: ckout falls {falls.size} times after the first period, fewer than {count + 1}")
+        raise CodeError(f"code {code}: {output} {verbs} {falls.size} times after the first period, fewer than {count + 1}")
     falls = falls[-count - 1:]
     spacing = numpy.diff(falls)
     if numpy.any(numpy.abs(spacing - schedule.PERIOD_PS) > PERIOD_SLACK * schedule.PERIOD_PS):
-        raise CodeError(f"code {code}: ckout does not fall once a period at the end of its run "
+        raise CodeError(f"code {code}: {output} does not {verb} once a period at the end of its run "
                         f"(spacing {spacing.min():.0f} to {spacing.max():.0f} ps)")
     if waves.time_ps[-1] - falls[-1] > (1 + PERIOD_SLACK) * schedule.PERIOD_PS:
-        raise CodeError(f"code {code}: ckout stops toggling {waves.time_ps[-1] - falls[-1]:.0f} ps before the end")
+        raise CodeError(f"code {code}: {output} stops toggling {waves.time_ps[-1] - falls[-1]:.0f} ps before the end")
     falls = falls[1:]
     phases = reference_phase(waves, falls)
+    power = mean_power_mw(waves, vdd, [(falls[0], falls[-1])])
+    if core:
+        return Reading(code, [wrap_near(value, phases[0]) for value in phases], math.nan, math.nan, math.nan, power)
     last = (falls[-blocks] - schedule.PERIOD_PS / 2, falls[-1] + schedule.PERIOD_PS / 2)
     rise = max(transition_ps(waves, vdd, *last, True), default=math.nan)
     fall = max(transition_ps(waves, vdd, *last, False), default=math.nan)
     duty = duty_pct(waves, vdd, falls[-blocks] - schedule.PERIOD_PS, falls[-1])
-    power = mean_power_mw(waves, vdd, [(falls[0], falls[-1])])
     return Reading(code, [wrap_near(value, phases[0]) for value in phases], rise, fall, duty, power)
 
 
@@ -289,12 +307,14 @@ def linearity(phases):
     return lsb, span, inl, dnl
 
 
-def read_bench(folder, codes, vdd, blocks=schedule.BLOCK_PERIODS):
+def read_bench(folder, codes, vdd, blocks=schedule.BLOCK_PERIODS, core=False):
     """({code: Reading}, {code: reason}) of every code of a bench run."""
+    columns = CORE_COLUMNS if core else COLUMNS
     readings, failures = {}, {}
     for code in codes:
         try:
-            readings[code] = read_code(code, read_waves(Path(folder, schedule.wave_file(code))), vdd, blocks)
+            waves = read_waves(Path(folder, schedule.wave_file(code)), columns)
+            readings[code] = read_code(code, waves, vdd, blocks, core)
         except (WaveError, CodeError) as error:
             failures[code] = str(error)
     return readings, failures
@@ -346,7 +366,7 @@ def report_bench(bench, readings, failures, out):
     carries = {"carry": CARRIES, "mismatch": (64,)}.get(bench, ())
     for carry in carries:
         figure(f"dnl_{carry}", dnl.get(carry, math.nan), (0, 127, carry - 1, carry))
-    for name in ("rise_ps", "fall_ps", "duty_pct"):
+    for name in () if bench == "core" else ("rise_ps", "fall_ps", "duty_pct"):
         for code in codes:
             value = getattr(readings[code], name.split("_")[0]) if code in readings else math.nan
             figure(name, value, (code,))
@@ -358,7 +378,7 @@ def report_bench(bench, readings, failures, out):
 # Simulation rate and accuracy
 # -----------------------------------------------------------------------------
 
-def cpu_rate(folder, codes):
+def cpu_rate(folder, codes, columns=COLUMNS):
     """CPU seconds per simulated ns over the code runs, from ngspice's rusage lines in run.log."""
     log = Path(folder, "run.log")
     if not log.is_file():
@@ -368,28 +388,29 @@ def cpu_rate(folder, codes):
     for code in codes:
         path = Path(folder, schedule.wave_file(code))
         if path.is_file():
-            simulated += read_waves(path).time_ps[-1] / 1e3
+            simulated += read_waves(path, columns).time_ps[-1] / 1e3
     return sum(seconds) / simulated if seconds and simulated else None
 
 
-def period_phases(waves, vdd):
-    """Phase of every falling ckout edge after the first period, in time order."""
-    falls = crossings(waves.time_ps, waves.ckout, vdd / 2, False)
+def period_phases(waves, vdd, core=False):
+    """Phase of every reading edge after the first period, in time order."""
+    falls = output_edges(waves, vdd, core)
     falls = falls[falls > waves.time_ps[0] + schedule.START_PS + schedule.PERIOD_PS]
     phases = reference_phase(waves, falls)
     return numpy.array([wrap_near(value, phases[0]) for value in phases]) if phases.size else phases
 
 
-def compare(reference, candidate, codes, vdd, blocks=schedule.BLOCK_PERIODS):
+def compare(reference, candidate, codes, vdd, blocks=schedule.BLOCK_PERIODS, core=False):
     """{code: (reading, worst period)} phase differences in LSB over the periods both runs hold.
 
     The reading is the mean of the last block of those periods, as a run's
     own reading is; the worst period is the largest single difference.
     """
+    columns = CORE_COLUMNS if core else COLUMNS
     found = {}
     for code in codes:
-        first = period_phases(read_waves(Path(reference, schedule.wave_file(code))), vdd)
-        second = period_phases(read_waves(Path(candidate, schedule.wave_file(code))), vdd)
+        first = period_phases(read_waves(Path(reference, schedule.wave_file(code)), columns), vdd, core)
+        second = period_phases(read_waves(Path(candidate, schedule.wave_file(code)), columns), vdd, core)
         count = min(first.size, second.size)
         if count < blocks:
             raise CodeError(f"code {code}: fewer than {blocks} falling edges to compare")
@@ -488,19 +509,21 @@ def main(argv=None, out=sys.stdout):
             report_startup(startup(waves, vdd, clock, clock - STILL_NS * 1e3), out)
             return 0
         codes = schedule.codes(args.bench)
+        core = args.bench == "core"
+        columns = CORE_COLUMNS if core else COLUMNS
         if args.reference:
-            differences = compare(args.reference, args.dir, codes, vdd)
+            differences = compare(args.reference, args.dir, codes, vdd, core=core)
             for code, (reading, period) in differences.items():
                 print(f"code {code}: reading {reading:.4f} LSB, worst period {period:.4f} LSB from the reference", file=out)
             worst = max(differences, key=lambda code: differences[code][0])
             period = max(value for _, value in differences.values())
-            rate = cpu_rate(args.dir, codes)
+            rate = cpu_rate(args.dir, codes, columns)
             print(f"worst difference {differences[worst][0]:.4f} LSB at code {worst} (single periods {period:.4f} LSB), "
                   f"rate {rate if rate is None else round(rate, 3)} CPU s per simulated ns", file=out)
             return 0
-        readings, failures = read_bench(args.dir, codes, vdd)
+        readings, failures = read_bench(args.dir, codes, vdd, core=core)
         report_bench(args.bench, readings, failures, out)
-        rate = cpu_rate(args.dir, codes)
+        rate = cpu_rate(args.dir, codes, columns)
         if rate is not None:
             print(f"rate: {rate:.3f} CPU s per simulated ns", file=out)
         return 1 if failures else 0

@@ -44,6 +44,7 @@ CODES = {
     "whole":    [0, 16, 32, 48, 64, 80, 96, 112, 127],
     "carry":    [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127],
     "mismatch": [0, 63, 64, 127],
+    "core":     [0, 16, 32, 48, 64, 80, 96, 112, 127],
 }
 
 LAW_OFFSET_PS = 200.0
@@ -243,13 +244,19 @@ def wave_file(code):
 
 
 SAVED = "v(ckout) v(cki_src_p) v(cki_src_n) i(vdd)"
+CORE_SAVED = "v(out_p) v(out_n) v(cki_src_p) v(cki_src_n) i(vdd)"
 
 
-def control(code_list):
+def saved(name):
+    """Vectors that a bench writes: the core bench reads the load nodes, the others ckout."""
+    return CORE_SAVED if name == "core" else SAVED
+
+
+def control(code_list, vectors=SAVED):
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
     for code in code_list:
         lines += [f"alterparam code = {code}", f"alterparam lead = {start_phase_ps(code):.10g}", "reset", "run",
-                  "rusage trantime", f"wrdata {wave_file(code)} {SAVED}", "destroy all"]
+                  "rusage trantime", f"wrdata {wave_file(code)} {vectors}", "destroy all"]
     return lines + [".endc"]
 
 
@@ -260,8 +267,8 @@ def stimulus(name):
             f".param periods = {RUN_PERIODS} tstep_ps = {TSTEP_PS:g} tmax_ps = {TMAX_PS:g}",
             f".param trtol = {TRTOL:g}",
             f".param start_ps = {START_PS:g} period_ps = {PERIOD_PS:g}",
-            f".save {SAVED}"]
-    body = joined_clock_sources(code_list, CLOCK_PERIODS) + code_sources() + control(code_list)
+            f".save {saved(name)}"]
+    body = joined_clock_sources(code_list, CLOCK_PERIODS) + code_sources() + control(code_list, saved(name))
     return "\n".join(head + body) + "\n"
 
 
