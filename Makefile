@@ -43,9 +43,10 @@ crossings: deps stimuli
 # -----------------------------------------------------------------------------
 # Transient accuracy
 # -----------------------------------------------------------------------------
-# The whole deck at tt, 24 periods a code, under each candidate setting and
-# under the reference at a 0.25 ps step, about 70 minutes on one core. The
-# step error grows over the first periods, so a shorter run reads low.
+# The whole deck at tt, as the hand-run bench accuracy with a 90-minute
+# limit, under each candidate setting and under the reference at a 0.125 ps
+# step, about 2 hours on one core. The 0.25 ps run is a candidate too,
+# because it is not settled to the 0.05 LSB aimed at (failure note 4.9).
 # Parameters of one candidate are joined by '+', and tmax_ps=1000 leaves the
 # step to the tolerances and the clock corners. reltol is not a candidate,
 # because the .option line of [spice] in signoff/pi.toml comes first in a run
@@ -53,14 +54,13 @@ crossings: deps stimuli
 
 ACCURACY_DIR        = build/accuracy
 ACCURACY_PERIODS    = 24
-ACCURACY_REFERENCE  = tmax_ps=0.25
-ACCURACY_CANDIDATES = tmax_ps=1 tmax_ps=1.5 tmax_ps=2 tmax_ps=5 tmax_ps=1000 tmax_ps=2+tstep_ps=1 \
-                      tmax_ps=1000+trtol=1 tmax_ps=5+trtol=1 tmax_ps=2+trtol=1
+ACCURACY_REFERENCE  = tmax_ps=0.125
+ACCURACY_CANDIDATES = tmax_ps=0.25 tmax_ps=1 tmax_ps=1.5 tmax_ps=2 tmax_ps=5+trtol=1
 
 accuracy: deps stimuli
 	@for setting in $(ACCURACY_REFERENCE) $(ACCURACY_CANDIDATES); do \
 	    at=$$(echo $$setting | tr '+' ' ' | sed 's/[^ ]*/--at &/g'); \
-	    signoff sim signoff/pi.toml whole --corner tt --at periods=$(ACCURACY_PERIODS) $$at \
+	    signoff sim signoff/pi.toml accuracy --corner tt --at periods=$(ACCURACY_PERIODS) $$at \
 	        --out $(ACCURACY_DIR)/$$setting > /dev/null; \
 	done
 	@$(MAKE) --no-print-directory accuracy-table
@@ -69,8 +69,8 @@ accuracy: deps stimuli
 accuracy-table:
 	@for setting in $(ACCURACY_REFERENCE) $(ACCURACY_CANDIDATES); do \
 	    echo "== $$setting"; \
-	    $(PYTHON) tools/phase.py whole --vdd 1.2 --dir $(ACCURACY_DIR)/$$setting/spec/whole/tt* \
-	        --reference $(ACCURACY_DIR)/$(ACCURACY_REFERENCE)/spec/whole/tt* | tail -1; \
+	    $(PYTHON) tools/phase.py whole --vdd 1.2 --dir $(ACCURACY_DIR)/$$setting/spec/accuracy/tt* \
+	        --reference $(ACCURACY_DIR)/$(ACCURACY_REFERENCE)/spec/accuracy/tt* | tail -1; \
 	done
 
 # -----------------------------------------------------------------------------

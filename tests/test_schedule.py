@@ -47,10 +47,21 @@ def rising_crossings(time, value):
 # Start phase
 # -----------------------------------------------------------------------------
 
-def test_start_phase_follows_the_ideal_law():
-    assert schedule.start_phase_ps(0) == pytest.approx(200.0)
-    assert schedule.start_phase_ps(64) == pytest.approx(300.0)
-    assert schedule.start_phase_ps(127) == pytest.approx(200.0 + 127 * LSB)
+def test_start_phase_is_the_ideal_law_and_its_shift():
+    for code, shift in schedule.START_SHIFT_PS.items():
+        assert schedule.start_phase_ps(code) == pytest.approx(200.0 + code * LSB + shift)
+    assert schedule.start_phase_ps(64) - schedule.start_phase_ps(0) == pytest.approx(100.0 + 0.1 - 1.2)
+
+
+def test_start_shift_interpolates_between_listed_codes():
+    assert schedule.start_shift_ps(8) == pytest.approx((1.2 + 5.5) / 2)
+    assert schedule.start_shift_ps(104) == pytest.approx((-9.0 - 15.2) / 2)
+    assert schedule.start_shift_ps(127) == pytest.approx(-10.3)
+
+
+def test_start_shift_covers_every_code():
+    assert min(schedule.START_SHIFT_PS) == 0 and max(schedule.START_SHIFT_PS) == 127
+    assert all(abs(schedule.start_shift_ps(code)) < schedule.QUADRATURE_PS / 4 for code in range(128))
 
 
 @pytest.mark.parametrize("code", [-1, 128])

@@ -49,18 +49,45 @@ CODES = {
 
 LAW_OFFSET_PS = 200.0
 
+# The balanced start sits on the steady waveform only near code 64. Elsewhere
+# a code's reading starts off by -5 to +16.5 ps and decays at 0.79 a period
+# (the load's 3.8 ns), and moving the start by 1 ps moves that error by
+# 0.94 ps. The shifts below cancel the start error fitted on the whole deck
+# at tt (schematic, 0.25 ps reference run, failure note 4.11), and are
+# interpolated between the listed codes.
+START_SHIFT_PS = {
+    0:     1.2,
+    16:    5.5,
+    32:    3.6,
+    48:    2.0,
+    64:    0.1,
+    80:   -3.0,
+    96:   -9.0,
+    112: -15.2,
+    127: -10.3,
+}
+
+
+def start_shift_ps(code):
+    listed = sorted(START_SHIFT_PS)
+    for low, high in zip(listed, listed[1:]):
+        if low <= code <= high:
+            share = (code - low) / (high - low)
+            return START_SHIFT_PS[low] + share * (START_SHIFT_PS[high] - START_SHIFT_PS[low])
+    raise ValueError(f"code {code} is outside {listed[0]} to {listed[-1]}")
+
 
 def start_phase_ps(code):
-    """Time from a rising zero crossing of cki to the rising zero crossing of out_p - out_n.
+    """Instant of the clock cycle, after a rising zero crossing of cki, at which a run of code starts.
 
     On the ideal law the load difference of code c crosses zero 200 ps +
-    c LSB after cki does, so a run of code c starts its clocks at that
-    instant of their cycle, where the steady load waveform passes the
-    balanced state of the operating point.
+    c LSB after cki does, where the steady load waveform passes the
+    balanced state of the operating point. The measured shift of each code
+    is added to that instant.
     """
     if not 0 <= code < 2 ** BITS:
         raise ValueError(f"code {code} is outside 0 to {2 ** BITS - 1}")
-    return LAW_OFFSET_PS + LSB_PS * code
+    return LAW_OFFSET_PS + LSB_PS * code + start_shift_ps(code)
 
 
 def codes(name):
