@@ -480,3 +480,51 @@ by bisection until the loads are within 20 uV, takes ``.noise`` at the
 last limiter stage, and divides by that node's slope in a running
 transient. A first transient started from the still state, with both
 pairs pointing the same way, took longer than the run to recover.
+
+4.9 The 0.25 ps run is no reference to 0.05 LSB
+------------------------------------------------
+
+The 0.25 ps run of all nine codes of ``whole`` at tt (32 periods, split
+into three scratch decks of three codes, about 5 CPU minutes a code) is
+complete. Against it the 1.5 ps step reads the codes -0.049 to +0.075 LSB
+off, a 1 ps step -0.074 to +0.044 LSB, the trapezoidal method at 1.5 ps
+-0.082 to +0.033 LSB, and a 5 ps step with trtol = 1 +0.17 to +0.34 LSB at
+half the cost. The differences hold still from the 18th period on, and
+thinning the reference to a 1.5 ps spacing moves no reading by more than
+0.001 LSB, so the interpolation of the reading plays no part. Code 0,
+however, reads 0.104 LSB lower at 0.125 ps than at 0.25 ps, and 0.092 LSB
+lower at 0.25 ps with reltol = 1e-5 (scratch configuration), while the
+1.5 ps step reads the same at either reltol, with the same Newton
+iterations. The 0.25 ps run at reltol = 1e-4 is therefore off by about
+0.1 LSB itself, and ``make accuracy`` now takes its reference at 0.125 ps.
+RESULT_R5
+
+4.10 A lifted hold moved the start error the wrong way
+------------------------------------------------------
+
+The clocks held balanced put both tails about 55 mV below their steered
+level, and the jump at the start kicks vbc by 3.6 mV, which then relaxes
+at about 0.9 a period (probe of code 48 at tt). Holding both legs of each
+clock 55 mV higher, so that the balanced tails sit at their steered level,
+moved the reading after 18 periods from -0.121 to +0.189 LSB at code 16 and
+from +0.338 to +0.572 LSB at code 96 (``whole`` at tt, scratch runs), so
+the kick is not what sets the start error. The hold was left at the
+middle.
+
+4.11 Each code starts at its measured shift
+-------------------------------------------
+
+From its balanced start each code's reading decays at 0.79 a period, the
+load's 3.8 ns, from a start error that depends on the code: -5.4 ps at
+code 16, -0.2 ps at code 64, +14.5 ps at code 96 and +16.5 ps at code 112
+(fitted to the 0.25 ps run of ``whole`` at tt; the core alone gives the
+same shape). Codes 96 and 112 therefore set the run length, with 0.36 LSB
+left after 18 periods. Moving the start by 4 ps moves the start error by
+3.7 to 4.2 ps at codes 16, 64 and 112, so ``tools/schedule.py`` now shifts
+the start of each code by a table fitted at tt (``START_SHIFT_PS``).
+With it every code of ``whole`` at tt reads within 0.012 LSB of its
+32-period value from the 18th period on, and every code of ``carry`` is
+within 0.032 LSB at 20 periods (scratch runs at 24 periods, 1.5 ps).
+The shift does not follow the corners: at ss_hot the codes start +2.7 to
++8.1 ps off, and after 24 periods codes 80 and 96 leave 0.116 LSB, over the
+0.1 LSB of the settle rows. RESULT_CORNERS

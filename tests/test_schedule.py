@@ -54,7 +54,7 @@ def test_start_phase_is_the_ideal_law_and_its_shift():
 
 
 def test_start_shift_interpolates_between_listed_codes():
-    assert schedule.start_shift_ps(8) == pytest.approx((1.2 + 5.5) / 2)
+    assert schedule.start_shift_ps(12) == pytest.approx((6.4 + 5.5) / 2)
     assert schedule.start_shift_ps(104) == pytest.approx((-9.0 - 15.2) / 2)
     assert schedule.start_shift_ps(127) == pytest.approx(-10.3)
 
@@ -129,10 +129,11 @@ def test_code_pins_follow_the_parameter(code):
 def test_control_block_runs_each_code_from_its_own_operating_point(bench):
     text = schedule.stimulus(bench)
     block = text[text.index(".control"):text.index(".endc")]
-    runs = re.findall(r"alterparam code = (\d+)\nalterparam lead = (\S+)\nreset\nrun\n(?:.*\n)*?wrdata (\S+) ", block)
-    assert [int(code) for code, _, _ in runs] == schedule.codes(bench)
-    for code, lead, wave in runs:
+    runs = re.findall(r"alterparam code = (\d+)\nalterparam lead = (\S+)\nreset\noption method=(\w+)\nrun\n(?:.*\n)*?wrdata (\S+) ", block)
+    assert [int(code) for code, _, _, _ in runs] == schedule.codes(bench)
+    for code, lead, method, wave in runs:
         assert float(lead) == schedule.start_phase_ps(int(code))
+        assert method == "trap"
         assert wave == schedule.wave_file(int(code))
 
 
@@ -145,3 +146,12 @@ def test_held_clock_waits_for_its_start():
     assert all(level == 0.0 for time, level in points if time <= 1e6)
     assert points[2][0] > 1e6
     assert points[3][1] == -schedule.SWING_V
+
+
+@pytest.mark.parametrize("bench", sorted(schedule.CODES))
+def test_stimulus_runs_its_own_periods(bench):
+    periods = schedule.run_periods(bench)
+    assert f".param periods = {periods} " in schedule.stimulus(bench)
+    # the first period and four settle blocks, with one more fall to spare
+    assert periods >= 2 + 4 * schedule.BLOCK_PERIODS
+    assert periods <= schedule.RUN_PERIODS
