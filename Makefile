@@ -45,17 +45,17 @@ crossings: deps stimuli
 # -----------------------------------------------------------------------------
 # The whole deck at tt, as the hand-run bench accuracy with a 90-minute
 # limit, under each candidate setting and under the reference at a 0.125 ps
-# step, about 2 hours on one core. The 0.25 ps run is a candidate too,
-# because it is not settled to the 0.05 LSB aimed at (failure note 4.9).
-# Parameters of one candidate are joined by '+', and tmax_ps=1000 leaves the
-# step to the tolerances and the clock corners. reltol is not a candidate,
-# because the .option line of [spice] in signoff/pi.toml comes first in a run
-# and wins over a deck's.
+# step, about 100 minutes on one core. A 0.25 ps run at the configuration's
+# reltol of 1e-4 is itself about 0.1 LSB off at code 0, so it is a candidate
+# here (failure note 4.9). Parameters of one candidate are joined by '+'.
+# Neither reltol nor the method is a candidate: the .option line of [spice]
+# in signoff/pi.toml comes first in a run and wins over a deck's, and the
+# control block of the stimulus sets the method.
 
 ACCURACY_DIR        = build/accuracy
-ACCURACY_PERIODS    = 24
+ACCURACY_PERIODS    = 20
 ACCURACY_REFERENCE  = tmax_ps=0.125
-ACCURACY_CANDIDATES = tmax_ps=0.25 tmax_ps=1 tmax_ps=1.5 tmax_ps=2 tmax_ps=5+trtol=1
+ACCURACY_CANDIDATES = tmax_ps=0.25 tmax_ps=1 tmax_ps=1.5 tmax_ps=2
 
 accuracy: deps stimuli
 	@for setting in $(ACCURACY_REFERENCE) $(ACCURACY_CANDIDATES); do \

@@ -2,8 +2,8 @@
 * =============================================================================
 * core.sp  interpolator core alone, phase at its load nodes
 * =============================================================================
-* pi_core is placed at the top of the deck, so its drawn and extracted view
-* replaces the schematic here. It is driven and loaded exactly as in the
+* pi_core is instantiated at the top level, so the extracted netlist of the
+* drawn core replaces its schematic here. It is driven and loaded as in the
 * whole chain, and the phase is read at out_p - out_n, ahead of the converter.
 
 .include ../circuits/pi_bias.sp
@@ -40,8 +40,8 @@ xload  ckout hold_in 0                                        th_load
 * -----------------------------------------------------------------------------
 * Wire loads of pi_top outside the core
 * -----------------------------------------------------------------------------
-* The same estimates as in pi_top, so that the schematic core sees the chain's
-* loads. The drawn core carries its own wiring in addition.
+* The estimates of pi_top, so that the schematic core sees the chain's loads.
+* An extracted core adds its own wiring to them.
 xwvbn   vbn     0  cparasitic  c=25f
 xwvbc   vbc     0  cparasitic  c=25f
 xwvbp   vbp     0  cparasitic  c=25f

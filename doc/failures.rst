@@ -484,20 +484,57 @@ pairs pointing the same way, took longer than the run to recover.
 4.9 The 0.25 ps run is no reference to 0.05 LSB
 ------------------------------------------------
 
-The 0.25 ps run of all nine codes of ``whole`` at tt (32 periods, split
-into three scratch decks of three codes, about 5 CPU minutes a code) is
-complete. Against it the 1.5 ps step reads the codes -0.049 to +0.075 LSB
-off, a 1 ps step -0.074 to +0.044 LSB, the trapezoidal method at 1.5 ps
--0.082 to +0.033 LSB, and a 5 ps step with trtol = 1 +0.17 to +0.34 LSB at
-half the cost. The differences hold still from the 18th period on, and
-thinning the reference to a 1.5 ps spacing moves no reading by more than
-0.001 LSB, so the interpolation of the reading plays no part. Code 0,
-however, reads 0.104 LSB lower at 0.125 ps than at 0.25 ps, and 0.092 LSB
-lower at 0.25 ps with reltol = 1e-5 (scratch configuration), while the
-1.5 ps step reads the same at either reltol, with the same Newton
-iterations. The 0.25 ps run at reltol = 1e-4 is therefore off by about
-0.1 LSB itself, and ``make accuracy`` now takes its reference at 0.125 ps.
-RESULT_R5
+The 0.25 ps run of all nine codes of ``whole`` at tt, split into three
+scratch decks of three codes (32 periods, about 5 CPU minutes a code), is
+complete. Against it the 1.5 ps step read the codes -0.049 to +0.075 LSB
+off, and a 1 ps step -0.074 to +0.044 LSB, with code 0 moving the wrong way.
+The differences hold still from the 18th period on, and thinning the
+reference to a 1.5 ps spacing moves no reading by more than 0.001 LSB, so
+the interpolation of the reading plays no part. Code 0 reads 0.104 LSB
+lower at 0.125 ps and 0.092 LSB lower at 0.25 ps with reltol = 1e-5 than in
+that run, so the 0.25 ps run at the configuration's reltol of 1e-4 is
+itself about 0.1 LSB off. At 1.5 ps the reltol changes neither the reading
+nor the Newton iterations.
+
+A second reference at 0.25 ps and reltol = 1e-5 (nine codes, 20 periods,
+scratch configuration) agrees with the 0.125 ps run within 0.012 LSB at
+code 0 and takes 64 600 time points a code. Against it the candidates
+read as follows (whole at tt, 20 periods, schematic). Every run takes about
+three Newton iterations a time point and rejects none, so its cost follows
+its time points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Codes 0 to 127 off the reference
+     - Time points a code
+   * - gear, 1.5 ps
+     - +0.044 to +0.054 LSB
+     - 11 100
+   * - gear, 1 ps
+     - +0.007 to +0.022 LSB
+     - 16 500
+   * - trapezoidal, 1.5 ps
+     - +0.010 to +0.014 LSB
+     - 11 100
+   * - trapezoidal, 2 ps
+     - +0.019 to +0.023 LSB
+     - 8 500
+   * - trapezoidal, 2.5 ps
+     - +0.030 to +0.036 LSB
+     - 6 900
+   * - gear, 5 ps, trtol = 1
+     - +0.17 to +0.34 LSB (against the first reference)
+     - 5 800
+
+The phase decks now integrate with the trapezoidal rule at a 2 ps maximum
+step, which keeps every code within half of the 0.05 LSB aimed at with
+three quarters of the points of the former setting. The method is set by
+``option method=trap`` in the control block that ``tools/schedule.py``
+writes, which overrides the configuration's gear for those runs alone (code
+0 and code 96 read the same as under a configuration set to trap). Every
+other bench keeps gear. ``make accuracy`` takes its reference at 0.125 ps.
 
 4.10 A lifted hold moved the start error the wrong way
 ------------------------------------------------------
@@ -525,6 +562,92 @@ the start of each code by a table fitted at tt (``START_SHIFT_PS``).
 With it every code of ``whole`` at tt reads within 0.012 LSB of its
 32-period value from the 18th period on, and every code of ``carry`` is
 within 0.032 LSB at 20 periods (scratch runs at 24 periods, 1.5 ps).
-The shift does not follow the corners: at ss_hot the codes start +2.7 to
-+8.1 ps off, and after 24 periods codes 80 and 96 leave 0.116 LSB, over the
-0.1 LSB of the settle rows. RESULT_CORNERS
+The shift does not follow the corners or the mismatch draws. At ss_hot the
+codes start +2.7 to +8.1 ps off and at ss_cold -3.8 to 0 ps off, and after
+24 periods codes 80 and 96 at ss_hot leave 0.116 LSB, over the 0.1 LSB of
+the settle rows. Two mismatch draws at tt start up to 14.6 ps off, decay at
+0.745 a period and leave 0.199 and 0.183 LSB after 20 periods, 0.058 and
+0.049 LSB after 26. The phase decks therefore run 28 periods a code, and
+the carry deck, at tt without mismatch, 20. With the trapezoidal rule at
+2 ps (4.9) the settle figures read as follows (``signoff sim`` runs of the
+committed stimulus, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Periods
+     - settle_lsb
+   * - whole at tt, ss_cold, ss_hot, ff_cold
+     - 28
+     - 0.076, 0.088, 0.056, 0.070
+   * - carry at tt
+     - 20
+     - 0.087
+   * - mismatch, draws 1 and 2
+     - 28
+     - 0.039, 0.032
+
+Several of these bounds come from block steps under the 0.01 LSB floor
+(4.5), read as if the slowest mode were decaying, and not from a decay left
+in the reading.
+
+4.12 Where the time of a CI run goes
+------------------------------------
+
+A run of ngspice costs in proportion to its time points: every phase deck
+takes about three Newton iterations a point and rejects none, so the point
+count is set by the maximum step alone. The spec check of a CI run holds the
+following points before and after the changes of 4.9 and 4.11 (counts from
+``rusage all`` of scratch runs, a 32-period code run of the former setting
+taking 17 800 points, a 28-period run 11 900 and a 20-period run 8 500; the
+start-up points are estimated from its maximum step).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Points before (thousands)
+     - Points after (thousands)
+   * - mismatch (30 draws, 4 codes)
+     - 120 code runs
+     - 2140
+     - 1430
+   * - whole (4 corners, 9 codes)
+     - 36 code runs
+     - 640
+     - 430
+   * - carry (14 codes)
+     - 14 code runs
+     - 250
+     - 120
+   * - startup (4 corners, 600 ns)
+     - 4 runs
+     - 1200 (2 ps)
+     - 800 (3 ps)
+
+The mismatch draws are over half of the run. With four to seven runs on
+the machine, a 28-period code run now takes about 29 CPU s (1.3 CPU s per
+simulated ns, against 2.2 before), a start-up run 403 s at tt and 409 s at
+ss_hot, and the carry deck about 290 s, which is the longest phase run. At
+3 ps the start-up deck reads settle_ns = 29.83 ns at tt and 90.00 ns at
+ss_hot, against 29.8 and 90.0 ns at 2 ps, with the same still current and no
+still toggle, because the 0.5 LSB band that settles it is far wider than
+the step error.
+
+4.13 The core alone misses core_inl on the schematic
+----------------------------------------------------
+
+``benches/core.sp`` drives pi_core with pi_bias as the whole chain does
+(clocks and code pins through 50 ohm, iref through 50 ohm, the wire loads
+of pi_top) and loads it with pi_d2s, pi_buf and the switch. It reads the
+rising zero crossing of out_p - out_n, so the converter's code-dependent
+delay (row d2s_code_delay) is left out. On the schematic it reads
+core.inl_lsb = 2.51 LSB at tt and 2.98 LSB at ss_hot, against the
+2.5 LSB of row core_inl, with the largest INL at codes 16 and 32 (+2.25 and
++2.51 LSB at tt) and -0.83 LSB at code 112, the S shape of the law
+(2.13, 2.14). These are ``signoff sim`` runs at the committed settings
+(28 periods, trapezoidal rule at 2 ps), with settle_lsb = 0.089 at tt and
+0.040 at ss_hot. The whole chain reads 2.47 LSB at tt in the same
+settings, so there the converter takes a little off the core's bow.

@@ -35,8 +35,8 @@ STARTUP_PHASE_LSB = 0.5
 STILL_NS = 30.0                     # still state read before the clocks start
 DUTY_RANGE = (47.0, 53.0)
 SETTLE_LIMIT_LSB = 0.1
-# Block-mean steps below this are under a third of the reading's measured
-# accuracy (0.035 LSB against the reference run), so their ratio is noise.
+# Block-mean steps below this are under half of the reading's measured
+# accuracy (0.023 LSB against the reference run), so their ratio is noise.
 # Such steps are bounded as if the slowest mode of the chain were decaying,
 # the bias filter's 22 ns, which gives 0.86 a block of four periods.
 SETTLE_FLOOR_LSB = 0.01

@@ -40,7 +40,7 @@ CLOCK_PERIODS = 128                 # clock corners written, the longest run all
 # trapezoidal rule, set in their control block because the configuration's
 # option line sets gear for every other bench and wins over a deck's.
 TSTEP_PS      = 10.0
-TMAX_PS       = 1.5
+TMAX_PS       = 2.0
 TRTOL         = 7.0
 METHOD        = "trap"
 
@@ -104,14 +104,15 @@ def codes(name):
     return list(CODES[name])
 
 
-# The benches that run at tt alone start within 0.02 LSB of their steady
-# reading (START_SHIFT_PS), so they need fewer periods than the whole deck,
-# whose slow corners start up to 8 ps off (failure note 4.11).
-TYPICAL_PERIODS = {"carry": 20, "mismatch": 20}
+# The carry deck runs at tt without mismatch, where every code reads within
+# 0.07 LSB of its settled value after 18 periods (START_SHIFT_PS), so 20
+# periods do. The other corners start up to 8 ps off and mismatch draws up
+# to 15 ps off, so the other decks take RUN_PERIODS (failure note 4.11).
+SHORT_PERIODS = {"carry": 20}
 
 
 def run_periods(name):
-    return TYPICAL_PERIODS.get(name, RUN_PERIODS)
+    return SHORT_PERIODS.get(name, RUN_PERIODS)
 
 
 def stop_ps(periods=RUN_PERIODS):
@@ -332,13 +333,13 @@ def startup_stimulus(clock_start_ns, run_ns):
 # The ramp is over ten times the bias filter's 22 ns, and the clocks stay
 # still for 100 ns after it, because the first cut still moved 50 ns after
 # a 250 ns ramp. A transient keeps one TMAX throughout, so the ramp cannot
-# run at a free step (the free step misreads the clocked part by 10 LSB);
-# 2 ps keeps within 0.08 LSB of the reference, far inside the 0.5 LSB that
-# settles the start-up figure, at 0.7 times the cost of the phase decks' step.
+# run at a free step (the free step misreads the clocked part by 10 LSB).
+# 3 ps reads the settling time within 0.03 ns of 2 ps at tt and ss_hot,
+# because the 0.5 LSB band that settles it is far wider than the step error.
 STARTUP_RAMP_NS  = 250.0
 STARTUP_CLOCK_NS = 350.0
 STARTUP_RUN_NS   = 250.0
-STARTUP_TMAX_PS  = 2.0
+STARTUP_TMAX_PS  = 3.0
 
 
 def files():
