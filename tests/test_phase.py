@@ -323,7 +323,7 @@ def test_difference_from_a_reference(tmp_path):
     code, text = run("mismatch", tmp_path / "candidate", extra=["--reference", str(tmp_path / "reference")])
     assert code == 0
     assert "worst difference 0.0640 LSB at code 63 (single periods 0.3072 LSB)" in text
-    # 4 runs of 24 periods and 20 ps, and 8 CPU s in all
+    # 4 runs of the default length, and 8 CPU s in all
     assert f"rate {round(8.0 / (4 * schedule.stop_ps() / 1e3), 3)} CPU s" in text
 
 
