@@ -631,10 +631,11 @@ The mismatch draws are over half of the run. With four to seven runs on
 the machine, a 28-period code run now takes about 29 CPU s (1.3 CPU s per
 simulated ns, against 2.2 before), a start-up run 403 s at tt and 409 s at
 ss_hot, and the carry deck about 290 s, which is the longest phase run. At
-3 ps the start-up deck reads settle_ns = 29.83 ns at tt and 90.00 ns at
-ss_hot, against 29.8 and 90.0 ns at 2 ps, with the same still current and no
-still toggle, because the 0.5 LSB band that settles it is far wider than
-the step error.
+3 ps the start-up deck reads settle_ns = 29.83, 49.15, 90.00 and 21.73 ns at
+tt, ss_cold, ss_hot and ff_cold, against 29.8, 49.9, 90.0 and 21.7 ns at
+2 ps in the last CI run, so at most one period apart, with the same still
+current and no still toggle. The 0.5 LSB band that settles it is far wider
+than the step error.
 
 4.13 The core alone misses core_inl on the schematic
 ----------------------------------------------------

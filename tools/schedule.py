@@ -334,7 +334,7 @@ def startup_stimulus(clock_start_ns, run_ns):
 # still for 100 ns after it, because the first cut still moved 50 ns after
 # a 250 ns ramp. A transient keeps one TMAX throughout, so the ramp cannot
 # run at a free step (the free step misreads the clocked part by 10 LSB).
-# 3 ps reads the settling time within 0.03 ns of 2 ps at tt and ss_hot,
+# 3 ps reads the settling time within one period of 2 ps at every corner,
 # because the 0.5 LSB band that settles it is far wider than the step error.
 STARTUP_RAMP_NS  = 250.0
 STARTUP_CLOCK_NS = 350.0
