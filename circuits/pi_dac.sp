@@ -10,25 +10,25 @@
 * -----------------------------------------------------------------------------
 * Switch drivers
 * -----------------------------------------------------------------------------
-* One unit driver for every unit, m equal to the cell weight, so every unit
+* One unit driver for every unit, units equal to the cell weight, so every unit
 * switches at the same instant. Spare drivers into dummy switch gates bring
 * every code pin to the load of 64 units, so no bit lags behind the 50 ohm
 * source of its pin (bit 0 and bit 6 switch within 0.02 ps of each other).
 
-xdrive0   vdd vss code0 sel0 seln0  pi_dac_driver m=1
-xdrive1   vdd vss code1 sel1 seln1  pi_dac_driver m=2
-xdrive2   vdd vss code2 sel2 seln2  pi_dac_driver m=4
-xdrive3   vdd vss code3 sel3 seln3  pi_dac_driver m=8
-xdrive4   vdd vss code4 sel4 seln4  pi_dac_driver m=16
-xdrive5   vdd vss code5 sel5 seln5  pi_dac_driver m=32
-xdrive6   vdd vss code6 sel6 seln6  pi_dac_driver m=64
+xdrive0   vdd vss code0 sel0 seln0  pi_dac_driver units=1
+xdrive1   vdd vss code1 sel1 seln1  pi_dac_driver units=2
+xdrive2   vdd vss code2 sel2 seln2  pi_dac_driver units=4
+xdrive3   vdd vss code3 sel3 seln3  pi_dac_driver units=8
+xdrive4   vdd vss code4 sel4 seln4  pi_dac_driver units=16
+xdrive5   vdd vss code5 sel5 seln5  pi_dac_driver units=32
+xdrive6   vdd vss code6 sel6 seln6  pi_dac_driver units=64
 
-xspare0   vdd vss code0 spare0 sparen0  pi_dac_driver m=63
-xspare1   vdd vss code1 spare1 sparen1  pi_dac_driver m=62
-xspare2   vdd vss code2 spare2 sparen2  pi_dac_driver m=60
-xspare3   vdd vss code3 spare3 sparen3  pi_dac_driver m=56
-xspare4   vdd vss code4 spare4 sparen4  pi_dac_driver m=48
-xspare5   vdd vss code5 spare5 sparen5  pi_dac_driver m=32
+xspare0   vdd vss code0 spare0 sparen0  pi_dac_driver units=63
+xspare1   vdd vss code1 spare1 sparen1  pi_dac_driver units=62
+xspare2   vdd vss code2 spare2 sparen2  pi_dac_driver units=60
+xspare3   vdd vss code3 spare3 sparen3  pi_dac_driver units=56
+xspare4   vdd vss code4 spare4 sparen4  pi_dac_driver units=48
+xspare5   vdd vss code5 spare5 sparen5  pi_dac_driver units=32
 
 * dummy switch gates, one unit switch pair for each spare unit
 xgate0    vss spare0  vss vss  sg13_lv_nmos w=1u l=0.13u ng=2 m=63
@@ -63,12 +63,5 @@ xcell6  vss vbn vbc sel6 seln6 tail_i tail_q pi_dac_cell units=64
 * cell sees the same drain and each tail the same junctions at any code.
 xfixed_i  vss vbn vbc vss vdd tail_i tail_q pi_dac_cell units=1 fingers=1
 xfixed_q  vss vbn vbc vdd vss tail_i tail_q pi_dac_cell units=1 fingers=1
-
-* -----------------------------------------------------------------------------
-* Wire loads
-* -----------------------------------------------------------------------------
-* each tail runs about 100 um along the switch row to its pair
-xwire_i   tail_i vss cparasitic c=15f
-xwire_q   tail_q vss cparasitic c=15f
 
 .ends pi_dac
