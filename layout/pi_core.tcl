@@ -125,24 +125,38 @@ proc attach {device terminal x} {
 # Buses
 # -----------------------------------------------------------------------------
 # A bus is a stack of horizontal Metal4 tracks at 0.5 um pitch. Vertical
-# Metal3 lines drop onto their own net's track through one via.
+# lines drop onto their own net's track through one via. A track is painted
+# last, from its leftmost to its rightmost via, so no wire runs further than
+# its net needs.
 
-proc bus {name nets x1 x2 y} {
-    global track
+proc bus {name nets y} {
+    global track buses
     set k 0
     foreach net $nets {
         set track($name,$net) [expr {$y + 0.5 * $k}]
-        hwire metal4 $x1 $x2 $track($name,$net)
         incr k
     }
+    lappend buses $name $nets
     return [expr {$y + 0.5 * $k}]
 }
 
-proc drop {bus net x y} {
-    global track
-    set yt $track($bus,$net)
-    vwire metal3 $x $y $yt
-    via via3 $x $yt
+proc reach_track {bus net x} {
+    global track_x
+    lappend track_x($bus,$net) $x
+}
+
+proc paint_tracks {} {
+    global buses track track_x
+    foreach {name nets} $buses {
+        foreach net $nets {
+            if {![info exists track_x($name,$net)]} { continue }
+            set xs [lsort -real $track_x($name,$net)]
+            set x1 [lindex $xs 0]
+            set x2 [lindex $xs end]
+            if {$x2 - $x1 < 0.6} { set x2 [expr {$x1 + 0.6}] }
+            hwire metal4 $x1 $x2 $track($name,$net)
+        }
+    }
 }
 
 # a via stack from Metal1 to Metal3
@@ -205,7 +219,7 @@ proc unit {nf x base nets} {
 set grid(rows)    10
 set grid(columns) 13
 set grid(pitch_x) 9.5
-set grid(pitch_y) 22.0
+set grid(pitch_y) 22.5
 
 proc trailing_zeros {n} {
     set count 0
@@ -268,24 +282,37 @@ proc slot_nets {kind} {
     }
 }
 
-proc draw_array {x_trunk} {
+# a via stack from Metal1 to Metal5
+proc stack15 {x y} {
+    stack13 $x $y
+    via via3 $x $y
+    via via4 $x $y
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# The trunks are Metal5, so they cross the Metal3 lines of the row above.
+proc draw_array {} {
     global grid unit channel_nets track trunk
     set map [centroid_map]
     set rows [expr {$grid(rows) + 2}]
     set columns [expr {$grid(columns) + 2}]
     set x_left  [expr {-($columns / 2.0) * $grid(pitch_x) - 1.0}]
     set x_right [expr {($columns / 2.0) * $grid(pitch_x)}]
-    set x_first [expr {$x_trunk - 0.5 * ([llength $channel_nets] - 1)}]
     set n 0
-    foreach net $channel_nets { set trunk($net) [expr {$x_trunk - 0.5 * $n}]; incr n }
+    foreach net $channel_nets { set trunk($net) [expr {$x_left - 1.0 - 0.5 * $n}]; incr n }
 
     for {set r 0} {$r < $rows} {incr r} {
         set base [expr {$r * $grid(pitch_y)}]
         set tap_y [expr {$base - 0.6}]
         tap p $x_left $tap_y $x_right
-        tie $x_left $tap_y $trunk(vss)
-        bus channel$r $channel_nets $x_first $x_right [expr {$base + $unit(height) + 1.0}]
-        foreach net $channel_nets { via via3 $trunk($net) $track(channel$r,$net) }
+        rect metal1 [expr {$trunk(vss) - 0.145}] [expr {$tap_y - 0.13}] [expr {$x_left + 0.5}] [expr {$tap_y + 0.13}]
+        stack15 $trunk(vss) $tap_y
+        bus channel$r $channel_nets [expr {$base + $unit(height) + 1.0}]
+        foreach net $channel_nets {
+            via via4 $trunk($net) $track(channel$r,$net)
+            reach_track channel$r $net $trunk($net)
+        }
 
         for {set c 0} {$c < $columns} {incr c} {
             set x [expr {($c - ($columns - 1) / 2.0) * $grid(pitch_x) - 1.36}]
@@ -297,15 +324,15 @@ proc draw_array {x_trunk} {
             foreach {net xs ys} [unit $nf $x $base [slot_nets $kind]] {
                 vwire metal3 $xs $ys $track(channel$r,$net)
                 via via3 $xs $track(channel$r,$net)
+                reach_track channel$r $net $xs
             }
         }
     }
     set top_channel [expr {$rows - 1}]
-    set bottom [expr {$track(channel0,vss) - 0.5}]
     foreach net $channel_nets {
-        vwire metal3 $trunk($net) $track(channel0,$net) $track(channel$top_channel,$net)
+        vwire metal5 $trunk($net) $track(channel0,$net) $track(channel$top_channel,$net)
     }
-    vwire metal3 $trunk(vss) -0.6 $track(channel0,vss)
+    vwire metal5 $trunk(vss) -0.6 $track(channel0,vss)
     return [expr {$rows * $grid(pitch_y)}]
 }
 
@@ -327,7 +354,10 @@ proc line_draw {name {bus ""} {net ""}} {
     if {$bus ne ""} { lappend ys $track($bus,$net) }
     set ys [lsort -real $ys]
     vwire metal3 $line_x($name) [lindex $ys 0] [lindex $ys end]
-    if {$bus ne ""} { via via3 $line_x($name) $track($bus,$net) }
+    if {$bus ne ""} {
+        via via3 $line_x($name) $track($bus,$net)
+        reach_track $bus $net $line_x($name)
+    }
     unset reach($name)
 }
 
@@ -589,24 +619,19 @@ cellname create pi_core
 load pi_core
 snap internal
 
-set x_trunk  -380.0
-set x_vss    -393.0
-set x_vdd    -393.5
-set x_start  -395.0
-set x_end     385.0
-
-set array_top [draw_array $x_trunk]
+set array_top [draw_array]
 
 set codes {0 1 2 3 4 5 6}
 set bus1_nets {vss vbn vbc common0 common1 common2 common3 common4 common5 common6 common_i common_q vdd}
 foreach prefix {code sel seln} { foreach bit $codes { lappend bus1_nets $prefix$bit } }
 foreach prefix {spare sparen} { foreach bit {0 1 2 3 4 5} { lappend bus1_nets $prefix$bit } }
-set bus1_top [bus bus1 $bus1_nets $x_start $x_end [expr {$array_top + 2.0}]]
+set bus1_top [bus bus1 $bus1_nets [expr {$array_top + 2.0}]]
 
 set top_channel [expr {$grid(rows) + 1}]
 foreach net {vss vbn vbc common0 common1 common2 common3 common4 common5 common6 common_i common_q} {
-    vwire metal3 $trunk($net) $track(channel$top_channel,$net) $track(bus1,$net)
-    via via3 $trunk($net) $track(bus1,$net)
+    vwire metal5 $trunk($net) $track(channel$top_channel,$net) $track(bus1,$net)
+    via via4 $trunk($net) $track(bus1,$net)
+    reach_track bus1 $net $trunk($net)
 }
 
 # -----------------------------------------------------------------------------
@@ -615,21 +640,20 @@ foreach net {vss vbn vbc common0 common1 common2 common3 common4 common5 common6
 
 set spare_width {63 14  62 20  60 12  56 14  48 12  32 8}
 set row_base [expr {$bus1_top + 1.5}]
-set x -374.0
 
-# The switches reach the two lowest tracks from below, the interpolator the
-# others from above, and the tails of both meet at the right end.
-set bus2_nets {tail_i_row tail_q_row vss vdd vbp tail_i tail_q out_p out_n cki_p cki_n ckq_p ckq_n}
-set bus2_top [bus bus2 $bus2_nets $x_start $x_end [expr {$row_base + 25.0}]]
-foreach net {tail_i tail_q} x_link [list [expr {$x_end - 3.0}] [expr {$x_end - 3.5}]] {
-    vwire metal3 $x_link $track(bus2,${net}_row) $track(bus2,$net)
-    via via3 $x_link $track(bus2,${net}_row)
-    via via3 $x_link $track(bus2,$net)
-}
-foreach net {vss vdd} x_link [list $x_vss $x_vdd] {
-    vwire metal3 $x_link $track(bus1,$net) $track(bus2,$net)
-    via via3 $x_link $track(bus1,$net)
-    via via3 $x_link $track(bus2,$net)
+proc driver_width {m} { return [expr {$m * 0.57 + 4.95}] }
+proc switch_width {nf} { return [expr {$nf * 0.51 + 2.95}] }
+proc gate_width {nf} { return [expr {$nf * 0.51 + 2.45}] }
+
+proc group_width {bit} {
+    global spare_width
+    set weight [expr {1 << $bit}]
+    set width [driver_width $weight]
+    if {$bit < 6} {
+        set nf [lindex $spare_width [expr {2 * $bit + 1}]]
+        set width [expr {$width + [driver_width [expr {64 - $weight}]] + 2 * [gate_width $nf]}]
+    }
+    return $width
 }
 
 proc code_group {bit x} {
@@ -645,6 +669,17 @@ proc code_group {bit x} {
     return $x
 }
 
+set switches_width [expr {4 * [switch_width 1]}]
+foreach bit $codes { set switches_width [expr {$switches_width + 2 * [switch_width [expr {2 << $bit}]]}] }
+set x [expr {-$switches_width / 2.0}]
+foreach bit {0 1 2 3} { set x [expr {$x - [group_width $bit]}] }
+set row_start $x
+
+# The switches reach the two lowest tracks from below, the interpolator the
+# others from above, and the tails of both meet just left of the switches.
+set bus2_nets {tail_i_row tail_q_row vss vdd vbp tail_i tail_q out_p out_n cki_p cki_n ckq_p ckq_n}
+set bus2_top [bus bus2 $bus2_nets [expr {$row_base + 25.0}]]
+
 foreach bit {0 1 2 3} { set x [code_group $bit $x] }
 set switch_start $x
 foreach bit $codes {
@@ -658,7 +693,22 @@ lassign [steering_switch fixed_qq 1 vdd common_q tail_q $x $row_base] x
 lassign [steering_switch fixed_qi 1 vss common_q tail_i $x $row_base] x
 tap p [expr {$switch_start - 0.5}] [expr {$row_base + 0.3}] $x
 foreach bit {4 5 6} { set x [code_group $bit $x] }
-puts "row ends at $x"
+set row_end $x
+
+foreach net {tail_i tail_q} x_link [list [expr {$switch_start - 0.6}] [expr {$switch_start - 1.1}]] {
+    vwire metal3 $x_link $track(bus2,${net}_row) $track(bus2,$net)
+    foreach bus_net [list ${net}_row $net] {
+        via via3 $x_link $track(bus2,$bus_net)
+        reach_track bus2 $bus_net $x_link
+    }
+}
+foreach net {vss vdd} x_link [list [expr {$row_start - 2.0}] [expr {$row_start - 2.5}]] {
+    vwire metal3 $x_link $track(bus1,$net) $track(bus2,$net)
+    foreach bus [list bus1 bus2] {
+        via via3 $x_link $track($bus,$net)
+        reach_track $bus $net $x_link
+    }
+}
 
 # -----------------------------------------------------------------------------
 # Interpolator
@@ -709,11 +759,14 @@ puts "interpolator ends at $x"
 # Ports
 # -----------------------------------------------------------------------------
 
-foreach net {vss vdd vbn vbc code0 code1 code2 code3 code4 code5 code6} {
-    label_port $net metal4 [expr {$x_end - 1.0}] $track(bus1,$net)
-}
-foreach net {vbp cki_p cki_n ckq_p ckq_n out_p out_n} {
-    label_port $net metal4 [expr {$x_end - 1.0}] $track(bus2,$net)
+paint_tracks
+foreach {bus nets} {
+    bus1 {vss vdd vbn vbc code0 code1 code2 code3 code4 code5 code6}
+    bus2 {vbp cki_p cki_n ckq_p ckq_n out_p out_n}
+} {
+    foreach net $nets {
+        label_port $net metal4 [lindex [lsort -real $track_x($bus,$net)] 0] $track($bus,$net)
+    }
 }
 
 file mkdir build/gds
