@@ -430,28 +430,29 @@ proc driver {name m code sel seln x base} {
 # -----------------------------------------------------------------------------
 # Steering switches and dummy switch gates
 # -----------------------------------------------------------------------------
-# Each switch is one device of 2 x weight fingers of 0.5 um. The tail takes
-# the odd (inner) diffusions, as in the schematic. Gates and common drop to
-# bus 1 below, the tail rises to bus 2 above.
+# The two switches of a cell are stacked, the one to tail_i under the one to
+# tail_q, each one device of 2 x weight fingers of 0.5 um. The tail takes the
+# odd (inner) diffusions, as in the schematic. Gates and common drop to bus 1
+# below, the tails rise to bus 2 above.
 
-proc steering_switch {name nf gate common tail x base} {
+proc switch_pair {name nf sel seln common x base} {
     set right [expr {$x + $nf * 0.51 + 0.15}]
-    set xg [expr {$right + 0.6}]
-    set xc [expr {$xg + 0.5}]
-    set xt [expr {$xc + 0.5}]
+    set k 0
+    foreach net {seln sel common tail_i tail_q} { set at($net) [expr {$right + 0.6 + 0.5 * $k}]; incr k }
     tap p [expr {$x - 0.5}] [expr {$base + 0.3}] [expr {$right + 0.1}]
-    lassign [stacked $x [expr {$base + 1.0}] [list sg13_lv_nmos 0.5 $nf]] placed
-    set device [lindex $placed 0]
-    attach $device gate $xg
-    attach $device even $xc
-    attach $device odd $xt
-    line_add $name.g $xg [dict get $device gate]
-    line_add $name.c $xc [dict get $device even]
-    line_add $name.t $xt [dict get $device odd]
-    line_draw $name.g bus1 $gate
-    line_draw $name.c bus1 $common
-    line_draw $name.t bus2 ${tail}_row
-    return [list [expr {$xt + 1.2}] $right [expr {$base + 0.3}]]
+    lassign [stacked $x [expr {$base + 1.0}] [list sg13_lv_nmos 0.5 $nf sg13_lv_nmos 0.5 $nf]] placed
+    lassign $placed lower upper
+    foreach {device terminal net} [list $lower gate seln $lower even common $lower odd tail_i \
+                                        $upper gate sel $upper even common $upper odd tail_q] {
+        attach $device $terminal $at($net)
+        line_add $name.$net $at($net) [dict get $device $terminal]
+    }
+    line_draw $name.seln bus1 $seln
+    line_draw $name.sel bus1 $sel
+    line_draw $name.common bus1 $common
+    line_draw $name.tail_i bus2 tail_i_row
+    line_draw $name.tail_q bus2 tail_q_row
+    return [expr {$at(tail_q) + 1.2}]
 }
 
 proc dummy_gate {name width nf gate x base} {
@@ -642,7 +643,7 @@ set spare_width {63 14  62 20  60 12  56 14  48 12  32 8}
 set row_base [expr {$bus1_top + 1.5}]
 
 proc driver_width {m} { return [expr {$m * 0.57 + 4.95}] }
-proc switch_width {nf} { return [expr {$nf * 0.51 + 2.95}] }
+proc switch_width {nf} { return [expr {$nf * 0.51 + 3.95}] }
 proc gate_width {nf} { return [expr {$nf * 0.51 + 2.45}] }
 
 proc group_width {bit} {
@@ -669,28 +670,25 @@ proc code_group {bit x} {
     return $x
 }
 
-set switches_width [expr {4 * [switch_width 1]}]
-foreach bit $codes { set switches_width [expr {$switches_width + 2 * [switch_width [expr {2 << $bit}]]}] }
+set switches_width [expr {2 * [switch_width 1]}]
+foreach bit $codes { set switches_width [expr {$switches_width + [switch_width [expr {2 << $bit}]]}] }
 set x [expr {-$switches_width / 2.0}]
 foreach bit {0 1 2 3} { set x [expr {$x - [group_width $bit]}] }
 set row_start $x
 
 # The switches reach the two lowest tracks from below, the interpolator the
 # others from above, and the tails of both meet just left of the switches.
-set bus2_nets {tail_i_row tail_q_row vss vdd vbp tail_i tail_q out_p out_n cki_p cki_n ckq_p ckq_n}
+# Empty tracks keep the tails apart.
+set bus2_nets {tail_i_row - tail_q_row - vss vdd vbp - tail_i - tail_q - out_p out_n cki_p cki_n ckq_p ckq_n}
 set bus2_top [bus bus2 $bus2_nets [expr {$row_base + 25.0}]]
 
 foreach bit {0 1 2 3} { set x [code_group $bit $x] }
 set switch_start $x
+set x [switch_pair fixed_i 1 vss vdd common_i $x $row_base]
 foreach bit $codes {
-    set nf [expr {2 << $bit}]
-    lassign [steering_switch switch_q$bit $nf sel$bit common$bit tail_q $x $row_base] x
-    lassign [steering_switch switch_i$bit $nf seln$bit common$bit tail_i $x $row_base] x
+    set x [switch_pair switch$bit [expr {2 << $bit}] sel$bit seln$bit common$bit $x $row_base]
 }
-lassign [steering_switch fixed_iq 1 vss common_i tail_q $x $row_base] x
-lassign [steering_switch fixed_ii 1 vdd common_i tail_i $x $row_base] x
-lassign [steering_switch fixed_qq 1 vdd common_q tail_q $x $row_base] x
-lassign [steering_switch fixed_qi 1 vss common_q tail_i $x $row_base] x
+set x [switch_pair fixed_q 1 vdd vss common_q $x $row_base]
 tap p [expr {$switch_start - 0.5}] [expr {$row_base + 0.3}] $x
 foreach bit {4 5 6} { set x [code_group $bit $x] }
 set row_end $x
