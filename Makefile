@@ -8,7 +8,9 @@ BENCH   ?= whole
 CORNER  ?= tt
 SIM_LOG  = build/signoff/pi.sim.$(BENCH)/spec/$(BENCH)/$(CORNER)/post.log
 
-.PHONY: sim bench step crossings accuracy accuracy-table test pytest signoff stimuli deps clean
+MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: sim bench step crossings accuracy accuracy-table layout test pytest signoff stimuli deps clean
 
 # -----------------------------------------------------------------------------
 # Simulation
@@ -74,10 +76,24 @@ accuracy-table:
 	done
 
 # -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+
+layout: build/gds/pi_core.gds
+
+# Magic exits 0 after a script error, so its log is read as well.
+build/gds/pi_core.gds: layout/pi_core.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pi_core.tcl > build/pi_core.magic.log 2>&1
+	@if grep -q "^Error" build/pi_core.magic.log || ! test -s $@; then \
+	    grep -A3 "^Error" build/pi_core.magic.log; rm -f $@; echo "layout/pi_core.tcl failed"; exit 1; fi
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-test: deps pytest signoff
+test: deps pytest layout signoff
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt
