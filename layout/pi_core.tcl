@@ -63,7 +63,8 @@ proc place {cell x y} {
 # -----------------------------------------------------------------------------
 # The generator draws fingers, contacts and Metal1 only. Its gates are joined
 # here by a Metal1 bar on top, its even diffusion columns by a Metal2 bar at
-# y_even and its odd columns by a Metal2 bar at y_odd further down. The via
+# y_even and its odd columns by a Metal2 bar at y_odd, spread further down
+# (0.6 um unless asked, wider where the two nets should couple less). The via
 # options of the generator are left off, since its vias break Metal2 spacing
 # on fingers at 0.51 um pitch.
 
@@ -71,7 +72,7 @@ proc finger_pitch {w l} {
     return [expr {$w < 0.3 ? $l + 0.44 : $l + 0.38}]
 }
 
-proc mos {model w l nf x y} {
+proc mos {model w l nf x y {spread 0.6}} {
     set cell [magic::gencell_makecell sg13g2::$model w $w l $l nf $nf guard 0 \
         topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
     place $cell $x $y
@@ -90,7 +91,7 @@ proc mos {model w l nf x y} {
         set low [expr {$y - $w / 2.0}]
     }
     set ye [expr {$low - 0.5}]
-    set yo [expr {$ye - 0.6}]
+    set yo [expr {$ye - $spread}]
     rect metal1 [expr {$x0 + 0.1}] [expr {$yg - 0.105}] [expr {$xn - 0.1}] [expr {$yg + 0.105}]
     for {set k 0} {$k <= $nf} {incr k} {
         set xc [expr {$x0 + $k * $pitch}]
@@ -361,14 +362,14 @@ proc line_draw {name {bus ""} {net ""}} {
     unset reach($name)
 }
 
-proc stacked {x base devices} {
+proc stacked {x base devices {spread 0.6}} {
     set y $base
     set placed {}
     foreach {model w nf} $devices {
         set w_drawn [expr {max($w, 0.3)}]
-        set centre [expr {$y + $w_drawn / 2.0 + 1.245}]
+        set centre [expr {$y + $w_drawn / 2.0 + 0.645 + $spread}]
         set pitch [finger_pitch $w 0.13]
-        lappend placed [mos $model $w 0.13 $nf [expr {$x + $nf * $pitch / 2.0}] $centre]
+        lappend placed [mos $model $w 0.13 $nf [expr {$x + $nf * $pitch / 2.0}] $centre $spread]
         set y [expr {$centre + $w_drawn / 2.0 + 0.325 + 0.6}]
     }
     return [list $placed $y]
@@ -433,14 +434,16 @@ proc driver {name m code sel seln x base} {
 # The two switches of a cell are stacked, the one to tail_i under the one to
 # tail_q, each one device of 2 x weight fingers of 0.5 um. The tail takes the
 # odd (inner) diffusions, as in the schematic. Gates and common drop to bus 1
-# below, the tails rise to bus 2 above.
+# below, the tails rise to bus 2 above. The tail bars sit 1.5 um under the
+# common bars and the tail lines at the two ends of the line group, to keep
+# the wiring capacitance of the tails low.
 
 proc switch_pair {name nf sel seln common x base} {
     set right [expr {$x + $nf * 0.51 + 0.15}]
     set k 0
-    foreach net {seln sel common tail_i tail_q} { set at($net) [expr {$right + 0.6 + 0.5 * $k}]; incr k }
+    foreach net {tail_i seln common sel tail_q} { set at($net) [expr {$right + 0.6 + 0.5 * $k}]; incr k }
     tap p [expr {$x - 0.5}] [expr {$base + 0.3}] [expr {$right + 0.1}]
-    lassign [stacked $x [expr {$base + 1.0}] [list sg13_lv_nmos 0.5 $nf sg13_lv_nmos 0.5 $nf]] placed
+    lassign [stacked $x [expr {$base + 1.0}] [list sg13_lv_nmos 0.5 $nf sg13_lv_nmos 0.5 $nf] 1.5] placed
     lassign $placed lower upper
     foreach {device terminal net} [list $lower gate seln $lower even common $lower odd tail_i \
                                         $upper gate sel $upper even common $upper odd tail_q] {
