@@ -480,3 +480,96 @@ by bisection until the loads are within 20 uV, takes ``.noise`` at the
 last limiter stage, and divides by that node's slope in a running
 transient. A first transient started from the still state, with both
 pairs pointing the same way, took longer than the run to recover.
+
+5. Layout
+=========
+
+Every figure in this section comes from the drawn core, through
+``make layout`` and ``signoff run signoff/pi_core.toml --only drc,lvs,pex``
+unless a note names another run.
+
+5.1 The generator's own vias broke Metal2 spacing
+-------------------------------------------------
+
+With its via options on, the kit's MOS generator puts a Metal2 pad on every
+gate, source and drain contact. On six trial devices (0.13 um fingers at
+0.51 um pitch and wider ones) the kit's deck found 96 M2.b, 32 V1.b and 71
+M2.d errors. The generator now draws fingers, contacts and Metal1 only, and
+``layout/pi_core.tcl`` joins the gates with a Metal1 bar and the two sets of
+diffusion columns with two Metal2 bars under the device.
+
+5.2 Minimum-width fingers are drawn apart from the others
+---------------------------------------------------------
+
+Below 0.3 um the generator widens the diffusion at each contact, moves the
+contact row 0.135 um below the device origin and spaces the fingers at
+0.57 um in place of 0.51 um. Joined as if they were 0.3 um fingers, the
+0.15 um pass gates of the drivers gave 974 M1.b, 119 M1.d and 4 M1.a errors.
+The MOS procedure now takes those positions for fingers under 0.3 um.
+
+5.3 Single vias fell under the minimum metal area
+-------------------------------------------------
+
+A via on a line end or a stacked via left a 0.29 um pad, under the
+0.144 um2 minimum of Metal2 to Metal4 (570 M2.d, 8 M4.d and 1 M3.d errors).
+Every pad that no wire continues is now 0.4 um square.
+
+5.4 Lines from both sides of a bus met
+--------------------------------------
+
+The switch tails rise into bus 2 from below while the pairs' lines drop
+into it from above. Where a tail line and a pair line stood within 0.21 um
+of each other on different tracks, they overlapped in height (2 M3.b
+errors). The switches now reach two tracks of their own at the bottom of
+the bus, which join the pairs' tail tracks just left of the switch row.
+
+5.5 Drivers with m on the instance flatten into separate drivers
+----------------------------------------------------------------
+
+The schematic gave each bit its driver as ``pi_dac_driver m=k``. The LVS
+check flattens that into k drivers with their own inner nets invert and
+pass, while the layout draws one driver of k fingers whose inner nets are
+shared (108 NMOS groups drawn against 1848 in the schematic). The driver now
+takes its weight as ``units=k``, the m of every device, which ngspice
+simulates exactly as before. Before and after the change, and with the tail
+wire loads removed (5.7), ``dac_dc`` at tt reads the same currents, biases
+and saturation margins, and bit errors that differ by less than 1e-8 LSB.
+The tail capacitance falls by exactly the 15.0 fF of the removed wire loads
+(986.9 fF in place of 1001.9 fF at code 0). ``loads`` at tt reads C_L
+2.6104 pF in place of 2.6112 pF and tau 3.776 ns in place of 3.778 ns.
+
+5.6 A substrate tie shorted every common net to vss
+---------------------------------------------------
+
+Each array row ties its substrate strip to the Metal5 vss trunk through a
+via stack whose Metal4 pad touched the top track of the channel below,
+which carries the common net of the fixed cell xfixed_q. LVS found three
+extra devices on vss and could then match none of the nine common nets. The
+rows now stand 22.5 um apart in place of 22 um.
+
+5.7 Wire loads of the schematic are ideal elements
+--------------------------------------------------
+
+The DAC carried two ``cparasitic`` wire loads of 15 fF on the tails, which
+the LVS check refuses as ideal elements. They are removed from
+``circuits/pi_dac.sp``, since the extracted core now carries the real
+wiring.
+
+5.8 Tails across the whole switch row
+-------------------------------------
+
+In the first floorplan the two switches of every cell stood side by side in
+a 314 um row, and the tail tracks ran over the whole 780 um width of the
+bus. Extraction gave 231 fF of wiring on tail_i and 266 fF on tail_q. The
+switches of a cell are now stacked, the tracks end at their last via, the
+two tails take the outer lines of each switch pair and the tail bars lie
+1.5 um under the common bars. The tails now carry 136 fF (tail_i) and
+140 fF (tail_q) of wiring, of which 22 fF couples one tail to the other and
+about 43 fF couples each tail to the common nets of the cells.
+
+5.9 Bleed wells tied only at the top
+------------------------------------
+
+Each bleed source is a column of four 32-finger devices in one well, first
+tied to vdd only above the top device, so the lowest device stood more than
+20 um from its tie (6 LU.a errors). A well tie now follows each device.

@@ -1,9 +1,8 @@
 # =============================================================================
 # pi_core.tcl  Magic layout of the DAC array, drivers and interpolator
 # =============================================================================
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/pi_core.tcl
-# Coordinates are in um. The differential axis is x = 0.
+# Built by make layout from the project root. Coordinates are in um, and the
+# differential axis is x = 0.
 
 # -----------------------------------------------------------------------------
 # Drawing primitives
@@ -103,11 +102,8 @@ proc mos {model w l nf x y {spread 0.6}} {
     set xo [expr {$x0 + (2 * (($nf - 1) / 2) + 1) * $pitch}]
     bar metal2 [expr {$x0 - 0.145}] [expr {$ye - 0.145}] [expr {$xe + 0.145}] [expr {$ye + 0.145}]
     bar metal2 [expr {$x0 + $pitch - 0.145}] [expr {$yo - 0.145}] [expr {$xo + 0.145}] [expr {$yo + 0.145}]
-    return [dict create x0 $x0 xn $xn xe $xe xo $xo gate $yg even $ye odd $yo \
-        top [expr {$yg + 0.105}] bottom [expr {$yo - 0.145}]]
+    return [dict create x0 $x0 xn $xn xe $xe xo $xo gate $yg even $ye odd $yo]
 }
-
-proc mos_height {w} { return [expr {$w + 1.57}] }
 
 # Attaches one terminal of a device to a vertical Metal3 line at x.
 proc attach {device terminal x} {
@@ -174,38 +170,31 @@ proc tie {x1 y x} {
 }
 
 # -----------------------------------------------------------------------------
-# DAC current cells
+# DAC current sources
 # -----------------------------------------------------------------------------
-# A unit is a source (2 fingers of 2.5/2.5 um) under its cascode (2 fingers of
-# 4/0.5 um); a half unit has one finger of each. Five Metal3 stubs on the
-# right carry vss, vbn, foot, vbc and common up to the channel above the row.
-# The units of one bit share their foot and common nets, as the cells of the
-# schematic do with m equal to the weight.
+# A unit is a source of two 2.5/2.5 um fingers, and a half unit has one. Three
+# Metal3 stubs on the right carry vss, vbn and foot up to the channel above
+# the row. The sources of one bit share their foot net, as the cells of the
+# schematic do with m equal to the weight. The cascodes stand in the switch
+# row, so the long per-bit wires sit on foot, under the cascode, and the
+# common node that a conducting switch shows to its tail stays short.
 
-set unit(stub)    0.5
-set unit(cascode) 5.3
-set unit(height)  10.1
+set unit(stub)   0.5
+set unit(height) 4.1
 
 proc unit {nf x base nets} {
     global unit
-    lassign $nets vss vbn foot vbc common
-    set ys [expr {$base + 2.5}]
-    set yc [expr {$ys + $unit(cascode)}]
-    set source  [mos sg13_lv_nmos 2.5 2.5 $nf $x $ys]
-    set cascode [mos sg13_lv_nmos 4 0.5 $nf $x $yc]
+    lassign $nets vss vbn foot
+    set source [mos sg13_lv_nmos 2.5 2.5 $nf $x [expr {$base + 2.5}]]
     set first [expr {$x + ($nf == 2 ? 3.6 : 2.2)}]
-    set stubs {}
-    for {set k 0} {$k < 5} {incr k} { lappend stubs [expr {$first + $k * $unit(stub)}] }
-    lassign $stubs xvss xvbn xfoot xvbc xcommon
+    set xvss $first
+    set xvbn [expr {$first + $unit(stub)}]
+    set xfoot [expr {$first + 2 * $unit(stub)}]
     attach $source even $xvss
     attach $source gate $xvbn
     attach $source odd $xfoot
-    attach $cascode odd $xfoot
-    attach $cascode gate $xvbc
-    attach $cascode even $xcommon
     return [list $vss $xvss [dict get $source even] $vbn $xvbn [dict get $source gate] \
-        $foot $xfoot [dict get $source odd] $vbc $xvbc [dict get $cascode gate] \
-        $common $xcommon [dict get $cascode even]]
+        $foot $xfoot [dict get $source odd]]
 }
 
 # -----------------------------------------------------------------------------
@@ -213,14 +202,15 @@ proc unit {nf x base nets} {
 # -----------------------------------------------------------------------------
 # 130 slots, 10 rows by 13 columns, taken in pairs that are point-symmetric
 # about the array centre. Pairs are ranked by their distance from the centre.
-# The nearest pair holds the two half units, the next one the unit of bit 0
-# and a dummy, and from there rank r (1 to 63) goes to bit 6 - (trailing zeros
-# of r), so bits 6 to 1 get 32, 16, 8, 4, 2 and 1 pairs, interleaved.
+# The nearest pair holds the two half units and the next one the unit of
+# bit 0 and a dummy. The other pairs, counted from 1 to 63, go to bit 6 less
+# the trailing zeros of their count, so bits 6 to 1 get 32, 16, 8, 4, 2 and 1
+# pairs, interleaved.
 
 set grid(rows)    10
 set grid(columns) 13
-set grid(pitch_x) 9.5
-set grid(pitch_y) 22.5
+set grid(pitch_x) 8.5
+set grid(pitch_y) 12.0
 
 proc trailing_zeros {n} {
     set count 0
@@ -269,17 +259,16 @@ proc centroid_map {} {
 # -----------------------------------------------------------------------------
 # The active slots are ringed by dummy units with every terminal on vss. Each
 # row has a substrate tie below it and a channel of Metal4 tracks above it,
-# and the tracks meet Metal3 trunks far to the left.
+# and the tracks meet Metal5 trunks at the left edge of the array.
 
-set channel_nets {vss vbn vbc foot0 foot1 foot2 foot3 foot4 foot5 foot6 foot_i foot_q
-                  common0 common1 common2 common3 common4 common5 common6 common_i common_q}
+set channel_nets {vss vbn foot0 foot1 foot2 foot3 foot4 foot5 foot6 foot_i foot_q}
 
 proc slot_nets {kind} {
     switch -- $kind {
-        dummy   { return {vss vss vss vss vss} }
-        half_i  { return {vss vbn foot_i vbc common_i} }
-        half_q  { return {vss vbn foot_q vbc common_q} }
-        default { return [list vss vbn foot$kind vbc common$kind] }
+        dummy   { return {vss vss vss} }
+        half_i  { return {vss vbn foot_i} }
+        half_q  { return {vss vbn foot_q} }
+        default { return [list vss vbn foot$kind] }
     }
 }
 
@@ -316,7 +305,7 @@ proc draw_array {} {
         }
 
         for {set c 0} {$c < $columns} {incr c} {
-            set x [expr {($c - ($columns - 1) / 2.0) * $grid(pitch_x) - 1.36}]
+            set x [expr {($c - ($columns - 1) / 2.0) * $grid(pitch_x) - 0.86}]
             set kind dummy
             if {$r > 0 && $r < $rows - 1 && $c > 0 && $c < $columns - 1} {
                 set kind [dict get $map [expr {$r - 1}],[expr {$c - 1}]]
@@ -429,21 +418,45 @@ proc driver {name m code sel seln x base} {
 }
 
 # -----------------------------------------------------------------------------
-# Steering switches and dummy switch gates
+# Cascodes, steering switches and dummy switch gates
 # -----------------------------------------------------------------------------
-# The two switches of a cell are stacked, the one to tail_i under the one to
-# tail_q, each one device of 2 x weight fingers of 0.5 um. The tail takes the
-# odd (inner) diffusions, as in the schematic. Gates and common drop to bus 1
-# below, the tails rise to bus 2 above. The tail bars sit 1.5 um under the
-# common bars and the tail lines at the two ends of the line group, to keep
-# the wiring capacitance of the tails low.
+# A cell's cascode (2 x weight fingers of 4/0.5 um, drawn as two devices of
+# half as many) sits under its two switches, the one to tail_i under the one
+# to tail_q, each one device of 2 x weight fingers of 0.5 um. A fixed cell has
+# one finger of each. The tails take the odd (inner) switch diffusions, as in
+# the schematic, and common the odd cascode diffusions. Gates and foot drop to
+# bus 1 below, the tails rise to bus 2 above, and common stays in the column.
+# The tail bars sit 1.5 um under the common bars and the tail lines at the two
+# ends of the line group, to keep the wiring capacitance of the tails low.
 
-proc switch_pair {name nf sel seln common x base} {
-    set right [expr {$x + $nf * 0.51 + 0.15}]
+proc cell_width {fingers} {
+    set cascode [expr {$fingers == 1 ? 0.88 : $fingers / 2 * 0.88}]
+    return [expr {max($cascode, $fingers * 0.51) + 4.95}]
+}
+
+proc cell_column {name fingers sel seln foot x base} {
+    set right [expr {$x + [cell_width $fingers] - 4.8}]
     set k 0
-    foreach net {tail_i seln common sel tail_q} { set at($net) [expr {$right + 0.6 + 0.5 * $k}]; incr k }
+    foreach net {tail_i seln foot vbc common sel tail_q} {
+        set at($net) [expr {$right + 0.6 + 0.5 * $k}]
+        incr k
+    }
     tap p [expr {$x - 0.5}] [expr {$base + 0.3}] [expr {$right + 0.1}]
-    lassign [stacked $x [expr {$base + 1.0}] [list sg13_lv_nmos 0.5 $nf sg13_lv_nmos 0.5 $nf] 1.5] placed
+
+    set parts [expr {$fingers == 1 ? 1 : 2}]
+    set nf [expr {$fingers / $parts}]
+    set y [expr {$base + 1.0}]
+    for {set part 0} {$part < $parts} {incr part} {
+        set centre [expr {$y + 2.0 + 1.245}]
+        set cascode [mos sg13_lv_nmos 4 0.5 $nf [expr {$x + $nf * 0.88 / 2.0}] $centre]
+        foreach {terminal net} {gate vbc even foot odd common} {
+            attach $cascode $terminal $at($net)
+            line_add $name.$net $at($net) [dict get $cascode $terminal]
+        }
+        set y [expr {$centre + 2.0 + 0.325 + 0.6}]
+    }
+
+    lassign [stacked $x $y [list sg13_lv_nmos 0.5 $fingers sg13_lv_nmos 0.5 $fingers] 1.5] placed
     lassign $placed lower upper
     foreach {device terminal net} [list $lower gate seln $lower even common $lower odd tail_i \
                                         $upper gate sel $upper even common $upper odd tail_q] {
@@ -452,7 +465,9 @@ proc switch_pair {name nf sel seln common x base} {
     }
     line_draw $name.seln bus1 $seln
     line_draw $name.sel bus1 $sel
-    line_draw $name.common bus1 $common
+    line_draw $name.foot bus1 $foot
+    line_draw $name.vbc bus1 vbc
+    line_draw $name.common
     line_draw $name.tail_i bus2 tail_i_row
     line_draw $name.tail_q bus2 tail_q_row
     return [expr {$at(tail_q) + 1.2}]
@@ -626,13 +641,13 @@ snap internal
 set array_top [draw_array]
 
 set codes {0 1 2 3 4 5 6}
-set bus1_nets {vss vbn vbc common0 common1 common2 common3 common4 common5 common6 common_i common_q vdd}
+set bus1_nets {vss vbn foot0 foot1 foot2 foot3 foot4 foot5 foot6 foot_i foot_q vbc vdd}
 foreach prefix {code sel seln} { foreach bit $codes { lappend bus1_nets $prefix$bit } }
 foreach prefix {spare sparen} { foreach bit {0 1 2 3 4 5} { lappend bus1_nets $prefix$bit } }
 set bus1_top [bus bus1 $bus1_nets [expr {$array_top + 2.0}]]
 
 set top_channel [expr {$grid(rows) + 1}]
-foreach net {vss vbn vbc common0 common1 common2 common3 common4 common5 common6 common_i common_q} {
+foreach net {vss vbn foot0 foot1 foot2 foot3 foot4 foot5 foot6 foot_i foot_q} {
     vwire metal5 $trunk($net) $track(channel$top_channel,$net) $track(bus1,$net)
     via via4 $trunk($net) $track(bus1,$net)
     reach_track bus1 $net $trunk($net)
@@ -646,7 +661,6 @@ set spare_width {63 14  62 20  60 12  56 14  48 12  32 8}
 set row_base [expr {$bus1_top + 1.5}]
 
 proc driver_width {m} { return [expr {$m * 0.57 + 4.95}] }
-proc switch_width {nf} { return [expr {$nf * 0.51 + 3.95}] }
 proc gate_width {nf} { return [expr {$nf * 0.51 + 2.45}] }
 
 proc group_width {bit} {
@@ -673,8 +687,8 @@ proc code_group {bit x} {
     return $x
 }
 
-set switches_width [expr {2 * [switch_width 1]}]
-foreach bit $codes { set switches_width [expr {$switches_width + [switch_width [expr {2 << $bit}]]}] }
+set switches_width [expr {2 * [cell_width 1]}]
+foreach bit $codes { set switches_width [expr {$switches_width + [cell_width [expr {2 << $bit}]]}] }
 set x [expr {-$switches_width / 2.0}]
 foreach bit {0 1 2 3} { set x [expr {$x - [group_width $bit]}] }
 set row_start $x
@@ -687,11 +701,11 @@ set bus2_top [bus bus2 $bus2_nets [expr {$row_base + 25.0}]]
 
 foreach bit {0 1 2 3} { set x [code_group $bit $x] }
 set switch_start $x
-set x [switch_pair fixed_i 1 vss vdd common_i $x $row_base]
+set x [cell_column fixed_i 1 vss vdd foot_i $x $row_base]
 foreach bit $codes {
-    set x [switch_pair switch$bit [expr {2 << $bit}] sel$bit seln$bit common$bit $x $row_base]
+    set x [cell_column cell$bit [expr {2 << $bit}] sel$bit seln$bit foot$bit $x $row_base]
 }
-set x [switch_pair fixed_q 1 vdd vss common_q $x $row_base]
+set x [cell_column fixed_q 1 vdd vss foot_q $x $row_base]
 tap p [expr {$switch_start - 0.5}] [expr {$row_base + 0.3}] $x
 foreach bit {4 5 6} { set x [code_group $bit $x] }
 set row_end $x
