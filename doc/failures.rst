@@ -543,9 +543,10 @@ The tail capacitance falls by exactly the 15.0 fF of the removed wire loads
 
 Each array row ties its substrate strip to the Metal5 vss trunk through a
 via stack whose Metal4 pad touched the top track of the channel below,
-which carries the common net of the fixed cell xfixed_q. LVS found three
-extra devices on vss and could then match none of the nine common nets. The
-rows now stand 22.5 um apart in place of 22 um.
+which then carried the common net of the fixed cell xfixed_q. LVS found
+three extra devices on vss and could then match none of the nine common
+nets. The rows were moved apart, and every row now keeps 1.1 um between its
+top track and the next row's tie.
 
 5.7 Wire loads of the schematic are ideal elements
 --------------------------------------------------
@@ -562,10 +563,10 @@ In the first floorplan the two switches of every cell stood side by side in
 a 314 um row, and the tail tracks ran over the whole 780 um width of the
 bus. Extraction gave 231 fF of wiring on tail_i and 266 fF on tail_q. The
 switches of a cell are now stacked, the tracks end at their last via, the
-two tails take the outer lines of each switch pair and the tail bars lie
-1.5 um under the common bars. The tails now carry 136 fF (tail_i) and
-140 fF (tail_q) of wiring, of which 22 fF couples one tail to the other and
-about 43 fF couples each tail to the common nets of the cells.
+two tails take the outer lines of each switch group and the tail bars lie
+1.5 um under the common bars. With the cascodes still in the array this
+left 136 fF (tail_i) and 140 fF (tail_q), of which 22 fF coupled one tail to
+the other and about 43 fF each tail to the common nets.
 
 5.9 Bleed wells tied only at the top
 ------------------------------------
@@ -573,3 +574,16 @@ about 43 fF couples each tail to the common nets of the cells.
 Each bleed source is a column of four 32-finger devices in one well, first
 tied to vdd only above the top device, so the lowest device stood more than
 20 um from its tie (6 LU.a errors). A well tie now follows each device.
+
+5.10 Common nets of the array loaded the conducting tail
+--------------------------------------------------------
+
+With source and cascode together in each array slot, the common net of a
+bit ran through every channel of the array to its switches, and extraction
+gave 658 fF of wiring on the common net of bit 6 (about 10 fF a unit). A
+conducting switch shows its cell's common node to the tail (1.2), so this
+wiring adds to the tail capacitance of every code. The cascodes of a cell
+now stand in the switch row under its switches, and the long per-bit wires
+sit on foot, under the cascode. Common then carries 135 fF of wiring for
+bit 6 and 9 fF for bit 0, foot 506 fF for bit 6, and the tails 131 fF
+(tail_i) and 137 fF (tail_q).
