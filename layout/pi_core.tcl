@@ -8,8 +8,18 @@
 # Drawing primitives
 # -----------------------------------------------------------------------------
 
+# While mirror is set, everything is drawn mirrored about x = mirror.
+set mirror ""
+
+proc mx {x} {
+    global mirror
+    return [expr {$mirror eq "" ? $x : 2.0 * $mirror - $x}]
+}
+
 proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
+    set x1 [mx $x1]
+    set x2 [mx $x2]
+    box values [expr {min($x1, $x2)}] $y1 [expr {max($x1, $x2)}] $y2
     paint $layer
 }
 
@@ -53,6 +63,7 @@ proc label_port {name layer x y} {
 }
 
 proc place {cell x y} {
+    set x [mx $x]
     box values $x $y $x $y
     getcell $cell child 0 0
 }
@@ -139,7 +150,7 @@ proc bus {name nets y} {
 
 proc reach_track {bus net x} {
     global track_x
-    lappend track_x($bus,$net) $x
+    lappend track_x($bus,$net) [mx $x]
 }
 
 proc paint_tracks {} {
@@ -694,9 +705,10 @@ foreach bit {0 1 2 3} { set x [expr {$x - [group_width $bit]}] }
 set row_start $x
 
 # The switches reach the two lowest tracks from below, the interpolator the
-# others from above, and the tails of both meet just left of the switches.
-# Empty tracks keep the tails apart.
-set bus2_nets {tail_i_row - tail_q_row - vss vdd vbp - tail_i - tail_q - out_p out_n cki_p cki_n ckq_p ckq_n}
+# others from above, and the tails of both meet on the axis in Metal5, which
+# crosses the lines of both. Empty tracks and quiet nets keep tails, outputs
+# and clocks apart, and each output runs between two quiet nets.
+set bus2_nets {tail_i_row - tail_q_row - tail_i - tail_q - vdd - out_p - vss - out_n - vbp - cki_p cki_n ckq_p ckq_n}
 set bus2_top [bus bus2 $bus2_nets [expr {$row_base + 25.0}]]
 
 foreach bit {0 1 2 3} { set x [code_group $bit $x] }
@@ -710,10 +722,10 @@ tap p [expr {$switch_start - 0.5}] [expr {$row_base + 0.3}] $x
 foreach bit {4 5 6} { set x [code_group $bit $x] }
 set row_end $x
 
-foreach net {tail_i tail_q} x_link [list [expr {$switch_start - 0.6}] [expr {$switch_start - 1.1}]] {
-    vwire metal3 $x_link $track(bus2,${net}_row) $track(bus2,$net)
+foreach net {tail_i tail_q} x_link {-0.25 0.25} {
+    vwire metal5 $x_link $track(bus2,${net}_row) $track(bus2,$net)
     foreach bus_net [list ${net}_row $net] {
-        via via3 $x_link $track(bus2,$bus_net)
+        via via4 $x_link $track(bus2,$bus_net)
         reach_track bus2 $bus_net $x_link
     }
 }
@@ -729,9 +741,9 @@ foreach net {vss vdd} x_link [list [expr {$row_start - 2.0}] [expr {$row_start -
 # Interpolator
 # -----------------------------------------------------------------------------
 # Each pair device is split in two halves of four fingers, placed in the
-# order ABCDDCBA about x = 0. The out_p side lies left of the axis and the
-# out_n side right of it, each with its dummies, load, capacitors and bleed.
-
+# order ABCDDCBA about x = 0. The out_n side is drawn right of the axis, and
+# the out_p side is the same drawing mirrored, with its own nets: dummies,
+# load, capacitors and bleed.
 
 set base [expr {$bus2_top + 1.5}]
 set pair {sg13_lv_nmos 7.5 0.35 4}
@@ -745,30 +757,28 @@ proc neutral {name gate out x} {
     return [device $name {*}$dummy [list gate $gate odd $out even $out] $x [expr {$base + 1.0}]]
 }
 
-set x -168.0
-set x [bleed bleed_p out_p $x $base]
-set x [load_capacitor cap_p2 out_p $x $base]
-set x [load_capacitor cap_p1 out_p $x $base]
-set x [load_resistor load_p vdd out_p $x $base]
-set pairs_start $x
-set x [neutral di_p cki_p out_p $x]
-set x [neutral dq_p ckq_p out_p $x]
-set x [pair_half mi_p_a cki_p tail_i out_n $x]
-set x [pair_half mq_p_a ckq_p tail_q out_n $x]
-set x [pair_half mi_n_a cki_n tail_i out_p $x]
-set x [pair_half mq_n_a ckq_n tail_q out_p $x]
-set x [pair_half mq_n_b ckq_n tail_q out_p $x]
-set x [pair_half mi_n_b cki_n tail_i out_p $x]
-set x [pair_half mq_p_b ckq_p tail_q out_n $x]
-set x [pair_half mi_p_b cki_p tail_i out_n $x]
-set x [neutral dq_n ckq_n out_n $x]
-set x [neutral di_n cki_n out_n $x]
-tap p [expr {$pairs_start + 0.5}] [expr {$base + 0.3}] [expr {$x - 1.5}]
-set x [load_resistor load_n vdd out_n $x $base]
-set x [load_capacitor cap_n1 out_n $x $base]
-set x [load_capacitor cap_n2 out_n $x $base]
-set x [bleed bleed_n out_n $x $base]
-puts "interpolator ends at $x"
+proc interpolator_half {side} {
+    global base
+    set half [expr {$side eq "n" ? "b" : "a"}]
+    set x 0.35
+    set x [pair_half mq_n_$half ckq_n tail_q out_p $x]
+    set x [pair_half mi_n_$half cki_n tail_i out_p $x]
+    set x [pair_half mq_p_$half ckq_p tail_q out_n $x]
+    set x [pair_half mi_p_$half cki_p tail_i out_n $x]
+    set x [neutral dq_$side ckq_$side out_$side $x]
+    set x [neutral di_$side cki_$side out_$side $x]
+    tap p 0.5 [expr {$base + 0.3}] [expr {$x - 1.5}]
+    set x [load_resistor load_$side vdd out_$side $x $base]
+    set x [load_capacitor cap_${side}1 out_$side $x $base]
+    set x [load_capacitor cap_${side}2 out_$side $x $base]
+    return [bleed bleed_$side out_$side $x $base]
+}
+
+set right_end [interpolator_half n]
+set mirror 0.0
+interpolator_half p
+set mirror ""
+puts "interpolator ends at $right_end"
 
 # -----------------------------------------------------------------------------
 # Ports
