@@ -587,3 +587,16 @@ now stand in the switch row under its switches, and the long per-bit wires
 sit on foot, under the cascode. Common then carries 135 fF of wiring for
 bit 6 and 9 fF for bit 0, foot 506 fF for bit 6, and the tails 131 fF
 (tail_i) and 137 fF (tail_q).
+
+5.11 The two output sides were not mirror images
+------------------------------------------------
+
+The interpolator was first drawn left to right, with the lines of every
+device on its right, and the outputs on neighbouring tracks of bus 2 next
+to the clocks. Extraction gave 184 fF of wiring on out_p and 188 fF on
+out_n, and cki_p coupled 8.3 fF into out_n but 3.0 fF into out_p, which the
+neutralization dummies do not cancel. The out_p side is now the out_n side
+drawn mirrored about the axis, the tails meet on the axis, and each output
+track runs between two quiet tracks. The outputs carry 195 fF (out_p) and
+192 fF (out_n), the tails 123 fF and 124 fF, and cki_p couples 2.2 fF into
+out_p and 1.6 fF into out_n (cki_n 2.1 fF into out_n and 1.5 fF into out_p).
