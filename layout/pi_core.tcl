@@ -534,7 +534,7 @@ proc device {name model w l nf attachments x base} {
 # Bleed sources
 # -----------------------------------------------------------------------------
 # 128 fingers of 10/1 um a side, as four devices of 32 fingers stacked in one
-# well under a well tie.
+# well, with a well tie above each device.
 
 proc bleed {name out x base} {
     set nf 32
@@ -606,7 +606,7 @@ proc load_resistor {name top_net end_net x base} {
 # Load capacitors
 # -----------------------------------------------------------------------------
 # cap_cmim 22 x 23 um. The top plate (TopMetal1) is the first terminal and
-# goes to the output; the Metal5 bottom plate goes to vss.
+# goes to the output, and the Metal5 bottom plate goes to vss.
 
 proc load_capacitor {name out x base} {
     set cell [magic::gencell_makecell sg13g2::cap_cmim w 22 l 23]
