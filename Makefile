@@ -10,7 +10,7 @@ SIM_LOG  = build/signoff/pi.sim.$(BENCH)/spec/$(BENCH)/$(CORNER)/post.log
 
 MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim bench step crossings accuracy accuracy-table layout test pytest signoff stimuli deps clean
+.PHONY: sim bench step crossings accuracy accuracy-table layout extracted test pytest signoff stimuli deps clean
 
 # -----------------------------------------------------------------------------
 # Simulation
@@ -89,11 +89,19 @@ build/gds/pi_core.gds: layout/pi_core.tcl
 	@if grep -q "^Error" build/pi_core.magic.log || ! test -s $@; then \
 	    grep -A3 "^Error" build/pi_core.magic.log; rm -f $@; echo "layout/pi_core.tcl failed"; exit 1; fi
 
+# The extracted core with its parallel fingers merged, which ngspice runs
+# several times faster than Magic's netlist of single fingers.
+extracted: build/extracted/pi_core_merged.spice
+
+build/extracted/pi_core_merged.spice: build/gds/pi_core.gds tools/fingers.py
+	signoff extract signoff/pi_core.toml pi_core
+	$(PYTHON) tools/fingers.py build/extracted/pi_core.spice $@
+
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-test: deps pytest layout signoff
+test: deps pytest layout extracted signoff
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt
