@@ -600,3 +600,40 @@ drawn mirrored about the axis, the tails meet on the axis, and each output
 track runs between two quiet tracks. The outputs carry 195 fF (out_p) and
 192 fF (out_n), the tails 123 fF and 124 fF, and cki_p couples 2.2 fF into
 out_p and 1.6 fF into out_n (cki_n 2.1 fF into out_n and 1.5 fF into out_p).
+
+5.12 Magic's netlist of single fingers simulates slowly
+-------------------------------------------------------
+
+Magic writes each of the 5,174 MOS fingers of the core as a device. A
+scratch copy of ``interp_law`` without its device probes, which the
+extracted netlist renames, did not finish at tt within the bench's 60
+minutes on the extracted core, against about 10 minutes on the schematic.
+``tools/fingers.py`` writes the fingers of one size on the same nets as one
+device with m equal to their count and the mean junction areas and
+perimeters, which leaves 163 MOS devices and every wiring capacitor as
+Magic found them (``make extracted``, ``build/extracted/pi_core_merged.spice``).
+signoff accepts that netlist as the core's ``extracted`` netlist, and the
+same deck ran on it in 8.7 minutes.
+
+5.13 Tail wiring bends the law
+------------------------------
+
+On the merged extracted core the scratch copy of ``interp_law`` reads the
+following at tt, against the schematic of the same revision.
+
+=================================  ==========  =========  ===========
+Figure                             Schematic   Extracted  Extracted,
+                                                          no tail wiring
+=================================  ==========  =========  ===========
+INL (LSB)                          2.12        2.70       2.16
+End-code slope (mV/ps)             0.378       0.333      0.334
+Settle remainder (LSB)             0.010       0.127      0.050
+=================================  ==========  =========  ===========
+
+The last column is the extracted core with the wiring capacitors of tail_i
+and tail_q left out. The 123 fF of wiring on each tail thus adds 0.54 LSB
+of INL, while the output wiring (195 fF and 192 fF) lowers the slope by 12%
+and slows the settling but moves the INL by under 0.01 LSB (2.71 LSB with
+the output wiring left out). Of the tail wiring, about 41 fF couples to the
+common nets of the cells in the switch row, 25 fF to vss, 18 fF to the
+other tail and 16 fF to the outputs. This is not fixed.
