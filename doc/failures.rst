@@ -766,3 +766,160 @@ core.inl_lsb = 2.51 LSB at tt and 2.98 LSB at ss_hot, against the
 (28 periods, trapezoidal rule at 2 ps), with settle_lsb = 0.089 at tt and
 0.040 at ss_hot. The whole chain reads 2.47 LSB at tt in the same
 settings, so there the converter takes a little off the core's bow.
+
+5. Layout
+=========
+
+Every figure in this section comes from the drawn core, through
+``make layout`` and ``signoff run signoff/pi_core.toml --only drc,lvs,pex``
+unless a note names another run.
+
+5.1 The generator's own vias broke Metal2 spacing
+-------------------------------------------------
+
+With its via options on, the kit's MOS generator puts a Metal2 pad on every
+gate, source and drain contact. On six trial devices (0.13 um fingers at
+0.51 um pitch and wider ones) the kit's deck found 96 M2.b, 32 V1.b and 71
+M2.d errors. The generator now draws fingers, contacts and Metal1 only, and
+``layout/pi_core.tcl`` joins the gates with a Metal1 bar and the two sets of
+diffusion columns with two Metal2 bars under the device.
+
+5.2 Minimum-width fingers are drawn apart from the others
+---------------------------------------------------------
+
+Below 0.3 um the generator widens the diffusion at each contact, moves the
+contact row 0.135 um below the device origin and spaces the fingers at
+0.57 um in place of 0.51 um. Joined as if they were 0.3 um fingers, the
+0.15 um pass gates of the drivers gave 974 M1.b, 119 M1.d and 4 M1.a errors.
+The MOS procedure now takes those positions for fingers under 0.3 um.
+
+5.3 Single vias fell under the minimum metal area
+-------------------------------------------------
+
+A via on a line end or a stacked via left a 0.29 um pad, under the
+0.144 um2 minimum of Metal2 to Metal4 (570 M2.d, 8 M4.d and 1 M3.d errors).
+Every pad that no wire continues is now 0.4 um square.
+
+5.4 Lines from both sides of a bus met
+--------------------------------------
+
+The switch tails rise into bus 2 from below while the pairs' lines drop
+into it from above. Where a tail line and a pair line stood within 0.21 um
+of each other on different tracks, they overlapped in height (2 M3.b
+errors). The switches now reach two tracks of their own at the bottom of
+the bus, which join the pairs' tail tracks just left of the switch row.
+
+5.5 Drivers with m on the instance flatten into separate drivers
+----------------------------------------------------------------
+
+The schematic gave each bit its driver as ``pi_dac_driver m=k``. The LVS
+check flattens that into k drivers with their own inner nets invert and
+pass, while the layout draws one driver of k fingers whose inner nets are
+shared (108 NMOS groups drawn against 1848 in the schematic). The driver now
+takes its weight as ``units=k``, the m of every device, which ngspice
+simulates exactly as before. Before and after the change, and with the tail
+wire loads removed (5.7), ``dac_dc`` at tt reads the same currents, biases
+and saturation margins, and bit errors that differ by less than 1e-8 LSB.
+The tail capacitance falls by exactly the 15.0 fF of the removed wire loads
+(986.9 fF in place of 1001.9 fF at code 0). ``loads`` at tt reads C_L
+2.6104 pF in place of 2.6112 pF and tau 3.776 ns in place of 3.778 ns.
+
+5.6 A substrate tie shorted every common net to vss
+---------------------------------------------------
+
+Each array row ties its substrate strip to the Metal5 vss trunk through a
+via stack whose Metal4 pad touched the top track of the channel below,
+which then carried the common net of the fixed cell xfixed_q. LVS found
+three extra devices on vss and could then match none of the nine common
+nets. The rows were moved apart, and every row now keeps 1.1 um between its
+top track and the next row's tie.
+
+5.7 Wire loads of the schematic are ideal elements
+--------------------------------------------------
+
+The DAC carried two ``cparasitic`` wire loads of 15 fF on the tails, which
+the LVS check refuses as ideal elements. They are removed from
+``circuits/pi_dac.sp``, since the extracted core now carries the real
+wiring.
+
+5.8 Tails across the whole switch row
+-------------------------------------
+
+In the first floorplan the two switches of every cell stood side by side in
+a 314 um row, and the tail tracks ran over the whole 780 um width of the
+bus. Extraction gave 231 fF of wiring on tail_i and 266 fF on tail_q. The
+switches of a cell are now stacked, the tracks end at their last via, the
+two tails take the outer lines of each switch group and the tail bars lie
+1.5 um under the common bars. With the cascodes still in the array this
+left 136 fF (tail_i) and 140 fF (tail_q), of which 22 fF coupled one tail to
+the other and about 43 fF each tail to the common nets.
+
+5.9 Bleed wells tied only at the top
+------------------------------------
+
+Each bleed source is a column of four 32-finger devices in one well, first
+tied to vdd only above the top device, so the lowest device stood more than
+20 um from its tie (6 LU.a errors). A well tie now follows each device.
+
+5.10 Common nets of the array loaded the conducting tail
+--------------------------------------------------------
+
+With source and cascode together in each array slot, the common net of a
+bit ran through every channel of the array to its switches, and extraction
+gave 658 fF of wiring on the common net of bit 6 (about 10 fF a unit). A
+conducting switch shows its cell's common node to the tail (1.2), so this
+wiring adds to the tail capacitance of every code. The cascodes of a cell
+now stand in the switch row under its switches, and the long per-bit wires
+sit on foot, under the cascode. Common then carries 135 fF of wiring for
+bit 6 and 9 fF for bit 0, foot 506 fF for bit 6, and the tails 131 fF
+(tail_i) and 137 fF (tail_q).
+
+5.11 The two output sides were not mirror images
+------------------------------------------------
+
+The interpolator was first drawn left to right, with the lines of every
+device on its right, and the outputs on neighbouring tracks of bus 2 next
+to the clocks. Extraction gave 184 fF of wiring on out_p and 188 fF on
+out_n, and cki_p coupled 8.3 fF into out_n but 3.0 fF into out_p, which the
+neutralization dummies do not cancel. The out_p side is now the out_n side
+drawn mirrored about the axis, the tails meet on the axis, and each output
+track runs between two quiet tracks. The outputs carry 195 fF (out_p) and
+192 fF (out_n), the tails 123 fF and 124 fF, and cki_p couples 2.2 fF into
+out_p and 1.6 fF into out_n (cki_n 2.1 fF into out_n and 1.5 fF into out_p).
+
+5.12 Magic's netlist of single fingers simulates slowly
+-------------------------------------------------------
+
+Magic writes each of the 5,174 MOS fingers of the core as a device. A
+scratch copy of ``interp_law`` without its device probes, which the
+extracted netlist renames, did not finish at tt within the bench's 60
+minutes on the extracted core, against about 10 minutes on the schematic.
+``tools/fingers.py`` writes the fingers of one size on the same nets as one
+device with m equal to their count and the mean junction areas and
+perimeters, which leaves 163 MOS devices and every wiring capacitor as
+Magic found them (``make extracted``, ``build/extracted/pi_core_merged.spice``).
+signoff accepts that netlist as the core's ``extracted`` netlist, and the
+same deck ran on it in 8.7 minutes.
+
+5.13 Tail wiring bends the law
+------------------------------
+
+On the merged extracted core the scratch copy of ``interp_law`` reads the
+following at tt, against the schematic of the same revision.
+
+=================================  ==========  =========  ===========
+Figure                             Schematic   Extracted  Extracted,
+                                                          no tail wiring
+=================================  ==========  =========  ===========
+INL (LSB)                          2.12        2.70       2.16
+End-code slope (mV/ps)             0.378       0.333      0.334
+Settle remainder (LSB)             0.010       0.127      0.050
+=================================  ==========  =========  ===========
+
+The last column is the extracted core with the wiring capacitors of tail_i
+and tail_q left out. The 123 fF of wiring on each tail thus adds 0.54 LSB
+of INL, while the output wiring (195 fF and 192 fF) lowers the slope by 12%
+and slows the settling but moves the INL by under 0.01 LSB (2.71 LSB with
+the output wiring left out). Of the tail wiring, about 41 fF couples to the
+common nets of the cells in the switch row, 25 fF to vss, 18 fF to the
+other tail and 16 fF to the outputs. This is not fixed.
