@@ -94,7 +94,7 @@ build/gds/pi_core.gds: layout/pi_core.tcl
 extracted: build/extracted/pi_core_merged.spice
 
 build/extracted/pi_core_merged.spice: build/gds/pi_core.gds tools/fingers.py
-	signoff extract signoff/pi_core.toml pi_core
+	signoff extract -D merged= signoff/pi_core.toml pi_core
 	$(PYTHON) tools/fingers.py build/extracted/pi_core.spice $@
 
 # -----------------------------------------------------------------------------

@@ -9,9 +9,9 @@ stability  loop gain of the bias reference loop
 .include ../circuits/pi_dac.sp
 .include ../circuits/pi_interp.sp
 .include ../circuits/pi_core.sp
+.include ../circuits/pi_d2s.sp
 
 .param swing     = 0.25
-.param converter = 50f
 .param voltage   = 1
 .param current   = 0
 
@@ -51,8 +51,9 @@ xwvbc    vbc    0  cparasitic  c=25f
 xwvbp    vbp    0  cparasitic  c=25f
 xwoutp   out_p  0  cparasitic  c=10f
 xwoutn   out_n  0  cparasitic  c=10f
-xconv_p  out_p  0  cparasitic  c={converter}
-xconv_n  out_n  0  cparasitic  c={converter}
+
+* converter as the load, its tails mirrored from vbp as in pi_top
+xd2s     vdd 0 vbp out_p out_n d2s_out  pi_d2s
 
 * -----------------------------------------------------------------------------
 * Loop gain
