@@ -33,7 +33,7 @@ rhold  hold_src hold_in   50
 xbias  vdd 0 iref vbn vbc vbp                                 pi_bias
 xcore  vdd 0 vbn vbc vbp code0 code1 code2 code3 code4 code5 code6
 +      cki_p cki_n ckq_p ckq_n out_p out_n                    pi_core
-xd2s   vdd 0 out_p out_n d2s_out                              pi_d2s
+xd2s   vdd 0 vbp out_p out_n d2s_out                          pi_d2s
 xbuf   vdd 0 d2s_out ckout                                    pi_buf
 xload  ckout hold_in 0                                        th_load
 
