@@ -238,6 +238,140 @@ output resistance, because its headroom at ff_cold (138 mV) shrank, and the
 same headroom rules out a bleed cascode. Narrower DAC switches, which
 target the idle tail's junction, were not run.
 
+2.15 Pair offset and the duty cycle over mismatch
+-------------------------------------------------
+
+This is the third recorded attempt on ``duty_mismatch``. A scratch deck
+built from the netlist of ``interp_law`` (pi_core with pi_bias, tt, codes 0,
+64 and 127, each settled 20 periods) ran once as drawn and once with 2 mV in
+series with the gate of xmi_p, and read the duty cycle of out_p - out_n at
+its zero crossings. At a clock swing of 0.25 V a leg the 60 um pair leaves
+15 uA in its off device at code 0 on the flat part of the clock, and the
+pair's differential current there moves by 0.92 uA per mV of offset. The
+loads integrate this DC imbalance into a level shift, which moves the rising
+and falling crossings apart. The duty moved by 1.54% per mV at code 0,
+0.59% at code 64 and 0.05% at code 127, close to the 1.7% per mV that the
+whole chain gave (3.12). The same offset also shifts the switching instants
+of the pair, which adds a part that no swing or width tried removes.
+
+Larger swings and wider pairs were tried in the same deck, with the dummies
+kept at 0.47 of the pair width. The offset sigma of a pair comes from a DC
+Monte Carlo of one pair on a 1 mA tail (200 draws, tt, the kit's mismatch
+models), and the duty share is the product of the sensitivity at code 0 and
+that sigma. The tail is its lowest level at code 0 at ss_cold. The law is
+``interp_law`` and the INL is ``whole``, both at the corner named, and
+figures in parentheses are from 2.13 and 3.12. The following table lists
+every candidate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair, swing a leg
+     - Off device at code 0, tt
+     - Duty per mV at codes 0 / 64 / 127
+     - Offset sigma, duty share
+     - Tail at ss_cold
+     - Law at tt / ss_hot
+     - Whole INL at tt
+   * - 60 um, 0.25 V (as drawn)
+     - 15.0 uA
+     - 1.54 / 0.59 / 0.05%
+     - 1.17 mV, 1.80%
+     - 0.445 V
+     - 2.20 / (2.77) LSB
+     - (1.52 LSB)
+   * - 60 um, 0.3 V
+     - 3.6 uA
+     - 1.12 / 0.49 / 0.05%
+     - 1.17 mV, 1.31%
+     - 0.431 V
+     - (2.32) LSB / not run
+     - not run
+   * - 60 um, 0.4 V
+     - 0.16 uA
+     - 0.90 / 0.43 / 0.05%
+     - 1.17 mV, 1.05%
+     - 0.409 V
+     - (3.05) LSB / not run
+     - not run
+   * - 120 um, 0.25 V
+     - 4.1 uA
+     - 1.20 / 0.59 / 0.06%
+     - 0.86 mV, 1.03%
+     - 0.484 V
+     - 2.79 LSB / not run
+     - 1.54 LSB
+   * - 120 um, 0.3 V
+     - 0.85 uA
+     - 0.97 / 0.53 / 0.06%
+     - 0.86 mV, 0.83%
+     - 0.470 V
+     - 3.45 / 2.99 LSB
+     - 1.54 LSB, code 127 unsettled
+   * - 120 um, 0.4 V
+     - 0.04 uA
+     - 0.83 / 0.48 / 0.06%
+     - 0.86 mV, 0.72%
+     - 0.445 V
+     - not run
+     - not run
+
+Every pair is 0.35 um long. The 120 um pairs have 16 fingers and 56 um
+dummies of 8 fingers. At 0.4 V the flat
+part carries almost no offset current, yet 0.8 to 0.9% per mV remains at
+code 0. The wider pair costs law INL at codes 16 to 48, as a larger fixed
+tail capacitance does (2.14), while the whole chain stays at 1.54 LSB
+because that hump partly cancels the converter's error of the opposite sign.
+At ss_hot the 120 um pair at 0.3 V keeps its conducting device 58 mV out of
+triode (84 mV as drawn), and its law did not settle within the bench's
+windows (0.42 LSB).
+
+The 120 um pair at 0.3 V had the smallest duty share of the candidates
+with a law run, and ``mismatch`` (tt, draws 1 to 10, schematic) read a duty
+cycle of 46.42 to 55.87%, with 13 of 39 readings outside 47 to 53%, and
+dnl_64 of -0.228 to +0.176 LSB. Code 127 of draw 7 did not settle (1.38 LSB
+left, its block means still rising), and code 127 of ``whole`` at tt did not
+settle either, where the drawn pair reads 0.088 LSB. The as-drawn pair ran
+draws 7, 9 and 10 of the same bench (scratch runs) for comparison. The
+following table gives the duty at codes 0 and 127 of those draws.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draw
+     - As drawn, code 0 / 127
+     - 120 um at 0.3 V, code 0 / 127
+     - 120 um at 0.25 V, code 0 / 127
+   * - 7
+     - 51.60 / 49.44%
+     - 50.09% / no reading
+     - 50.32 / 49.17%
+   * - 9
+     - 52.98 / 55.79%
+     - 54.41 / 55.87%
+     - 54.32% / no reading
+   * - 10
+     - 50.21 / 43.95%
+     - 49.01 / 46.42%
+     - 49.24 / 45.96%
+
+The 120 um pair at 0.3 V cut the change of duty between code 0 and code
+127 within a draw to at most 2.6% (6.3% as drawn in draw 10), but the worst
+readings hardly move. Draws 1, 6 and 9 read 53.1 to 55.9% at all four
+codes within 1.5% of each other, so a part common to every code sets them:
+the converter's offset of 2.15 mV sigma at 0.55% per mV (3.12) gives 1.2%
+sigma by itself, and the rest of the common part was not broken down. The
+120 um pair at 0.25 V ran the same ten draws and read 45.97 to 55.13%, with
+12 of 38 readings outside and dnl_64 of -0.222 to +0.182 LSB. Code 127 did
+not settle in draws 5 and 9 (block means still moving by 0.01 to 0.02 ps a
+block), although ``whole`` at tt settled to 0.033 LSB with that pair.
+
+No candidate is kept. The row is missed with every pair tried, both 120 um
+candidates leave code 127 unsettled in some draws, and every 120 um pair
+raises the law at tt from 2.20 to 2.79 LSB or more, over the 2.5 LSB of the
+core's own row ``core_inl``. The common part must be cut before the pairs'
+share (1.8% sigma at code 0 as drawn) decides the row.
+
 3. Converter and buffers
 ========================
 
