@@ -177,7 +177,7 @@ phase decks now hold iref at 62.5 uA from the operating point, and only the
 start-up deck ramps it.
 
 2.9 The bleed source cannot reach 0.12 V of Vdsat at ss_hot
-------------------------------------------------------------
+-----------------------------------------------------------
 
 The PMOS bleed sources (1280 um by 1 um a side) report 0.156 to 0.18 V of
 Vdsat at ss_hot for every size from W/L = 640 to 1600 (``loads``), so the
@@ -497,7 +497,7 @@ that would have held the current at ss_hot loaded the reference fourfold
 and failed the settle check at tt (0.225 LSB).
 
 3.12 Faster first stages and a tail reference from pi_bias
----------------------------------------------------------
+----------------------------------------------------------
 
 This is the third recorded attempt on ``d2s_code_delay``. Crossing times
 taken at every stage output of the converter on the load of ``d2s_delay``
@@ -730,7 +730,7 @@ transient. A first transient started from the still state, with both
 pairs pointing the same way, took longer than the run to recover.
 
 4.9 The 0.25 ps run is no reference to 0.05 LSB
-------------------------------------------------
+-----------------------------------------------
 
 The 0.25 ps run of all nine codes of ``whole`` at tt, split into three
 scratch decks of three codes (32 periods, about 5 CPU minutes a code), is
