@@ -10,7 +10,7 @@ SIM_LOG  = build/signoff/pi.sim.$(BENCH)/spec/$(BENCH)/$(CORNER)/post.log
 
 MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim bench step crossings accuracy accuracy-table layout extracted test pytest signoff stimuli deps clean
+.PHONY: sim bench step crossings accuracy accuracy-table layout layout-plot extracted test pytest signoff stimuli deps clean
 
 # -----------------------------------------------------------------------------
 # Simulation
@@ -88,6 +88,10 @@ build/gds/pi_core.gds: layout/pi_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pi_core.tcl > build/pi_core.magic.log 2>&1
 	@if grep -q "^Error" build/pi_core.magic.log || ! test -s $@; then \
 	    grep -A3 "^Error" build/pi_core.magic.log; rm -f $@; echo "layout/pi_core.tcl failed"; exit 1; fi
+
+# picture of the layout for the docs, committed as doc/pi_core_layout.png
+layout-plot: build/gds/pi_core.gds
+	klayout -zz -r layout/plot.py -rd gds=build/gds/pi_core.gds -rd out=doc/pi_core_layout.png
 
 # The extracted core with its parallel fingers merged, which ngspice runs
 # several times faster than Magic's netlist of single fingers.

@@ -86,9 +86,9 @@ stretch finding touches a stretch row only.
    * - R8
      - CI time rests on an unmeasured simulation rate.
      - major
-     - Rate and accuracy measured against a 0.25 ps reference
-       (``make accuracy``); each binary cell is one device with m equal to
-       its weight.
+     - Rate and accuracy measured against a fine reference run
+       (``make accuracy``, failure notes 4.9 and 4.12); each binary cell is
+       one device with m equal to its weight.
      - The rate and the CI time in section 3.5 and the README.
    * - R9
      - The jitter estimate omits the coupling network and the DAC.
@@ -101,7 +101,8 @@ stretch finding touches a stretch row only.
      - With the clocks still, ckout parks near mid-rail.
      - minor
      - With the clocks still one load falls and the DC-coupled converter
-       holds ckout at vdd.
+       holds ckout at a rail, low or high by the polarity in which the
+       clocks stopped (0 V in ``startup``, vdd in ``d2s_still``).
      - ``startup`` figures ``still_ua`` and ``still_ckout_v``; row
        ``still_toggles``.
    * - R11
@@ -170,8 +171,8 @@ stretch finding touches a stretch row only.
      - A free time step saves time but costs accuracy, and a loop's
        settling would multiply the mismatch bench.
      - major
-     - Maximum step of 1.5 ps, within 0.035 LSB of a 0.25 ps reference;
-       no loop; four mismatch codes.
+     - Trapezoidal rule at a 2 ps maximum step, within 0.023 LSB of a
+       0.25 ps reference at reltol 1e-5; no loop; four mismatch codes.
      - ``make accuracy``; CI time in the README.
    * - F1
      - The converter's inverter stages run in weak inversion at ss_cold and
@@ -203,7 +204,7 @@ stretch finding touches a stretch row only.
    * - F5
      - Every transient was capped at a 1 ps step by its print step.
      - major
-     - The step is chosen by measurement (failure note 4.6).
+     - The step is chosen by measurement (failure notes 4.6 and 4.9).
      - ``make accuracy``; CI time in the README.
    * - F6
      - The bias reference loop closes through the iref pin and its
@@ -229,14 +230,14 @@ signoff run recorded in the README, unless they name another run.
 
 Every code of the phase decks is simulated from its own operating point,
 with the clocks balanced and started where that code's load waveform
-crosses its middle, for 32 periods. The error left in the last block of
-four periods is at most 0.085 LSB (``whole`` at ss_hot), 0.078 LSB
-(``carry``) and 0.090 LSB (``mismatch``, 30 draws). Most of these bounds
-come from steps under the 0.01 LSB floor, read as if the slowest mode of
-the chain were decaying. A code step is no
-longer part of any static reading. The step bench records what a step
-leaves one period later (failure note 1.6), up to 40 LSB after the step 0
-to 127 at ff_cold, so the settling after a step is a datasheet figure.
+crosses its middle, shifted by a table fitted at tt (failure note 4.11),
+for 28 periods (20 in ``carry``). The error left in the last block of four
+periods is bounded by the settle rows, whose figures are in the README.
+Most of these bounds come from steps under the 0.01 LSB floor, read as if
+the slowest mode of the chain were decaying. A code step is no longer part
+of any static reading. The step bench records what a step leaves one
+period later (failure note 1.6), up to 40 LSB after the step 0 to 127 at
+ff_cold, so the settling after a step is a datasheet figure.
 
 3.2 Interpolator law, tail and neutralization (R6, R7, C2, F3)
 --------------------------------------------------------------
@@ -254,8 +255,8 @@ ff_cold (scratch runs). The carries 0 to 1 through 3 to 4 read -0.070 to
 3.3 Converter, duty and offset (R3, R4, R11, F1, F2)
 ----------------------------------------------------
 
-The DC-coupled limiter toggles at every corner, and ckout rests low with
-no edge while the clocks are still. Its code-dependent delay
+The DC-coupled limiter toggles at every corner, and ckout rests at a rail
+with no edge while the clocks are still. Its code-dependent delay
 (``d2s_delay``) is 2.98, 3.27, 6.56 and 1.99 LSB at tt, ss_cold, ss_hot and
 ff_cold, far above the 0.4 LSB aimed at, and it sets most of the whole
 chain's INL (2.47, 2.94, 5.45 and 1.39 LSB). The output stage's pair runs
@@ -297,24 +298,25 @@ stack needs 0.33 V at ss_cold.
 3.5 Simulation rate (R8, D5, F5)
 --------------------------------
 
-At a maximum step of 1.5 ps the whole chain simulates at about 4 s of one
-core for each simulated ns at tt with every core busy. On the first cut
-this step read every code within 0.035 LSB of a 0.25 ps reference run
-(``make accuracy``), a 2 ps step 0.060 LSB, and a free step 10 LSB. On
-the second revision, with 24 periods a code, the 1.5 ps step reads codes 0,
-16, 32 and 48 within 0.048, 0.012, 0.045 and 0.072 LSB of the reference,
-which stopped at the bench's 25-minute limit after code 48, so the 0.05 LSB
-aimed at is missed at code 48. A whole CI run takes about 45 minutes on
-8 cores.
+Every phase run takes about three Newton iterations a time point and
+rejects none, so its cost follows its maximum step. With the trapezoidal
+rule at 2 ps the whole chain simulates at about 1.3 s of one core for each
+simulated ns at tt, and reads every code of ``whole`` within +0.019 to
++0.023 LSB of a reference at 0.25 ps and reltol 1e-5 (failure note 4.9).
+The earlier reference at 0.25 ps and reltol 1e-4 was itself about
+0.1 LSB off at code 0. The CI time is in the README.
 
 3.6 Crossed corners
 -------------------
 
-``make crossings`` ran the shortest bench of each block once at five
+``make crossings`` ran the shortest bench of each block at five
 crossed corners: ss at 1.08 V and -20 C on fast passives
 (ss_cold_fastpass), ff at 1.08 V and 105 C on slow passives (ff_hot_low),
 sf and fs at 1.2 V and 27 C, and tt at 1.32 V and 105 C (tt_hot_high).
-Every block works at each of them. The table gives the main figures.
+Every block works at each of them. The table gives the main figures,
+from the run on the converter with its tails mirrored from pi_bias
+(failure note 3.12); the load and DAC columns did not change from the
+converter's previous version.
 
 .. list-table::
    :header-rows: 1
@@ -328,36 +330,37 @@ Every block works at each of them. The table gives the main figures.
    * - ss_cold_fastpass
      - 123.1 deg
      - 2.65 ns, 0.934 V
-     - 2.53 LSB
-     - 47.90%
+     - 1.97 LSB
+     - 47.66%
      - 997.6 uA
    * - ff_hot_low
      - 133.2 deg
      - 5.08 ns, 0.855 V
-     - 5.08 LSB
-     - 52.20%
+     - 3.86 LSB
+     - 50.61%
      - 1004.7 uA
    * - sf
      - 125.0 deg
      - 3.76 ns, 1.023 V
-     - 3.05 LSB
-     - 50.87%
+     - 2.42 LSB
+     - 50.06%
      - 999.2 uA
    * - fs
      - 124.3 deg
      - 3.79 ns, 1.018 V
-     - 2.90 LSB
-     - 51.04%
+     - 2.35 LSB
+     - 50.60%
      - 1000.3 uA
    * - tt_hot_high
      - 135.3 deg
      - 4.33 ns, 1.113 V
-     - 3.78 LSB
-     - 52.20%
+     - 3.60 LSB
+     - 51.83%
      - 1001.3 uA
 
 The converter's code-dependent delay misses its 0.4 LSB row there as it
-does at the four locked corners (pending row ``d2s_code_delay``). The load
+does at the four locked corners (pending row ``d2s_code_delay``), and is
+largest at the two corners at 105 C. The load
 time constant stays above 2.5 ns and the common mode above 0.84 V at every
 crossing, and the converter's edges stay under 29 ps. ``dac_dc`` reads a
 cascode margin of -47 mV at ff_hot_low and tt_hot_high, because the bench

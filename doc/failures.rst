@@ -901,6 +901,23 @@ core.inl_lsb = 2.51 LSB at tt and 2.98 LSB at ss_hot, against the
 0.040 at ss_hot. The whole chain reads 2.47 LSB at tt in the same
 settings, so there the converter takes a little off the core's bow.
 
+4.14 The converter fed from vbp drifts for longer
+-------------------------------------------------
+
+With the converter of 3.12, whose tails mirror vbp, the phase decks at
+28 periods left codes unsettled in the signoff run of the integration
+tree: codes 0, 112 and 127 of ``whole`` at tt read block means that rise
+by 0.002, 0.015 and 0.019 ps from block to block, with no decay, and code
+127 left 0.24 LSB at ff_cold and 0.20 LSB at ss_cold; five of the 30
+mismatch draws lost code 0. The same deck with gear in place of the
+trapezoidal rule reads the same drift (0.015 and 0.019 ps at code 0), so
+it is no artefact of the integration. Run for 44 periods, every code of
+``whole`` at tt and ff_cold decays at about 0.8 a block and leaves 0.056 to
+0.088 LSB (``signoff sim`` runs, schematic). The slow mode was not traced
+to its node; vbp, which holds the gates of both bleed sources and of the
+converter's reference, is the first suspect. The phase decks other than
+``carry`` now run 40 periods a code.
+
 5. Layout
 =========
 

@@ -20,14 +20,19 @@ code is a static pin bus.
 
 ## 1. Status
 
-This is the second revision, on transistors and kit passives, drawn in no
-layout yet. PMOS bleed sources carry most of the load current, so the rsil
-loads can be large and the crossing slope rises to about 0.4 mV/ps, and the
-converter is a DC-coupled limiter of rppd-loaded NMOS stages with a PMOS
-mirror stage behind it and no loop. Sign-off uses the `signoff` command,
-which this project needs and does not contain; only a run whose last line is
-`SIGNOFF PASS` is signed off. Every row that is not met yet, and every part
-that is not built yet (layout, model, error budget, datasheet), stands in
+This is the second revision, on transistors and kit passives. PMOS bleed
+sources carry most of the load current, so the rsil loads can be large and
+the crossing slope rises to about 0.4 mV/ps, and the converter is a
+DC-coupled limiter of rppd-loaded NMOS stages with a PMOS mirror stage
+behind it and no loop, its tails mirrored from the bleed reference of
+pi_bias. pi_core (the DAC with its drivers and the interpolator with its
+loads) is drawn in Magic and passes DRC and LVS; its own configuration
+`signoff/pi_core.toml` simulates the extracted core, while
+`signoff/pi.toml` still simulates the schematic of pi_core. Sign-off uses
+the `signoff` command, which this project needs and does not contain; only
+a run whose last line is `SIGNOFF PASS` is signed off. Every row that is
+not met yet, and every part that is not built yet (the whole chain on the
+extracted core, model, error budget, datasheet), stands in
 `signoff/pending`, which CI prints.
 
 ## 2. Ports
@@ -46,7 +51,10 @@ input through 50 ohm with finite edges.
 
 The phase of a code is the falling edge of ckout at vdd/2 against the rising
 zero crossing of cki_p - cki_n at the bench source. With the clocks still,
-ckout rests low, so the switch is off.
+ckout rests at a rail set by the polarity in which the clocks stopped: low
+in the start-up bench, whose clocks are held with cki_p high and ckq_p
+high, and high in the converter bench `d2s_still`, whose emulated load is
+held the other way.
 
 ## 3. Results
 
@@ -113,19 +121,50 @@ tt, the reference stopping at its 25-minute limit after code 48). The INL
 of 2.47 LSB at tt therefore lies within the measured step error of its
 limit.
 
-## 4. Use
+## 4. Layout
+
+pi_core is drawn in Magic by `layout/pi_core.tcl` from the kit's device
+generators, and `make layout` writes `build/gds/pi_core.gds`, which is
+never committed. The 127 unit current sources and the two half units sit in
+a 10 by 13 common-centroid array inside a ring of dummies, and the units of
+each bit lie in pairs that are point-symmetric about the array centre.
+Above the array runs a row that holds each cell's cascode and steering
+switches in its middle, under the pairs, with the switch drivers, spare
+drivers and dummy switch gates on either side. The pairs are interdigitated
+in the order ABCDDCBA about the differential axis, and the out_p side (its
+neutralization dummies, an rsil load of twelve 45 um segments, two cap_cmim
+and a 128-finger bleed source) is the mirror image of the out_n side.
+
+The cell measures 608 by 261 um (158 946 um2). In the signoff run of
+`signoff/pi_core.toml` the kit's KLayout deck finds no DRC error (antenna
+and density rules are not run), and netgen matches layout and schematic
+uniquely with 184 devices on each side after parallel devices and series
+resistors are merged. Magic extracts 5 174 MOS fingers, 24 rsil segments,
+4 cap_cmim and 5 773 fF of wiring, of which 123 and 124 fF lie on the
+tails and 195 and 192 fF on the outputs. `make extracted` merges the
+parallel fingers into 163 devices (`tools/fingers.py`), which ngspice runs
+several times faster, and keeps every wiring capacitor; the benches of
+`signoff/pi_core.toml` simulate that netlist. The planted fault
+`tests/faults/pi_core_centroid_rank.patch` gives bit 6 62 units and bit 0
+three through a slip in the centroid map, and fails LVS.
+
+![Layout of pi_core](doc/pi_core_layout.png)
+
+The picture is drawn by `make layout-plot` (KLayout, `layout/plot.py`).
+
+## 5. Use
 
 Two commands do all set-up from a fresh clone.
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the whole-chain bench at tt and prints the phase of each code |
-| `make test` | runs the pytest tests and `signoff run` on each configuration in `signoff/` |
+| `make test` | runs the pytest tests, builds the layout of pi_core and its merged extracted netlist, and runs `signoff run` on each configuration in `signoff/` |
 
 `make bench BENCH=carry CORNER=ss_cold` runs one bench at one corner. Both
 commands install the Python packages of `requirements.txt` (numpy, pytest)
-first. They need ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, `signoff`
-and GNU make on the machine. `.ci/run` installs make, python3 and pip where
+first. They need ngspice 45, Magic, the IHP SG13G2 kit under `PDK_ROOT`,
+`signoff` and GNU make on the machine. `.ci/run` installs make, python3 and pip where
 they are missing, prints `signoff/pending`, checks that the generated
 stimulus files are fresh, and runs `make test`.
 
@@ -135,9 +174,9 @@ Three targets run outside CI, and their results are recorded in the docs.
 |---|---|
 | `make step` | settling time to 0.5 LSB after the steps 0 to 127 and 63 to 64, at the four corners |
 | `make crossings` | the shortest bench of each block at the five crossed corners of `crossings/crossed.toml` |
-| `make accuracy` | the whole deck at tt under candidate time steps against a 0.25 ps reference |
+| `make accuracy` | the whole deck at tt under candidate time steps against a fine reference run |
 
-## 5. Files
+## 6. Files
 
 The repository is laid out as follows.
 
@@ -147,7 +186,9 @@ The repository is laid out as follows.
 | `benches/` | ngspice decks; `stimulus_*.inc` are generated by `tools/schedule.py` |
 | `tools/phase.py` | phase, settle check, DNL, INL, edges, duty, power and start-up figures from a deck's waveforms |
 | `tools/schedule.py` | start phase, run length and stimulus of the phase decks |
+| `tools/fingers.py` | merges the parallel fingers of the extracted core for simulation |
+| `layout/pi_core.tcl` | Magic script that draws pi_core; `make layout` writes `build/gds/pi_core.gds` |
 | `tests/` | tests of the tools; `cases/` holds inputs written for them, `faults/` the planted faults |
-| `signoff/` | `pi.toml`, the locked `pi.limits.toml` and `pi_core.limits.toml`, and `pending` |
+| `signoff/` | `pi.toml` and `pi_core.toml`, the locked `pi.limits.toml` and `pi_core.limits.toml`, and `pending` |
 | `crossings/` | the configuration of the crossed corners |
 | `doc/` | design review, failure notes |
