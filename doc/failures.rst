@@ -916,7 +916,7 @@ it is no artefact of the integration. Run for 44 periods, every code of
 0.088 LSB (``signoff sim`` runs, schematic). The slow mode was not traced
 to its node; vbp, which holds the gates of both bleed sources and of the
 converter's reference, is the first suspect. The phase decks other than
-``carry`` now run 40 periods a code.
+``carry`` now run 44 periods a code.
 
 5. Layout
 =========

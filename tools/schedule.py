@@ -31,7 +31,7 @@ LSB_PS        = 200.0 / 128
 # that the start falls where that code's load waveform crosses its middle.
 
 START_PS      = 20.0
-RUN_PERIODS   = 40
+RUN_PERIODS   = 44
 BLOCK_PERIODS = 4                   # three blocks end each run, for the settle check
 CLOCK_PERIODS = 128                 # clock corners written, the longest run allowed
 
