@@ -256,14 +256,19 @@ ff_cold (scratch runs). The carries 0 to 1 through 3 to 4 read -0.070 to
 ----------------------------------------------------
 
 The DC-coupled limiter toggles at every corner, and ckout rests at a rail
-with no edge while the clocks are still. Its code-dependent delay
-(``d2s_delay``) is 2.98, 3.27, 6.56 and 1.99 LSB at tt, ss_cold, ss_hot and
-ff_cold, far above the 0.4 LSB aimed at, and it sets most of the whole
-chain's INL (2.47, 2.94, 5.45 and 1.39 LSB). The output stage's pair runs
-at Vgs 0.626 V against Vth 0.507 V at ss_cold, in moderate inversion
-(first limiter version, failure note 3.9). The input offset is 1.72 mV
-sigma over 30 draws at tt (``d2s_ac``), and the duty over 30 draws of the
-whole chain spans 42.8 to 59.0% (row ``duty_mismatch``, open).
+with no edge while the clocks are still. Its tails mirror 52 uA a unit from
+vbp of pi_bias (failure note 3.12), so they lose 14% of their current at
+ss_hot, not a third as with the earlier rppd reference. Its code-dependent
+delay (``d2s_delay``) is 2.40, 2.30, 4.53 and 1.72 LSB at tt, ss_cold,
+ss_hot and ff_cold, far above the 0.4 LSB aimed at after three recorded
+attempts (failure notes 3.9, 3.10 and 3.12). The limiter stays linear for
+about 100 ps around the crossing, four times the 25 ps that the row would
+need. The input offset is 2.15 mV sigma over 30 draws at tt (``d2s_ac``),
+and the duty over 30 draws of the whole chain is held by the open row
+``duty_mismatch``. Within one draw the duty moves with the code through the
+offset of the interpolator pairs, about 1.5% per mV at code 0 where the
+in-phase pair carries the whole current and is not fully steered by the
+0.25 V swing (failure note 2.15).
 
 The time-offset budget, term by term at tt, reads as follows.
 
@@ -274,8 +279,11 @@ The time-offset budget, term by term at tt, reads as follows.
      - Figure
      - Time offset, sigma
    * - Converter
-     - 1.72 mV over 0.38 to 0.46 mV/ps
-     - 3.7 to 4.5 ps
+     - 2.15 mV over 0.38 to 0.46 mV/ps
+     - 4.7 to 5.7 ps
+   * - Interpolator pairs, code 0
+     - 1.17 mV at 6.2 ps of edge per mV (failure note 2.15)
+     - 7.2 ps
    * - Bleed mismatch
      - 0.6 uA times 3.9 ns over 1 mA
      - 2.3 ps
@@ -284,7 +292,7 @@ The time-offset budget, term by term at tt, reads as follows.
      - 0.24 ps
    * - Sum of squares
      -
-     - 4.4 to 5.1 ps, against 3.5 ps
+     - 8.9 to 9.4 ps, against 3.5 ps
 
 3.4 DAC unit (R5)
 -----------------
@@ -367,3 +375,19 @@ cascode margin of -47 mV at ff_hot_low and tt_hot_high, because the bench
 holds both tails at a fixed 0.38 V, while the tails of the running core sit
 at 0.48 V or more at 105 C; the whole chain was not run at the crossed
 corners.
+
+3.7 Drawn core
+--------------
+
+pi_core is drawn (``layout/pi_core.tcl``) and passes the kit's DRC deck and
+LVS in ``signoff run signoff/pi_core.toml``; the README gives its floorplan
+and area. Magic puts 123 and 124 fF of wiring on the tails and 195 and
+192 fF on the outputs. In a scratch copy of ``interp_law`` on the extracted
+core the law reads 2.70 LSB at tt against 2.12 LSB on the schematic, and
+2.16 LSB with the tails' wiring capacitors left out, so the tail wiring
+costs about 0.54 LSB (failure note 5.13). The whole chain was run once on
+the extracted core at tt, in a scratch configuration with pi_core in place
+of its schematic at 28 periods a code: it simulated at 1.95 CPU s per
+simulated ns against 1.3 on the schematic, and codes 80 and 127 had not
+settled, so it gives no INL figure (the unsettled reading was 1.51 LSB). ``signoff/pi.toml`` still simulates the
+schematic of pi_core (pending row ``extracted_chain``).
