@@ -249,8 +249,8 @@ at 0.4 V, 2.20 LSB at 0.25 V, tt), pair size and the code-dependent tail
 capacitance hardly moved it, and a fixed capacitance on the tails made it
 worse (failure notes 2.13 and 2.14). The neutralization residue of an idle
 pair with the new loads is 0.07 mV peak to peak at tt and 0.09 mV at
-ff_cold (scratch runs). The carries 0 to 1 through 3 to 4 read -0.070 to
--0.073 LSB at tt in the whole chain.
+ff_cold (scratch runs). The carries 0 to 1 through 3 to 4 read -0.037 to
+-0.038 LSB at tt in the whole chain.
 
 3.3 Converter, duty and offset (R3, R4, R11, F1, F2)
 ----------------------------------------------------

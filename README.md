@@ -58,68 +58,71 @@ held the other way.
 
 ## 3. Results
 
-All figures come from the schematic (no layout is drawn yet), in the
-`signoff run signoff/pi.toml` of `.ci/run` in a clean clone of this
-revision on 8 cores. Each code is simulated from its own operating point,
-and a reading counts only when its settle check bounds the error left in it
-under 0.1 LSB.
+The figures of `signoff/pi.toml` come from the schematic, and those of
+`signoff/pi_core.toml` from the drawn core, extracted by Magic with its
+parallel fingers merged. Both come from `signoff run` on the integration
+tree of this revision on 8 cores. Each code is simulated from its own
+operating point, and a reading counts only when its settle check bounds the
+error left in it under 0.1 LSB.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
-|---|---|---|---|---|---|---|
-| lsb, mean step (ps) | 1.516 to 1.609 | 1.564 | | | | met |
-| span (ps) | 190 to 206 | 198.60 | 198.66 | 198.71 | 198.53 | met |
-| inl (LSB) | at most 2.5 | 2.47 | 2.94 | 5.45 | 1.39 | open |
-| inl_stretch (LSB) | at most 1 | 2.47 | 2.94 | 5.45 | 1.39 | stretch |
-| dnl_carry_1 / 2 / 4 / 8 (LSB) | within 0.5 | -0.070 / -0.070 / -0.073 / -0.075 | | | | met |
-| dnl_carry_16 / 32 / 64 (LSB) | within 0.5 | -0.071 / -0.043 / +0.051 | | | | met |
-| dnl_mismatch, 30 draws (LSB) | within 1 | -0.317 to +0.382 | | | | met |
-| edge_rise (ps) | at most 45 | 20.98 | 29.83 | 32.65 | 14.54 | met |
-| edge_fall (ps) | at most 45 | 18.22 | 26.37 | 28.83 | 12.61 | met |
-| duty (%) | 47 to 53 | 51.09 to 51.15 | 48.76 to 48.84 | 48.50 to 49.20 | 51.28 to 51.29 | met |
-| power (mW) | at most 4 | 3.34 | | | | met |
-| startup, settle_ns (ns) | at most 200 | 29.8 | 49.9 | 90.0 | 21.7 | met |
-| stability, margin_deg | at least 45 | 124.7 | 114.1 | 133.0 | 121.2 | met |
-| jitter, stretch (ps) | at most 0.3 | 1.81 | 2.08 | 2.07 | 1.97 | stretch |
-| model rows and agree | | no model yet | | | | open |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| lsb, mean step (ps) | 1.516 to 1.609 | 1.563 | | | | schematic | met |
+| span (ps) | 190 to 206 | 198.54 | 198.56 | 198.58 | 198.52 | schematic | met |
+| inl (LSB) | at most 2.5 | 1.56 | 1.77 | 2.98 | 1.24 | schematic | open |
+| inl_stretch (LSB) | at most 1 | 1.56 | 1.77 | 2.98 | 1.24 | schematic | stretch |
+| dnl_carry_1 / 2 / 4 / 8 (LSB) | within 0.5 | -0.037 / -0.038 / -0.037 / -0.040 | | | | schematic | met |
+| dnl_carry_16 / 32 / 64 (LSB) | within 0.5 | -0.039 / -0.021 / +0.025 | | | | schematic | met |
+| dnl_mismatch, 30 draws (LSB) | within 1 | -0.325 to +0.330 | | | | schematic | met |
+| edge_rise (ps) | at most 45 | 20.94 | 29.81 | 32.59 | 14.51 | schematic | met |
+| edge_fall (ps) | at most 45 | 18.22 | 26.36 | 28.79 | 12.62 | schematic | met |
+| duty (%) | 47 to 53 | 50.26 to 50.39 | 48.33 to 48.43 | 47.40 to 48.13 | 51.94 to 51.97 | schematic | met |
+| power (mW) | at most 4 | 3.78 | | | | schematic | met |
+| startup, settle_ns (ns) | at most 200 | 52.2 | 60.3 | 115.5 | 44.9 | schematic | met |
+| stability, margin_deg | at least 45 | 124.7 | 114.1 | 133.0 | 121.2 | schematic | met |
+| jitter, stretch (ps) | at most 0.3 | 1.53 | 1.85 | 1.79 | 1.33 | schematic | stretch |
+| core_inl (LSB) | at most 2.5 | 2.83 | 2.79 | 3.35 | 3.02 | extracted | open |
+| model rows and agree | | no model yet | | | | | open |
 
-The rows of the project's own configuration give the following.
+The rows of the project's own configuration give the following, from the
+same run of `signoff/pi.toml` on the schematic.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| settle_whole (LSB) | at most 0.1 | 0.072, 0.075, 0.085, 0.072 at the four corners | met |
-| settle_carry (LSB) | at most 0.1 | 0.078 at tt | met |
-| settle_mismatch (LSB) | at most 0.1 | at most 0.090 over 30 draws | met |
-| duty_mismatch (%) | 47 to 53 | 42.8 to 59.0 over 30 draws | open |
+| settle_whole (LSB) | at most 0.1 | 0.087, 0.080, 0.061, 0.087 at the four corners | met |
+| settle_carry (LSB) | at most 0.1 | 0.087 at tt | met |
+| settle_mismatch (LSB) | at most 0.1 | 0.038 to 0.089 over 30 draws | met |
+| duty_mismatch (%) | 47 to 53 | 44.0 to 58.6 over 30 draws | open |
 | still_toggles (edges) | 0 | 0 at every corner | met |
-| d2s_code_delay (LSB) | at most 0.4 | 2.98, 3.27, 6.56, 1.99 | open |
-| d2s_settle (LSB) | at most 0.1 | 0.016, 0.015, 0.021, 0.045 | met |
-| d2s_duty (%) | 47 to 53 | 51.11, 48.73, 49.45, 51.24 | met |
-| d2s_rise / d2s_fall (ps) | at most 45 | 20.8 / 18.1 at tt, 32.5 / 28.7 at ss_hot | met |
+| d2s_code_delay (LSB) | at most 0.4 | 2.40, 2.30, 4.53, 1.72 | open |
+| d2s_settle (LSB) | at most 0.1 | 0.011, 0.003, 0.014, 0.077 | met |
+| d2s_duty (%) | 47 to 53 | 50.42, 48.33, 48.46, 51.97 | met |
+| d2s_rise / d2s_fall (ps) | at most 45 | 20.8 / 18.1 at tt, 32.4 / 28.6 at ss_hot | met |
 
-With the clocks held still after the supply ramp, the IP draws 2.69 mA at
-tt (2.67 mA at ss_cold, 2.48 mA at ss_hot and 3.13 mA at ff_cold), and
+With the clocks held still after the supply ramp, the IP draws 3.12 mA at
+tt (3.07 mA at ss_cold, 2.93 mA at ss_hot and 3.14 mA at ff_cold), and
 ckout rests at 0 V with no edge (`startup`). The main open problems are
-the converter's code-dependent delay, which bends the law by up to 6.6 LSB
-at ss_hot, the law itself (about 2 LSB against the 1.2 LSB budgeted), and
-the duty cycle over mismatch. They are described in `doc/failures.rst` and
-`doc/design_review.rst`.
+the converter's code-dependent delay, which bends the law by up to 4.5 LSB
+at ss_hot, the law of the core (2.8 to 3.4 LSB on the extracted core,
+against about 2.5 on the schematic, the rest from the wiring of the tails),
+and the duty cycle over mismatch. They are described in `doc/failures.rst`
+and `doc/design_review.rst`.
 
 The crossed corners (slow and cold on fast passives, fast and hot at low
 supply on slow passives, sf and fs, and typical at 1.32 V and 105 C) run
 the shortest bench of each block by `make crossings`, outside CI. Their
 results are in `doc/design_review.rst`, section 3.6.
 
-A whole `.ci/run` in a clean clone took 2726 s, about 45 minutes, on
-8 cores (the spec check 43 minutes, the planted fault 1.4 minutes, the
-tests under one minute), over the 30 minutes aimed at. The
-whole chain simulates at about 4 s of one core for each simulated ns at tt
-with every core busy, at a maximum step of 1.5 ps. On the first cut's
-circuits that step read every code within 0.035 LSB of a 0.25 ps reference
-run (`make accuracy`); on this revision it reads codes 0, 16, 32 and 48
-within 0.048, 0.012, 0.045 and 0.072 LSB of the reference (24 periods at
-tt, the reference stopping at its 25-minute limit after code 48). The INL
-of 2.47 LSB at tt therefore lies within the measured step error of its
-limit.
+The phase decks integrate with the trapezoidal rule at a 2 ps maximum
+step, which read every code of `whole` at tt within +0.019 to +0.023 LSB
+of a reference at 0.25 ps and reltol 1e-5 (20 periods, measured on the
+converter before its tails were mirrored from vbp; failure note 4.9), at
+about 1.3 s of one core for each simulated ns. The decks run 44 periods
+a code (20 in `carry`) because of a slow drift (failure note 4.14). On the
+integration tree `signoff run` took 43 minutes for `signoff/pi.toml` and
+17 minutes for `signoff/pi_core.toml` on 8 cores, the two running together
+for the first 17 minutes, over the 30 minutes aimed at for the whole of
+CI (pending row `ci_time`).
 
 ## 4. Layout
 
