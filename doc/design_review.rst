@@ -231,8 +231,9 @@ signoff run recorded in the README, unless they name another run.
 Every code of the phase decks is simulated from its own operating point,
 with the clocks balanced and started where that code's load waveform
 crosses its middle, shifted by a table fitted at tt (failure note 4.11),
-for 28 periods (20 in ``carry``). The error left in the last block of four
-periods is bounded by the settle rows, whose figures are in the README.
+for 44 periods (20 in ``carry``, failure note 4.14). The error left in the
+last block of four periods is bounded by the settle rows, whose figures are
+in the README.
 Most of these bounds come from steps under the 0.01 LSB floor, read as if
 the slowest mode of the chain were decaying. A code step is no longer part
 of any static reading. The step bench records what a step leaves one
