@@ -118,11 +118,14 @@ step, which read every code of `whole` at tt within +0.019 to +0.023 LSB
 of a reference at 0.25 ps and reltol 1e-5 (20 periods, measured on the
 converter before its tails were mirrored from vbp; failure note 4.9), at
 about 1.3 s of one core for each simulated ns. The decks run 44 periods
-a code (20 in `carry`) because of a slow drift (failure note 4.14). On the
-integration tree `signoff run` took 43 minutes for `signoff/pi.toml` and
-17 minutes for `signoff/pi_core.toml` on 8 cores, the two running together
-for the first 17 minutes, over the 30 minutes aimed at for the whole of
-CI (pending row `ci_time`).
+a code (20 in `carry`) because of a slow drift (failure note 4.14). A
+whole `.ci/run` in a clean clone of this revision, with an empty HOME,
+took 2613 s, about 44 minutes, on 8 cores: the spec check of
+`signoff/pi.toml` 32 minutes and its planted fault 1.2 minutes, then
+`signoff/pi_core.toml` about 9 minutes (its core bench 8 minutes), the
+layout and the tests about 2 minutes. That is over the 30 minutes aimed at
+(pending row `ci_time`). The figures of that run equal the integration
+run's quoted above.
 
 ## 4. Layout
 
