@@ -52,23 +52,29 @@ def code_phases(text):
     return found
 
 
+def bowed_figures(bench, folder):
+    """Figures of a run of bowed waveforms, once every phase is checked within 10 fs."""
+    code, text = run(bench, folder)
+    assert code == 0
+    found = code_phases(text)
+    assert sorted(found) == schedule.codes(bench)
+    for number, value in found.items():
+        assert value == pytest.approx(bowed(number), abs=0.01)
+    found = figures(text)
+    assert found["lsb_ps"] == [pytest.approx(LSB, abs=1e-4)]
+    assert found["inl_lsb"] == [pytest.approx(0.8 * math.sin(math.pi * 64 / 127), abs=0.01)]
+    assert found["settle_lsb"] == [pytest.approx(0.0, abs=0.002)]
+    return found
+
+
 # -----------------------------------------------------------------------------
 # Known answers
 # -----------------------------------------------------------------------------
 
 def test_delay_found_within_10_fs(tmp_path):
     waves.bench_waves(tmp_path, "whole", bowed, high_of=lambda code: 330.0)
-    code, text = run("whole", tmp_path)
-    assert code == 0
-    found = code_phases(text)
-    assert sorted(found) == schedule.codes("whole")
-    for number, value in found.items():
-        assert value == pytest.approx(bowed(number), abs=0.01)
-    found = figures(text)
+    found = bowed_figures("whole", tmp_path)
     assert found["span_ps"] == [pytest.approx(127 * LSB, abs=0.01)]
-    assert found["lsb_ps"] == [pytest.approx(LSB, abs=1e-4)]
-    assert found["inl_lsb"] == [pytest.approx(0.8 * math.sin(math.pi * 64 / 127), abs=0.01)]
-    assert found["settle_lsb"] == [pytest.approx(0.0, abs=0.002)]
 
 
 def test_falling_edge_not_rising(tmp_path):
@@ -469,16 +475,7 @@ def run_core(folder):
 
 def test_core_reads_the_rising_zero_crossing(tmp_path):
     waves.core_waves(tmp_path, bowed)
-    code, text = run_core(tmp_path)
-    assert code == 0
-    found = code_phases(text)
-    assert sorted(found) == schedule.codes("core")
-    for number, value in found.items():
-        assert value == pytest.approx(bowed(number), abs=0.01)
-    found = figures(text)
-    assert found["inl_lsb"] == [pytest.approx(0.8 * math.sin(math.pi * 64 / 127), abs=0.01)]
-    assert found["lsb_ps"] == [pytest.approx(LSB, abs=1e-4)]
-    assert found["settle_lsb"] == [pytest.approx(0.0, abs=0.002)]
+    found = bowed_figures("core", tmp_path)
     for name in ("rise_ps", "fall_ps", "duty_pct"):
         assert name not in found
 

@@ -94,7 +94,7 @@ def read_waves(path, columns=COLUMNS):
     time_ps = data[:, 0] * 1e12
     if numpy.any(numpy.diff(time_ps) <= 0):
         raise WaveError(f"{path}: time does not increase from row to row")
-    if len(columns) == len(CORE_COLUMNS):
+    if tuple(columns) == CORE_COLUMNS:
         return Waves(time_ps, data[:, 1] - data[:, 2], data[:, 3] - data[:, 4], data[:, 5])
     return Waves(time_ps, data[:, 1], data[:, 2] - data[:, 3], data[:, 4])
 
