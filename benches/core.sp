@@ -30,10 +30,10 @@ rhold  hold_src hold_in   50
 * -----------------------------------------------------------------------------
 * Core, its bias and its load
 * -----------------------------------------------------------------------------
-xbias  vdd 0 iref vbn vbc vbp                                 pi_bias
+xbias  vdd 0 iref vbn vbc vbp vbd                             pi_bias
 xcore  vdd 0 vbn vbc vbp code0 code1 code2 code3 code4 code5 code6
 +      cki_p cki_n ckq_p ckq_n out_p out_n                    pi_core
-xd2s   vdd 0 vbp out_p out_n d2s_out                          pi_d2s
+xd2s   vdd 0 vbd out_p out_n d2s_out                          pi_d2s
 xbuf   vdd 0 d2s_out ckout                                    pi_buf
 xload  ckout hold_in 0                                        th_load
 
@@ -45,6 +45,7 @@ xload  ckout hold_in 0                                        th_load
 xwvbn   vbn     0  cparasitic  c=25f
 xwvbc   vbc     0  cparasitic  c=25f
 xwvbp   vbp     0  cparasitic  c=25f
+xwvbd   vbd     0  cparasitic  c=25f
 xwckip  cki_p   0  cparasitic  c=15f
 xwckin  cki_n   0  cparasitic  c=15f
 xwckqp  ckq_p   0  cparasitic  c=15f

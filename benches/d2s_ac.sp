@@ -37,9 +37,9 @@ einn  in_n 0 vol='v(cm) - 0.5*v(test)'
 
 iiref 0        iref_src 62.5u
 riref iref_src iref     50
-xbias vdd_bias 0 iref vbn vbc vbp pi_bias
+xbias vdd_bias 0 iref vbn vbc vbp vbd pi_bias
 
-xconv vdd_conv 0 vbp in_p in_n d2s_out pi_d2s
+xconv vdd_conv 0 vbd in_p in_n d2s_out pi_d2s
 xbuf  vdd_buf  0 d2s_out ckout pi_buf
 xload ckout hold_in 0 th_load
 

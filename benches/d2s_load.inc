@@ -6,7 +6,7 @@
 * folded by tanh over 20 mV near its rail, as the real device leaves
 * saturation there. The deck adds the pair currents into in_p and in_n and
 * sets ibleed. pi_bias runs from its own supply and gives the converter its
-* tail reference (vbp).
+* tail reference (vbd).
 
 .include ../circuits/pi_bias.sp
 .include ../circuits/pi_d2s.sp
@@ -32,9 +32,9 @@ bbleedn vdd_load in_n i = {ibleed}*tanh((v(vdd_load) - v(in_n))/0.02)
 
 iiref 0        iref_src 62.5u
 riref iref_src iref     50
-xbias vdd_bias 0 iref vbn vbc vbp pi_bias
+xbias vdd_bias 0 iref vbn vbc vbp vbd pi_bias
 
-xconv vdd_conv 0 vbp in_p in_n d2s_out pi_d2s
+xconv vdd_conv 0 vbd in_p in_n d2s_out pi_d2s
 xbuf  vdd_buf  0 d2s_out ckout pi_buf
 xload ckout hold_in 0 th_load
 

@@ -24,7 +24,7 @@ rref      ref_source iref       50
 * -----------------------------------------------------------------------------
 * Device under test
 * -----------------------------------------------------------------------------
-xbias     vdd_bias 0 iref vbn vbc vbp pi_bias
+xbias     vdd_bias 0 iref vbn vbc vbp vbd pi_bias
 xdac      vdd 0 vbn vbc code0 code1 code2 code3 code4 code5 code6
 +         tail_i tail_q pi_dac
 

@@ -13,7 +13,7 @@ vsupply   vdd        0          {vdd}
 iref      0          ref_source 62.5u
 rref      ref_source iref       50
 
-xbias     vdd 0 iref vbn vbc vbp pi_bias
+xbias     vdd 0 iref vbn vbc vbp vbd pi_bias
 
 * -----------------------------------------------------------------------------
 * Two unit cells

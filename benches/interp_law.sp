@@ -129,7 +129,7 @@ rcode6   drive6  code6  50
 * -----------------------------------------------------------------------------
 * wire loads of the floorplan, and the converter input on each output
 
-xbias    vdd_core 0 iref vbn vbc vbp  pi_bias
+xbias    vdd_core 0 iref vbn vbc vbp vbd  pi_bias
 xcore    vdd_core 0 vbn vbc vbp code0 code1 code2 code3 code4 code5 code6
 +        cki_p cki_n ckq_p ckq_n out_p out_n  pi_core
 

@@ -32,7 +32,7 @@ rref     ref_source iref       50
 vprobe   iref       loop       dc 0  ac {voltage}
 iprobe   0          iref       dc 0  ac {current}
 
-xbias    vdd 0 iref loop vbn vbc vbp  pi_bias_loop
+xbias    vdd 0 iref loop vbn vbc vbp vbd  pi_bias_loop
 
 * -----------------------------------------------------------------------------
 * Core at code 64, both pairs steered to opposite outputs
@@ -49,11 +49,12 @@ xcore    vdd 0 vbn vbc vbp 0 0 0 0 0 0 high cki_p cki_n ckq_p ckq_n out_p out_n
 xwvbn    vbn    0  cparasitic  c=25f
 xwvbc    vbc    0  cparasitic  c=25f
 xwvbp    vbp    0  cparasitic  c=25f
+xwvbd    vbd    0  cparasitic  c=25f
 xwoutp   out_p  0  cparasitic  c=10f
 xwoutn   out_n  0  cparasitic  c=10f
 
-* converter as the load, its tails mirrored from vbp as in pi_top
-xd2s     vdd 0 vbp out_p out_n d2s_out  pi_d2s
+* converter as the load, its tails mirrored from vbd as in pi_top
+xd2s     vdd 0 vbd out_p out_n d2s_out  pi_d2s
 
 * -----------------------------------------------------------------------------
 * Loop gain

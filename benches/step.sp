@@ -125,7 +125,7 @@ rcode6   drive6  code6  50
 * -----------------------------------------------------------------------------
 * Device under test
 * -----------------------------------------------------------------------------
-xbias    vdd 0 iref vbn vbc vbp  pi_bias
+xbias    vdd 0 iref vbn vbc vbp vbd  pi_bias
 xcore    vdd 0 vbn vbc vbp code0 code1 code2 code3 code4 code5 code6
 +        cki_p cki_n ckq_p ckq_n out_p out_n  pi_core
 

@@ -3,12 +3,12 @@
 * =============================================================================
 * Junction areas are left at zero, so the kit's MOS subcircuits compute them.
 
-.subckt pi_d2s vdd vss vbp in_p in_n out
+.subckt pi_d2s vdd vss vbd in_p in_n out
 
 * -----------------------------------------------------------------------------
 * Tail reference
 * -----------------------------------------------------------------------------
-* Every tail mirrors 52 uA a unit, which 16 bleed fingers copy from vbp of
+* Every tail mirrors 54 uA a unit, which 16 bleed fingers copy from vbd of
 * pi_bias and so from the iref pin. A reference of (vdd - Vgs)/R lost about
 * a third of its current at ss_hot, where the stages need it most.
 * The gate capacitor holds nref while the tails settle from the balanced
@@ -16,7 +16,7 @@
 * drains couple in drifts the stage currents, and so the delay, over several
 * periods. Two 100 um2 gates give about 1.6 pF.
 
-xpref nref  vbp   vdd   vdd sg13_lv_pmos w=160u l=1u    ng=16
+xpref nref  vbd   vdd   vdd sg13_lv_pmos w=160u l=1u    ng=16
 xnref nref  nref  vss   vss sg13_lv_nmos w=2u   l=1u
 xcref vss   nref  vss   vss sg13_lv_nmos w=10u  l=10u   m=2
 

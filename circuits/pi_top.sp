@@ -12,10 +12,10 @@
 * -----------------------------------------------------------------------------
 * Blocks
 * -----------------------------------------------------------------------------
-xbias  vdd vss iref vbn vbc vbp                                pi_bias
+xbias  vdd vss iref vbn vbc vbp vbd                            pi_bias
 xcore  vdd vss vbn vbc vbp code0 code1 code2 code3 code4 code5 code6
 +      cki_p cki_n ckq_p ckq_n out_p out_n                     pi_core
-xd2s   vdd vss vbp out_p out_n d2s_out                         pi_d2s
+xd2s   vdd vss vbd out_p out_n d2s_out                         pi_d2s
 xbuf   vdd vss d2s_out ckout                                   pi_buf
 
 * -----------------------------------------------------------------------------
@@ -24,6 +24,7 @@ xbuf   vdd vss d2s_out ckout                                   pi_buf
 xwvbn   vbn     vss  cparasitic  c=25f
 xwvbc   vbc     vss  cparasitic  c=25f
 xwvbp   vbp     vss  cparasitic  c=25f
+xwvbd   vbd     vss  cparasitic  c=25f
 xwckip  cki_p   vss  cparasitic  c=15f
 xwckin  cki_n   vss  cparasitic  c=15f
 xwckqp  ckq_p   vss  cparasitic  c=15f

@@ -610,6 +610,33 @@ crossing. The resistive stages reach about 10 GHz of gain-bandwidth each,
 and the converter now draws about 0.37 mA more than before at tt, which
 leaves little of the 4 mW limit for faster stages.
 
+3.13 The converter's reference shared the slow bleed gate
+---------------------------------------------------------
+
+The slow drift of note 4.14 comes from two bias nodes. Scratch runs of
+``whole`` at tt (code 0, 44 periods, schematic) with the bias nodes saved
+showed it. When the clocks start, the tails step from their balanced
+level, and the cascode gates of the 130 cell units couple that step into
+vbc, which rose by 5 mV and then recovered with a time constant of about
+12 ns, since its 16 uA diode drives all those gates. The step reached vbp,
+the gate of the bleed sources and of the converter's reference, through the
+bleed cascode and the bleed devices' drains. vbp holds about 2 900 um2 of
+gate and recovers over some 30 ns, and the converter's tail currents
+followed it. The phase read block changes of +0.036, +0.028, +0.023 and
++0.020 ps (a ratio of about 0.8 a block), the same at every code.
+
+Two changes remove it. The cascode bias now runs 64 uA through a 1:4
+mirror (same density, same vbc), so vbc recovers in about 3 ns. This alone
+left +0.006 and +0.004 ps a block at the end of the run. The converter's
+reference is now a diode of its own in pi_bias (port vbd: three cascoded
+cell units into seven bleed fingers, about 54 uA a converter unit), which
+nothing but the converter loads. With an ideal source at that node in
+place of vbp the block changes fell to 0.0005 ps, and with the new diode to
++0.008, +0.004, +0.003, +0.002 and +0.001 ps (about 0.6 a block). The
+load common mode still creeps with vbp by about 4 uV a period, which the
+converter does not see. The supply grows by about 0.1 mW, and the phase
+decks run 28 periods a code again.
+
 4. Benches
 ==========
 
@@ -916,7 +943,8 @@ it is no artefact of the integration. Run for 44 periods, every code of
 0.088 LSB (``signoff sim`` runs, schematic). The slow mode was not traced
 to its node; vbp, which holds the gates of both bleed sources and of the
 converter's reference, is the first suspect. The phase decks other than
-``carry`` now run 44 periods a code.
+``carry`` now run 44 periods a code. Note 3.13 traces it to vbc and vbp and
+removes it.
 
 5. Layout
 =========

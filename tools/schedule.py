@@ -31,7 +31,7 @@ LSB_PS        = 200.0 / 128
 # that the start falls where that code's load waveform crosses its middle.
 
 START_PS      = 20.0
-RUN_PERIODS   = 44
+RUN_PERIODS   = 28
 BLOCK_PERIODS = 4                   # three blocks end each run, for the settle check
 CLOCK_PERIODS = 128                 # clock corners written, the longest run allowed
 
@@ -107,9 +107,8 @@ def codes(name):
 # The carry deck runs at tt without mismatch, where every code reads within
 # 0.07 LSB of its settled value after 18 periods (START_SHIFT_PS), so 20
 # periods do. The other corners start up to 8 ps off and mismatch draws up
-# to 15 ps off, and with the converter's tails mirrored from vbp some codes
-# still drift after 28 periods, so the other decks take RUN_PERIODS (failure
-# notes 4.11 and 4.14).
+# to 15 ps off, so the other decks take RUN_PERIODS (failure notes 4.11,
+# 4.14 and 3.13).
 SHORT_PERIODS = {"carry": 20}
 
 
