@@ -76,13 +76,15 @@ proc place {cell x y} {
 # y_even and its odd columns by a Metal2 bar at y_odd, spread further down
 # (0.6 um unless asked, wider where the two nets should couple less). The via
 # options of the generator are left off, since its vias break Metal2 spacing
-# on fingers at 0.51 um pitch.
+# on fingers at 0.51 um pitch. With lift set, the even columns take a via on
+# their own contact and a Metal2 bar across the device, so no even column runs
+# down beside an odd one, and only the odd columns reach down to their bar.
 
 proc finger_pitch {w l} {
     return [expr {$w < 0.3 ? $l + 0.44 : $l + 0.38}]
 }
 
-proc mos {model w l nf x y {spread 0.6}} {
+proc mos {model w l nf x y {spread 0.6} {lift 0}} {
     set cell [magic::gencell_makecell sg13g2::$model w $w l $l nf $nf guard 0 \
         topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
     place $cell $x $y
@@ -102,11 +104,18 @@ proc mos {model w l nf x y {spread 0.6}} {
     }
     set ye [expr {$low - 0.5}]
     set yo [expr {$ye - $spread}]
+    # Lifted vias sit 0.06 um above the contact row of a device at least
+    # 0.3 um wide, as far from the odd bar as the gate pads allow.
+    if {$lift} {
+        set ye [expr {$y - 0.035}]
+    }
     rect metal1 [expr {$x0 + 0.1}] [expr {$yg - 0.105}] [expr {$xn - 0.1}] [expr {$yg + 0.105}]
     for {set k 0} {$k <= $nf} {incr k} {
         set xc [expr {$x0 + $k * $pitch}]
         set yb [expr {$k % 2 ? $yo : $ye}]
-        rect metal1 [expr {$xc - 0.1}] $yb [expr {$xc + 0.1}] $column
+        if {!$lift || $k % 2} {
+            rect metal1 [expr {$xc - 0.1}] $yb [expr {$xc + 0.1}] $column
+        }
         via via1 $xc $yb
     }
     set xe [expr {$x0 + 2 * ($nf / 2) * $pitch}]
@@ -292,6 +301,15 @@ proc stack15 {x y} {
     rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
+# a via stack from Metal2 to Metal5
+proc stack25 {x y} {
+    via via2 $x $y
+    via via3 $x $y
+    via via4 $x $y
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
 # The trunks are Metal5, so they cross the Metal3 lines of the row above.
 proc draw_array {} {
     global grid unit channel_nets track trunk
@@ -362,14 +380,14 @@ proc line_draw {name {bus ""} {net ""}} {
     unset reach($name)
 }
 
-proc stacked {x base devices {spread 0.6}} {
+proc stacked {x base devices {spread 0.6} {lift 0}} {
     set y $base
     set placed {}
     foreach {model w nf} $devices {
         set w_drawn [expr {max($w, 0.3)}]
         set centre [expr {$y + $w_drawn / 2.0 + 0.645 + $spread}]
         set pitch [finger_pitch $w 0.13]
-        lappend placed [mos $model $w 0.13 $nf [expr {$x + $nf * $pitch / 2.0}] $centre $spread]
+        lappend placed [mos $model $w 0.13 $nf [expr {$x + $nf * $pitch / 2.0}] $centre $spread $lift]
         set y [expr {$centre + $w_drawn / 2.0 + 0.325 + 0.6}]
     }
     return [list $placed $y]
@@ -436,19 +454,26 @@ proc driver {name m code sel seln x base} {
 # to tail_q, each one device of 2 x weight fingers of 0.5 um. A fixed cell has
 # one finger of each. The tails take the odd (inner) switch diffusions, as in
 # the schematic, and common the odd cascode diffusions. Gates and foot drop to
-# bus 1 below, the tails rise to bus 2 above, and common stays in the column.
-# The tail bars sit 1.5 um under the common bars and the tail lines at the two
-# ends of the line group, to keep the wiring capacitance of the tails low.
+# bus 1 below, and common stays in the column.
+#
+# The switches are drawn with lift set, so common leaves on Metal2 across the
+# contacts and each tail bar lies alone under its row of switches. The tail
+# bars of all cells stand at one height and are joined into one Metal2 chain a
+# tail (draw_chains), which replaces a track in bus 2 and a line a cell.
+
+set cascode_pitch 6.17
+set switch_gap    1.0
 
 proc cell_width {fingers} {
     set cascode [expr {$fingers == 1 ? 0.88 : $fingers / 2 * 0.88}]
-    return [expr {max($cascode, $fingers * 0.51) + 4.95}]
+    return [expr {max($cascode, $fingers * 0.51) + 3.95}]
 }
 
 proc cell_column {name fingers sel seln foot x base} {
-    set right [expr {$x + [cell_width $fingers] - 4.8}]
+    global cascode_pitch chain_x chain_y
+    set right [expr {$x + [cell_width $fingers] - 3.8}]
     set k 0
-    foreach net {tail_i seln foot vbc common sel tail_q} {
+    foreach net {common vbc seln foot sel} {
         set at($net) [expr {$right + 0.6 + 0.5 * $k}]
         incr k
     }
@@ -464,24 +489,41 @@ proc cell_column {name fingers sel seln foot x base} {
             attach $cascode $terminal $at($net)
             line_add $name.$net $at($net) [dict get $cascode $terminal]
         }
-        set y [expr {$centre + 2.0 + 0.325 + 0.6}]
+        set y [expr {$y + $cascode_pitch}]
     }
 
-    lassign [stacked $x $y [list sg13_lv_nmos 0.5 $fingers sg13_lv_nmos 0.5 $fingers] 1.5] placed
-    lassign $placed lower upper
-    foreach {device terminal net} [list $lower gate seln $lower even common $lower odd tail_i \
-                                        $upper gate sel $upper even common $upper odd tail_q] {
+    # A fixed cell leaves its second cascode slot empty. Each tail bar keeps
+    # 1 um more than the stacking needs from the gate bar below it.
+    set y [expr {$base + 1.0 + 2 * $cascode_pitch + $::switch_gap}]
+    lassign [stacked $x $y [list sg13_lv_nmos 0.5 $fingers] 0.5 1] placed y
+    set lower [lindex $placed 0]
+    lassign [stacked $x [expr {$y + $::switch_gap}] [list sg13_lv_nmos 0.5 $fingers] 0.5 1] placed
+    set upper [lindex $placed 0]
+    foreach {device terminal net} [list $lower gate seln $lower even common \
+                                        $upper gate sel $upper even common] {
         attach $device $terminal $at($net)
         line_add $name.$net $at($net) [dict get $device $terminal]
+    }
+    foreach device [list $lower $upper] net {tail_i tail_q} {
+        set pitch [finger_pitch 0.5 0.13]
+        lappend chain_x($net) [expr {[dict get $device x0] + $pitch}] [dict get $device xo]
+        set chain_y($net) [dict get $device odd]
     }
     line_draw $name.seln bus1 $seln
     line_draw $name.sel bus1 $sel
     line_draw $name.foot bus1 $foot
     line_draw $name.vbc bus1 vbc
     line_draw $name.common
-    line_draw $name.tail_i bus2 tail_i_row
-    line_draw $name.tail_q bus2 tail_q_row
-    return [expr {$at(tail_q) + 1.2}]
+    return [expr {$at(sel) + 1.2}]
+}
+
+# a Metal2 chain through the tail bars of all cells
+proc draw_chains {} {
+    global chain_x chain_y
+    foreach net {tail_i tail_q} {
+        set xs [lsort -real $chain_x($net)]
+        hwire metal2 [lindex $xs 0] [lindex $xs end] $chain_y($net)
+    }
 }
 
 proc dummy_gate {name width nf gate x base} {
@@ -508,9 +550,11 @@ proc dummy_gate {name width nf gate x base} {
 # Pairs and neutralization
 # -----------------------------------------------------------------------------
 # A device with one line per net on its right, every line down to bus 2.
-# attachments is a list of terminal and net.
+# attachments is a list of terminal and net. A net named in stubs gets no
+# line: a short Metal3 stub drops from the middle of its bar to its track,
+# and its slot among the lines stays empty.
 
-proc device {name model w l nf attachments x base} {
+proc device {name model w l nf attachments x base {stubs {}}} {
     set pitch [expr {$l + 0.38}]
     set right [expr {$x + $nf * $pitch + 0.15}]
     set centre [expr {$base + $w / 2.0 + 1.245}]
@@ -523,8 +567,14 @@ proc device {name model w l nf attachments x base} {
             set at($net) $next
             set next [expr {$next + 0.5}]
         }
-        attach $placed $terminal $at($net)
-        line_add $name.$net $at($net) [dict get $placed $terminal]
+        if {$net in $stubs} {
+            set xm [expr {$x + $nf * $pitch / 2.0}]
+            via via2 $xm [dict get $placed $terminal]
+            line_add $name.$net $xm [dict get $placed $terminal]
+        } else {
+            attach $placed $terminal $at($net)
+            line_add $name.$net $at($net) [dict get $placed $terminal]
+        }
     }
     foreach net $nets { line_draw $name.$net bus2 $net }
     return [expr {$next + 0.7}]
@@ -704,12 +754,12 @@ set x [expr {-$switches_width / 2.0}]
 foreach bit {0 1 2 3} { set x [expr {$x - [group_width $bit]}] }
 set row_start $x
 
-# The switches reach the two lowest tracks from below, the interpolator the
-# others from above, and the tails of both meet on the axis in Metal5, which
-# crosses the lines of both. Empty tracks and quiet nets keep tails, outputs
-# and clocks apart, and each output runs between two quiet nets.
-set bus2_nets {tail_i_row - tail_q_row - tail_i - tail_q - vdd - out_p - vss - out_n - vbp - cki_p cki_n ckq_p ckq_n}
-set bus2_top [bus bus2 $bus2_nets [expr {$row_base + 25.0}]]
+# The interpolator reaches every track from above. The tails take the two
+# top tracks, so the stubs of the pairs stay short, and each tail rises to its
+# track from its chain in Metal5 (below). Empty tracks keep the tails apart and
+# away from the clocks, and each output runs between two quiet nets.
+set bus2_nets {vdd - out_p - vss - out_n - vbp - cki_p cki_n ckq_p ckq_n - - - tail_i - - - - - tail_q}
+set bus2_top [bus bus2 $bus2_nets [expr {$row_base + 24.5}]]
 
 foreach bit {0 1 2 3} { set x [code_group $bit $x] }
 set switch_start $x
@@ -722,12 +772,15 @@ tap p [expr {$switch_start - 0.5}] [expr {$row_base + 0.3}] $x
 foreach bit {4 5 6} { set x [code_group $bit $x] }
 set row_end $x
 
-foreach net {tail_i tail_q} x_link {-0.25 0.25} {
-    vwire metal5 $x_link $track(bus2,${net}_row) $track(bus2,$net)
-    foreach bus_net [list ${net}_row $net] {
-        via via4 $x_link $track(bus2,$bus_net)
-        reach_track bus2 $bus_net $x_link
-    }
+# Tail risers
+# They stand over the switches of cell 5, where no line runs, and 10 um apart
+# so that they barely couple.
+draw_chains
+foreach net {tail_i tail_q} x_riser {-5.0 5.0} {
+    stack25 $x_riser $chain_y($net)
+    vwire metal5 $x_riser $chain_y($net) $track(bus2,$net)
+    via via4 $x_riser $track(bus2,$net)
+    reach_track bus2 $net $x_riser
 }
 foreach net {vss vdd} x_link [list [expr {$row_start - 2.0}] [expr {$row_start - 2.5}]] {
     vwire metal3 $x_link $track(bus1,$net) $track(bus2,$net)
@@ -750,7 +803,7 @@ set pair {sg13_lv_nmos 7.5 0.35 4}
 set dummy {sg13_lv_nmos 7 0.35 4}
 proc pair_half {name gate tail out x} {
     global pair base
-    return [device $name {*}$pair [list gate $gate odd $tail even $out] $x [expr {$base + 1.0}]]
+    return [device $name {*}$pair [list gate $gate odd $tail even $out] $x [expr {$base + 1.0}] $tail]
 }
 proc neutral {name gate out x} {
     global dummy base
