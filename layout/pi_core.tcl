@@ -462,7 +462,7 @@ proc driver {name m code sel seln x base} {
 # tail (draw_chains), which replaces a track in bus 2 and a line a cell.
 
 set cascode_pitch 6.17
-set switch_gap    1.0
+set switch_gap    {1.0 2.0}
 
 proc cell_width {fingers} {
     set cascode [expr {$fingers == 1 ? 0.88 : $fingers / 2 * 0.88}]
@@ -494,10 +494,11 @@ proc cell_column {name fingers sel seln foot x base} {
 
     # A fixed cell leaves its second cascode slot empty. Each tail bar keeps
     # 1 um more than the stacking needs from the gate bar below it.
-    set y [expr {$base + 1.0 + 2 * $cascode_pitch + $::switch_gap}]
+    lassign $::switch_gap lower_gap upper_gap
+    set y [expr {$base + 1.0 + 2 * $cascode_pitch + $lower_gap}]
     lassign [stacked $x $y [list sg13_lv_nmos 0.5 $fingers] 0.5 1] placed y
     set lower [lindex $placed 0]
-    lassign [stacked $x [expr {$y + $::switch_gap}] [list sg13_lv_nmos 0.5 $fingers] 0.5 1] placed
+    lassign [stacked $x [expr {$y + $upper_gap}] [list sg13_lv_nmos 0.5 $fingers] 0.5 1] placed
     set upper [lindex $placed 0]
     foreach {device terminal net} [list $lower gate seln $lower even common \
                                         $upper gate sel $upper even common] {
@@ -557,8 +558,9 @@ proc dummy_gate {name width nf gate x base} {
 proc device {name model w l nf attachments x base {stubs {}}} {
     set pitch [expr {$l + 0.38}]
     set right [expr {$x + $nf * $pitch + 0.15}]
-    set centre [expr {$base + $w / 2.0 + 1.245}]
-    set placed [mos $model $w $l $nf [expr {$x + $nf * $pitch / 2.0}] $centre]
+    set spread [expr {$stubs eq "" ? 0.6 : 1.0}]
+    set centre [expr {$base + $w / 2.0 + 0.645 + $spread}]
+    set placed [mos $model $w $l $nf [expr {$x + $nf * $pitch / 2.0}] $centre $spread]
     set next [expr {$right + 0.6}]
     set nets {}
     foreach {terminal net} $attachments {
