@@ -78,7 +78,7 @@ proc place {cell x y} {
 # options of the generator are left off, since its vias break Metal2 spacing
 # on fingers at 0.51 um pitch. With lift set, the even columns take a via on
 # their own contact and a Metal2 bar across the device, so no even column runs
-# down beside an odd one, and only the odd columns reach down to their bar.
+# down beside an odd one, and the odd columns reach down to a Metal1 bar.
 
 proc finger_pitch {w l} {
     return [expr {$w < 0.3 ? $l + 0.44 : $l + 0.38}]
@@ -116,12 +116,18 @@ proc mos {model w l nf x y {spread 0.6} {lift 0}} {
         if {!$lift || $k % 2} {
             rect metal1 [expr {$xc - 0.1}] $yb [expr {$xc + 0.1}] $column
         }
-        via via1 $xc $yb
+        if {!$lift || $k % 2 == 0} {
+            via via1 $xc $yb
+        }
     }
     set xe [expr {$x0 + 2 * ($nf / 2) * $pitch}]
     set xo [expr {$x0 + (2 * (($nf - 1) / 2) + 1) * $pitch}]
     bar metal2 [expr {$x0 - 0.145}] [expr {$ye - 0.145}] [expr {$xe + 0.145}] [expr {$ye + 0.145}]
-    bar metal2 [expr {$x0 + $pitch - 0.145}] [expr {$yo - 0.145}] [expr {$xo + 0.145}] [expr {$yo + 0.145}]
+    if {$lift} {
+        bar metal1 [expr {$x0 + $pitch - 0.1}] [expr {$yo - 0.1}] [expr {$xo + 0.1}] [expr {$yo + 0.1}]
+    } else {
+        bar metal2 [expr {$x0 + $pitch - 0.145}] [expr {$yo - 0.145}] [expr {$xo + 0.145}] [expr {$yo + 0.145}]
+    }
     return [dict create x0 $x0 xn $xn xe $xe xo $xo gate $yg even $ye odd $yo]
 }
 
@@ -301,15 +307,6 @@ proc stack15 {x y} {
     rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-# a via stack from Metal2 to Metal5
-proc stack25 {x y} {
-    via via2 $x $y
-    via via3 $x $y
-    via via4 $x $y
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
 # The trunks are Metal5, so they cross the Metal3 lines of the row above.
 proc draw_array {} {
     global grid unit channel_nets track trunk
@@ -458,11 +455,11 @@ proc driver {name m code sel seln x base} {
 #
 # The switches are drawn with lift set, so common leaves on Metal2 across the
 # contacts and each tail bar lies alone under its row of switches. The tail
-# bars of all cells stand at one height and are joined into one Metal2 chain a
+# bars of all cells stand at one height and are joined into one Metal1 chain a
 # tail (draw_chains), which replaces a track in bus 2 and a line a cell.
 
 set cascode_pitch 6.17
-set switch_gap    {1.0 2.0}
+set switch_gap    {1.5 1.5}
 
 proc cell_width {fingers} {
     set cascode [expr {$fingers == 1 ? 0.88 : $fingers / 2 * 0.88}]
@@ -496,18 +493,21 @@ proc cell_column {name fingers sel seln foot x base} {
     # 1 um more than the stacking needs from the gate bar below it.
     lassign $::switch_gap lower_gap upper_gap
     set y [expr {$base + 1.0 + 2 * $cascode_pitch + $lower_gap}]
-    lassign [stacked $x $y [list sg13_lv_nmos 0.5 $fingers] 0.5 1] placed y
+    lassign [stacked $x $y [list sg13_lv_nmos 0.5 $fingers] 0.25 1] placed y
     set lower [lindex $placed 0]
-    lassign [stacked $x [expr {$y + $upper_gap}] [list sg13_lv_nmos 0.5 $fingers] 0.5 1] placed
+    lassign [stacked $x [expr {$y + $upper_gap}] [list sg13_lv_nmos 0.5 $fingers] 0.25 1] placed
     set upper [lindex $placed 0]
     foreach {device terminal net} [list $lower gate seln $lower even common \
                                         $upper gate sel $upper even common] {
         attach $device $terminal $at($net)
         line_add $name.$net $at($net) [dict get $device $terminal]
     }
+    set pitch [finger_pitch 0.5 0.13]
     foreach device [list $lower $upper] net {tail_i tail_q} {
-        set pitch [finger_pitch 0.5 0.13]
-        lappend chain_x($net) [expr {[dict get $device x0] + $pitch}] [dict get $device xo]
+        for {set xc [expr {[dict get $device x0] + $pitch}]} {$xc < [dict get $device xo] + 0.01} \
+            {set xc [expr {$xc + 2 * $pitch}]} {
+            lappend chain_x($net) $xc
+        }
         set chain_y($net) [dict get $device odd]
     }
     line_draw $name.seln bus1 $seln
@@ -518,12 +518,12 @@ proc cell_column {name fingers sel seln foot x base} {
     return [expr {$at(sel) + 1.2}]
 }
 
-# a Metal2 chain through the tail bars of all cells
+# a Metal1 chain through the tail bars of all cells
 proc draw_chains {} {
     global chain_x chain_y
     foreach net {tail_i tail_q} {
         set xs [lsort -real $chain_x($net)]
-        hwire metal2 [lindex $xs 0] [lindex $xs end] $chain_y($net)
+        hwire metal1 [lindex $xs 0] [lindex $xs end] $chain_y($net)
     }
 }
 
@@ -775,11 +775,13 @@ foreach bit {4 5 6} { set x [code_group $bit $x] }
 set row_end $x
 
 # Tail risers
-# They stand over the switches of cell 5, where no line runs, and 10 um apart
-# so that they barely couple.
+# They stand over the switches of cell 5, where no line runs, about 10 um
+# apart so that they barely couple. Each sits on a tail column, since its
+# via pad beside a column would leave a notch in Metal1.
 draw_chains
-foreach net {tail_i tail_q} x_riser {-5.0 5.0} {
-    stack25 $x_riser $chain_y($net)
+foreach net {tail_i tail_q} x_aim {-5.0 5.0} {
+    set x_riser [lindex [lsort -real -index 1 [lmap xc $chain_x($net) {list $xc [expr {abs($xc - $x_aim)}]}]] 0 0]
+    stack15 $x_riser $chain_y($net)
     vwire metal5 $x_riser $chain_y($net) $track(bus2,$net)
     via via4 $x_riser $track(bus2,$net)
     reach_track bus2 $net $x_riser
