@@ -760,7 +760,7 @@ set row_start $x
 # top tracks, so the stubs of the pairs stay short, and each tail rises to its
 # track from its chain in Metal5 (below). Empty tracks keep the tails apart and
 # away from the clocks, and each output runs between two quiet nets.
-set bus2_nets {vdd - out_p - vss - out_n - vbp - cki_p cki_n ckq_p ckq_n - - - tail_i - - - - - tail_q}
+set bus2_nets {vdd - out_p - vss - out_n - vbp - cki_p cki_n ckq_p ckq_n - - - tail_q - - - - - tail_i}
 set bus2_top [bus bus2 $bus2_nets [expr {$row_base + 24.5}]]
 
 foreach bit {0 1 2 3} { set x [code_group $bit $x] }
