@@ -456,10 +456,10 @@ proc driver {name m code sel seln x base} {
 # The switches are drawn with lift set, so common leaves on Metal2 across the
 # contacts and each tail bar lies alone under its row of switches. The tail
 # bars of all cells stand at one height and are joined into one Metal1 chain a
-# tail (draw_chains), which replaces a track in bus 2 and a line a cell.
+# tail (draw_chains), so no tail line runs up a cell column.
 
 set cascode_pitch 6.17
-set switch_gap    {1.5 1.5}
+set switch_gap    1.5
 
 proc cell_width {fingers} {
     set cascode [expr {$fingers == 1 ? 0.88 : $fingers / 2 * 0.88}]
@@ -467,7 +467,7 @@ proc cell_width {fingers} {
 }
 
 proc cell_column {name fingers sel seln foot x base} {
-    global cascode_pitch chain_x chain_y
+    global cascode_pitch switch_gap chain_x chain_y
     set right [expr {$x + [cell_width $fingers] - 3.8}]
     set k 0
     foreach net {common vbc seln foot sel} {
@@ -490,12 +490,13 @@ proc cell_column {name fingers sel seln foot x base} {
     }
 
     # A fixed cell leaves its second cascode slot empty. Each tail bar keeps
-    # 1 um more than the stacking needs from the gate bar below it.
-    lassign $::switch_gap lower_gap upper_gap
-    set y [expr {$base + 1.0 + 2 * $cascode_pitch + $lower_gap}]
+    # switch_gap more than the stacking needs from the gate bar below it. The
+    # upper switch must stay within 20 um of the tie at the foot of the row
+    # (LU.b), which leaves about 1.5 um for each gap.
+    set y [expr {$base + 1.0 + 2 * $cascode_pitch + $switch_gap}]
     lassign [stacked $x $y [list sg13_lv_nmos 0.5 $fingers] 0.25 1] placed y
     set lower [lindex $placed 0]
-    lassign [stacked $x [expr {$y + $upper_gap}] [list sg13_lv_nmos 0.5 $fingers] 0.25 1] placed
+    lassign [stacked $x [expr {$y + $switch_gap}] [list sg13_lv_nmos 0.5 $fingers] 0.25 1] placed
     set upper [lindex $placed 0]
     foreach {device terminal net} [list $lower gate seln $lower even common \
                                         $upper gate sel $upper even common] {
@@ -553,7 +554,8 @@ proc dummy_gate {name width nf gate x base} {
 # A device with one line per net on its right, every line down to bus 2.
 # attachments is a list of terminal and net. A net named in stubs gets no
 # line: a short Metal3 stub drops from the middle of its bar to its track,
-# and its slot among the lines stays empty.
+# and its slot among the lines stays empty. Its bar then sits 1 um under the
+# other bar, to couple less to it.
 
 proc device {name model w l nf attachments x base {stubs {}}} {
     set pitch [expr {$l + 0.38}]
@@ -780,7 +782,8 @@ set row_end $x
 # via pad beside a column would leave a notch in Metal1.
 draw_chains
 foreach net {tail_i tail_q} x_aim {-5.0 5.0} {
-    set x_riser [lindex [lsort -real -index 1 [lmap xc $chain_x($net) {list $xc [expr {abs($xc - $x_aim)}]}]] 0 0]
+    set offsets [lmap xc $chain_x($net) {list $xc [expr {abs($xc - $x_aim)}]}]
+    set x_riser [lindex [lsort -real -index 1 $offsets] 0 0]
     stack15 $x_riser $chain_y($net)
     vwire metal5 $x_riser $chain_y($net) $track(bus2,$net)
     via via4 $x_riser $track(bus2,$net)
