@@ -382,11 +382,13 @@ corners.
 
 pi_core is drawn (``layout/pi_core.tcl``) and passes the kit's DRC deck and
 LVS in ``signoff run signoff/pi_core.toml``; the README gives its floorplan
-and area. Magic puts 123 and 124 fF of wiring on the tails and 195 and
-192 fF on the outputs. In a scratch copy of ``interp_law`` on the extracted
-core the law reads 2.70 LSB at tt against 2.12 LSB on the schematic, and
+and area. As first drawn, the core carried 123 and 124 fF of wiring on the
+tails and 195 and 192 fF on the outputs. In a scratch copy of
+``interp_law`` on the extracted core the law reads 2.70 LSB at tt against 2.12 LSB on the schematic, and
 2.16 LSB with the tails' wiring capacitors left out, so the tail wiring
-costs about 0.54 LSB (failure note 5.13). The whole chain was run once on
+costs about 0.54 LSB (failure note 5.13). Redrawn, the tails carry 58.6
+and 58.2 fF, and the core bench reads 2.36 LSB at tt against 2.83 LSB
+before (failure note 5.14). The whole chain was run once on
 the extracted core at tt, in a scratch configuration with pi_core in place
 of its schematic at 28 periods a code: it simulated at 1.95 CPU s per
 simulated ns against 1.3 on the schematic, and codes 80 and 127 had not

@@ -1073,4 +1073,85 @@ of INL, while the output wiring (195 fF and 192 fF) lowers the slope by 12%
 and slows the settling but moves the INL by under 0.01 LSB (2.71 LSB with
 the output wiring left out). Of the tail wiring, about 41 fF couples to the
 common nets of the cells in the switch row, 25 fF to vss, 18 fF to the
-other tail and 16 fF to the outputs. This is not fixed.
+other tail and 16 fF to the outputs. Note 5.14 redraws the tail wiring.
+
+5.14 Tail wiring redrawn
+------------------------
+
+In the layout of 5.11 each cell took its two tails up Metal3 lines at the
+ends of its line group to two Metal4 tracks at the foot of bus 2, which ran
+1 um apart over the 170 um of the switch row. A Metal5 link on the axis
+carried each tail to a second track, and the pairs reached that track with
+Metal3 lines past the output and clock tracks. Inside every switch both
+diffusions ran down in Metal1 to Metal2 bars, so each tail column ran
+beside two common columns for about 0.8 um and crossed the common bar.
+
+Common now leaves each switch through a via on its own contact and a
+Metal2 bar across the device, and only the tail columns run down, to a
+Metal1 bar 1 um under the device (``lift`` in ``mos``). The switches of all
+cells, the fixed cells included, stand at one height, so their tail bars
+form one Metal1 chain a tail under its row of switches, and no tail line or
+track runs along the row. Each chain rises once in Metal5 over the
+switches of cell 5, the two risers about 10 um apart, to one of the two top
+tracks of bus 2, which lie 3 um apart. Each pair half drops a 3 um Metal3
+stub from the middle of its tail bar to its track, and its tail bar sits
+1 um under its output bar. tail_q takes the track beside the clocks, which
+evens out the two tails. On a 16-finger switch alone (scratch extraction)
+the tail columns carried 3.9 fF as first drawn, 2.9 fF with common lifted
+and a Metal2 tail bar, and 2.25 fF with the Metal1 bar. The following
+table gives the wiring on each tail by the net at the other end, in fF,
+from the merged extracted core before and after the change.
+
+==================  ==========  ==========  ==========  ==========
+Net                 tail_i      tail_q      tail_i      tail_q
+                    before      before      after       after
+==================  ==========  ==========  ==========  ==========
+Common nets         42.1        45.1        19.5        19.7
+vss                 24.8        21.6        13.9        12.7
+Other tail          17.9        17.9        0.9         0.9
+Outputs             16.3        16.2        10.4        10.2
+sel and seln        9.8         13.0        8.6         10.7
+Clocks              5.5         4.9         3.1         3.8
+vbc                 4.4         0.0         1.9         0.0
+Others              2.6         5.3         0.2         0.3
+Total               123.4       124.1       58.6        58.2
+==================  ==========  ==========  ==========  ==========
+
+About 33 fF of each tail lie on the contact columns of the switches and
+pairs themselves, beside the common and output columns and the gates: a
+scratch extraction of a copy with every tail bar, chain, riser, track and
+stub left out gives 15.8 fF to the common nets, 8.5 fF to the outputs,
+5.3 fF to sel and seln, 2.3 fF to the clocks and 1.2 fF to vss a tail. The
+wiring proper thus adds about 25 fF, the larger part of it on the two
+chains of about 170 um each. The aim of 50 fF a tail is missed. A switch folded about a
+shared tail bar would halve the bars, but the row's width is set by the
+cascodes, which would have to fold as well, and the taller row would need
+substrate ties inside it, so it was not drawn. The upper switch already
+stands close to the 20 um from the row's tie that rule LU.b allows.
+
+The kit's deck finds no DRC error, LVS matches, and the core carries
+5 669 fF of wiring against 5 773 fF before (``signoff run
+signoff/pi_core.toml --only drc,lvs,pex``). The switch row is 9 um
+narrower, and the cell measures 599 by 262 um (156 893 um2, against
+158 946 um2). The planted fault still fails LVS. ``signoff sim
+signoff/pi_core.toml core`` on the merged extracted core reads the
+following core.inl_lsb before and after the change.
+
+=========  ==========  ==========
+Corner     Before      After
+=========  ==========  ==========
+tt         2.83        2.36
+ss_cold    2.79        2.26
+ss_hot     3.35        2.79
+ff_cold    3.02        2.63
+=========  ==========  ==========
+
+The figures after the change and the one before at tt come from single
+runs of the bench, and the other figures before from the signoff run of
+the integration tree. The 65 fF taken off each tail lower the INL by 0.39
+to 0.56 LSB, most at codes 16 and 32 (+1.97 and +2.36 LSB at tt, against
++2.41 and +2.83 LSB). That is more than the share of those 65 fF in the
+0.54 LSB that 5.13 found for all 123 fF with ``interp_law``, and the
+coupling to the other tail and to the common nets is what fell most.
+core_inl is now met at tt and ss_cold and still missed at ss_hot and
+ff_cold. The settle figures read 0.010 to 0.073 LSB.

@@ -789,6 +789,7 @@ foreach net {tail_i tail_q} x_aim {-5.0 5.0} {
     via via4 $x_riser $track(bus2,$net)
     reach_track bus2 $net $x_riser
 }
+
 foreach net {vss vdd} x_link [list [expr {$row_start - 2.0}] [expr {$row_start - 2.5}]] {
     vwire metal3 $x_link $track(bus1,$net) $track(bus2,$net)
     foreach bus [list bus1 bus2] {

@@ -136,18 +136,20 @@ a 10 by 13 common-centroid array inside a ring of dummies, and the units of
 each bit lie in pairs that are point-symmetric about the array centre.
 Above the array runs a row that holds each cell's cascode and steering
 switches in its middle, under the pairs, with the switch drivers, spare
-drivers and dummy switch gates on either side. The pairs are interdigitated
+drivers and dummy switch gates on either side. The tail diffusions of all
+switches join one Metal1 chain a tail under its row of switches, which rises
+once in Metal5 to a track under the pairs. The pairs are interdigitated
 in the order ABCDDCBA about the differential axis, and the out_p side (its
 neutralization dummies, an rsil load of twelve 45 um segments, two cap_cmim
 and a 128-finger bleed source) is the mirror image of the out_n side.
 
-The cell measures 608 by 261 um (158 946 um2). In the signoff run of
+The cell measures 599 by 262 um (156 893 um2). In the signoff run of
 `signoff/pi_core.toml` the kit's KLayout deck finds no DRC error (antenna
 and density rules are not run), and netgen matches layout and schematic
 uniquely with 184 devices on each side after parallel devices and series
 resistors are merged. Magic extracts 5 174 MOS fingers, 24 rsil segments,
-4 cap_cmim and 5 773 fF of wiring, of which 123 and 124 fF lie on the
-tails and 195 and 192 fF on the outputs. `make extracted` merges the
+4 cap_cmim and 5 669 fF of wiring, of which 58.6 and 58.2 fF lie on the
+tails and 195 and 193 fF on the outputs. `make extracted` merges the
 parallel fingers into 163 devices (`tools/fingers.py`), which ngspice runs
 several times faster, and keeps every wiring capacitor; the benches of
 `signoff/pi_core.toml` simulate that netlist. The planted fault
