@@ -761,7 +761,9 @@ set row_start $x
 # The interpolator reaches every track from above. The tails take the two
 # top tracks, so the stubs of the pairs stay short, and each tail rises to its
 # track from its chain in Metal5 (below). Empty tracks keep the tails apart and
-# away from the clocks, and each output runs between two quiet nets.
+# away from the clocks, and each output runs between two quiet nets. tail_q
+# takes the track nearer the clocks, because its chain couples less than
+# tail_i's, so the two tails carry the same wiring.
 set bus2_nets {vdd - out_p - vss - out_n - vbp - cki_p cki_n ckq_p ckq_n - - - tail_q - - - - - tail_i}
 set bus2_top [bus bus2 $bus2_nets [expr {$row_base + 24.5}]]
 
