@@ -20,14 +20,14 @@ sim: BENCH = whole
 sim: bench
 	@grep -h "^code " $(SIM_LOG)
 
-bench: deps stimuli
+bench: deps stimuli extracted
 	signoff sim signoff/pi.toml $(BENCH) --corner $(CORNER)
 
 stimuli:
 	$(PYTHON) tools/schedule.py
 
 # settling after the largest code steps, a datasheet figure outside CI
-step:
+step: extracted
 	@for corner in tt ss_cold ss_hot ff_cold; do \
 	    signoff sim signoff/pi.toml step --corner $$corner || exit 1; \
 	done
@@ -38,7 +38,7 @@ step:
 CROSSED_CORNERS = ss_cold_fastpass,ff_hot_low,sf,fs,tt_hot_high
 CROSSED_BENCHES = dac_dc stability loads d2s_delay
 
-crossings: deps stimuli
+crossings: deps stimuli extracted
 	signoff sim crossings/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
 	    -j 8 --out build/crossings
 
@@ -59,7 +59,7 @@ ACCURACY_PERIODS    = 20
 ACCURACY_REFERENCE  = tmax_ps=0.125
 ACCURACY_CANDIDATES = tmax_ps=0.25 tmax_ps=1 tmax_ps=1.5 tmax_ps=2
 
-accuracy: deps stimuli
+accuracy: deps stimuli extracted
 	@for setting in $(ACCURACY_REFERENCE) $(ACCURACY_CANDIDATES); do \
 	    at=$$(echo $$setting | tr '+' ' ' | sed 's/[^ ]*/--at &/g'); \
 	    signoff sim signoff/pi.toml accuracy --corner tt --at periods=$(ACCURACY_PERIODS) $$at \
@@ -94,10 +94,14 @@ layout-plot: build/gds/pi_core.gds
 	klayout -zz -r layout/plot.py -rd gds=build/gds/pi_core.gds -rd out=doc/pi_core_layout.png
 
 # The extracted core with its parallel fingers merged, which ngspice runs
-# several times faster than Magic's netlist of single fingers.
+# several times faster than Magic's netlist of single fingers. Both
+# configurations simulate it, and signoff names its nets after the schematic.
+CORE_SCHEMATIC = circuits/pi_core.sp circuits/pi_dac.sp circuits/pi_dac_cell.sp \
+                 circuits/pi_dac_driver.sp circuits/pi_interp.sp
+
 extracted: build/extracted/pi_core_merged.spice
 
-build/extracted/pi_core_merged.spice: build/gds/pi_core.gds tools/fingers.py
+build/extracted/pi_core_merged.spice: build/gds/pi_core.gds $(CORE_SCHEMATIC) tools/fingers.py
 	signoff extract -D merged= signoff/pi_core.toml pi_core
 	$(PYTHON) tools/fingers.py build/extracted/pi_core.spice $@
 
@@ -113,7 +117,7 @@ deps:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: extracted
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \

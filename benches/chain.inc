@@ -3,9 +3,6 @@
 * =============================================================================
 
 .include ../circuits/pi_bias.sp
-.include ../circuits/pi_dac_cell.sp
-.include ../circuits/pi_dac.sp
-.include ../circuits/pi_interp.sp
 .include ../circuits/pi_core.sp
 .include ../circuits/pi_d2s.sp
 .include ../circuits/pi_buf.sp

@@ -7,10 +7,6 @@
 * whole chain, and the phase is read at out_p - out_n, ahead of the converter.
 
 .include ../circuits/pi_bias.sp
-.include ../circuits/pi_dac_cell.sp
-.include ../circuits/pi_dac_driver.sp
-.include ../circuits/pi_dac.sp
-.include ../circuits/pi_interp.sp
 .include ../circuits/pi_core.sp
 .include ../circuits/pi_d2s.sp
 .include ../circuits/pi_buf.sp

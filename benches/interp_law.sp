@@ -4,10 +4,6 @@ interp_law  interpolation law of pi_core with its bias
 * =============================================================================
 
 .include ../circuits/pi_bias.sp
-.include ../circuits/pi_dac_cell.sp
-.include ../circuits/pi_dac_driver.sp
-.include ../circuits/pi_dac.sp
-.include ../circuits/pi_interp.sp
 .include ../circuits/pi_core.sp
 
 * -----------------------------------------------------------------------------
@@ -146,15 +142,29 @@ xconv_p  out_p  0  cparasitic  c={converter}
 xconv_n  out_n  0  cparasitic  c={converter}
 
 * -----------------------------------------------------------------------------
+* Device twins
+* -----------------------------------------------------------------------------
+* The extracted core has no device named as in the schematic, so xmi_p and
+* xbleed_p are read from twins of their size whose terminals follow the
+* core's nets through buffers. The twins load no node of the core and draw
+* from vdd outside the meter.
+
+etail_i   twin_tail   0  xcore.tail_i  0  1
+ecki_p    twin_cki    0  cki_p         0  1
+eout_n    twin_out_n  0  out_n         0  1
+evbp      twin_vbp    0  vbp           0  1
+eout_p    twin_out_p  0  out_p         0  1
+xtwin_mi  twin_out_n  twin_cki  twin_tail   0         sg13_lv_nmos  w=60u    l=0.35u  ng=8
+xtwin_bl  twin_out_p  twin_vbp  vdd         vdd       sg13_lv_pmos  w=1280u  l=1u     ng=128
+
+* -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
 
 .control
 save v(out_p) v(out_n) v(cki_src_p) v(cki_src_n) v(xcore.tail_i) i(vmeter)
-+    @n.xcore.xinterp.xmi_p.nsg13_lv_nmos[vds]
-+    @n.xcore.xinterp.xmi_p.nsg13_lv_nmos[vdss]
-+    @n.xcore.xinterp.xbleed_p.nsg13_lv_pmos[vds]
-+    @n.xcore.xinterp.xbleed_p.nsg13_lv_pmos[vdss]
++    @n.xtwin_mi.nsg13_lv_nmos[vds] @n.xtwin_mi.nsg13_lv_nmos[vdss]
++    @n.xtwin_bl.nsg13_lv_pmos[vds] @n.xtwin_bl.nsg13_lv_pmos[vdss]
 let tstop = first + 9*window
 tran 1p $&tstop
 
@@ -249,8 +259,8 @@ meas tran slope_64 find slope when vd=0 rise=1 td=$&cross
 
 * xmi_p conducts all of tail_i with its gate at vdd from 100 to 300 ps after
 * a rising crossing of cki at code 0
-let pair_margin = @n.xcore.xinterp.xmi_p.nsg13_lv_nmos[vds] - @n.xcore.xinterp.xmi_p.nsg13_lv_nmos[vdss]
-let bleed_margin = @n.xcore.xinterp.xbleed_p.nsg13_lv_pmos[vds] - @n.xcore.xinterp.xbleed_p.nsg13_lv_pmos[vdss]
+let pair_margin = @n.xtwin_mi.nsg13_lv_nmos[vds] - @n.xtwin_mi.nsg13_lv_nmos[vdss]
+let bleed_margin = @n.xtwin_bl.nsg13_lv_pmos[vds] - @n.xtwin_bl.nsg13_lv_pmos[vdss]
 let common = (v(out_p) + v(out_n))/2
 let crossing = first - shift - period
 let from = crossing - period

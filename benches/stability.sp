@@ -4,10 +4,6 @@ stability  loop gain of the bias reference loop
 * =============================================================================
 
 .include ../circuits/pi_bias.sp
-.include ../circuits/pi_dac_cell.sp
-.include ../circuits/pi_dac_driver.sp
-.include ../circuits/pi_dac.sp
-.include ../circuits/pi_interp.sp
 .include ../circuits/pi_core.sp
 .include ../circuits/pi_d2s.sp
 

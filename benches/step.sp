@@ -4,10 +4,6 @@ step  settling of pi_core after the largest code steps
 * =============================================================================
 
 .include ../circuits/pi_bias.sp
-.include ../circuits/pi_dac_cell.sp
-.include ../circuits/pi_dac_driver.sp
-.include ../circuits/pi_dac.sp
-.include ../circuits/pi_interp.sp
 .include ../circuits/pi_core.sp
 
 * -----------------------------------------------------------------------------

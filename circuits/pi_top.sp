@@ -1,10 +1,11 @@
 * =============================================================================
 * pi_top.sp  phase interpolator, bias to sampling clock
 * =============================================================================
-* Wire loads are estimates for the floorplan until the core is drawn: the bias
-* lines run about 150 um to the DAC array and the bleed sources, the load
-* nodes about 60 um to the converter, and each clock leg about 100 um from its
-* input pin.
+* Wire loads are estimates for the routes between the blocks, which are not
+* drawn yet: the bias lines run about 150 um from pi_bias to the core, the
+* load nodes about 60 um to the converter, and each clock leg about 100 um
+* from its input pin. The wiring inside the core comes with its extracted
+* netlist.
 
 .subckt pi_top vdd vss iref cki_p cki_n ckq_p ckq_n
 + code0 code1 code2 code3 code4 code5 code6 ckout

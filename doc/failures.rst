@@ -918,6 +918,34 @@ to its node; vbp, which holds the gates of both bleed sources and of the
 converter's reference, is the first suspect. The phase decks other than
 ``carry`` now run 44 periods a code.
 
+4.15 Device probes of the schematic void the runs on the extracted core
+-----------------------------------------------------------------------
+
+With pi_core simulated from its merged extracted netlist in
+``signoff/pi.toml``, ``loads`` stopped at tt with "no such device or model
+name n.xcore.xinterp.xbleed_p.nsg13_lv_pmos", and signoff voided the run.
+The flat netlist names its devices after Magic's fingers (the bleed source
+on out_p is X0 there), so no probe of a schematic device name can serve
+both netlists. ``loads`` and ``interp_law`` now read the bleed source and
+the in-phase pair device from twins of the same size in the deck, whose
+gate, drain and source follow the core's nets (vbp, out_p, out_n, cki_p and
+the tail net xcore.tail_i) through unit-gain voltage sources, so the twins
+load nothing in the core. On the schematic at tt the twins give every
+figure of the old probes to the last digit (``signoff sim --schematic``:
+bleed_p_ua = 407.31, bleed_n_ua = 405.73, bleed_vdsat_mv = 132.54 and
+bleed_margin_mv = 52.359 in ``loads``).
+
+4.16 Leaving out the smallest wiring capacitors saves no time
+-------------------------------------------------------------
+
+The merged extracted core holds 916 wiring capacitors, 357 of them under
+0.1 fF between two signal nets (11.4 fF in all). Code 64 of ``whole`` at
+tt, run alone at 44 periods from the run folder of the extracted core,
+took 84.4 CPU s with every capacitor, 84.1 CPU s with those 357 left out
+and 75.8 CPU s with no wiring capacitor at all. Leaving out the small ones
+moved the phase of the code by +0.19 ps (0.12 LSB) and gained nothing, so
+the merged netlist keeps every capacitor that Magic finds.
+
 5. Layout
 =========
 

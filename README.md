@@ -26,13 +26,13 @@ the crossing slope rises to about 0.4 mV/ps, and the converter is a
 DC-coupled limiter of rppd-loaded NMOS stages with a PMOS mirror stage
 behind it and no loop, its tails mirrored from the bleed reference of
 pi_bias. pi_core (the DAC with its drivers and the interpolator with its
-loads) is drawn in Magic and passes DRC and LVS; its own configuration
-`signoff/pi_core.toml` simulates the extracted core, while
-`signoff/pi.toml` still simulates the schematic of pi_core. Sign-off uses
+loads) is drawn in Magic and passes DRC and LVS, and both configurations
+simulate its extracted netlist: `signoff/pi_core.toml` in the core bench,
+and `signoff/pi.toml` in every bench that instantiates pi_core. Sign-off uses
 the `signoff` command, which this project needs and does not contain; only
 a run whose last line is `SIGNOFF PASS` is signed off. Every row that is
-not met yet, and every part that is not built yet (the whole chain on the
-extracted core, model, error budget, datasheet), stands in
+not met yet, and every part that is not built yet (model, error budget,
+datasheet), stands in
 `signoff/pending`, which CI prints.
 
 ## 2. Ports
@@ -61,7 +61,9 @@ held the other way.
 The figures of `signoff/pi.toml` come from the schematic, and those of
 `signoff/pi_core.toml` from the drawn core, extracted by Magic with its
 parallel fingers merged. Both come from `signoff run` on the integration
-tree of this revision on 8 cores. Each code is simulated from its own
+tree of this revision on 8 cores, before `signoff/pi.toml` took the
+extracted core; its rows have been run on the extracted core at tt only
+(below). Each code is simulated from its own
 operating point, and a reading counts only when its settle check bounds the
 error left in it under 0.1 LSB.
 
@@ -98,6 +100,24 @@ same run of `signoff/pi.toml` on the schematic.
 | d2s_settle (LSB) | at most 0.1 | 0.011, 0.003, 0.014, 0.077 | met |
 | d2s_duty (%) | 47 to 53 | 50.42, 48.33, 48.46, 51.97 | met |
 | d2s_rise / d2s_fall (ps) | at most 45 | 20.8 / 18.1 at tt, 32.4 / 28.6 at ss_hot | met |
+
+The whole chain on the merged extracted core gives the following at tt,
+against the schematic, from `signoff sim` runs of `whole` at 44 periods a
+code on this revision.
+
+| Figure | Schematic | Extracted core |
+|---|---|---|
+| lsb (ps) | 1.5633 | 1.5510 |
+| span (ps) | 198.54 | 196.98 |
+| inl (LSB) | 1.556 | 1.474 |
+| settle_whole (LSB) | 0.087 | 0.087 |
+| edge_rise / edge_fall (ps) | 20.94 / 18.22 | 20.93 / 18.23 |
+| duty (%) | 50.26 to 50.39 | 50.08 to 50.44 |
+| power (mW) | 3.781 | 3.780 |
+
+Every code of the extracted core settles within 44 periods (0.038 to
+0.087 LSB left). The law of the core alone moves more, from 2.12 to
+2.70 LSB in `interp_law` (failure note 5.13).
 
 With the clocks held still after the supply ramp, the IP draws 3.12 mA at
 tt (3.07 mA at ss_cold, 2.93 mA at ss_hot and 3.14 mA at ff_cold), and
@@ -149,8 +169,13 @@ resistors are merged. Magic extracts 5 174 MOS fingers, 24 rsil segments,
 4 cap_cmim and 5 773 fF of wiring, of which 123 and 124 fF lie on the
 tails and 195 and 192 fF on the outputs. `make extracted` merges the
 parallel fingers into 163 devices (`tools/fingers.py`), which ngspice runs
-several times faster, and keeps every wiring capacitor; the benches of
-`signoff/pi_core.toml` simulate that netlist. The planted fault
+several times faster, and keeps every wiring capacitor. The benches of
+both configurations simulate that netlist. In `signoff/pi.toml` signoff
+first extracts the GDS with Magic once a run, to name the nets after the
+schematic and to sum Magic's wiring capacitance, and checks that the merged
+netlist matches the schematic in netgen and holds at least half of that
+capacitance. DRC and LVS of the layout are checks of
+`signoff/pi_core.toml` alone. The planted fault
 `tests/faults/pi_core_centroid_rank.patch` gives bit 6 62 units and bit 0
 three through a slip in the centroid map, and fails LVS.
 
