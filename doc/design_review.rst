@@ -386,9 +386,59 @@ and area. Magic puts 123 and 124 fF of wiring on the tails and 195 and
 192 fF on the outputs. In a scratch copy of ``interp_law`` on the extracted
 core the law reads 2.70 LSB at tt against 2.12 LSB on the schematic, and
 2.16 LSB with the tails' wiring capacitors left out, so the tail wiring
-costs about 0.54 LSB (failure note 5.13). The whole chain was run once on
-the extracted core at tt, in a scratch configuration with pi_core in place
-of its schematic at 28 periods a code: it simulated at 1.95 CPU s per
-simulated ns against 1.3 on the schematic, and codes 80 and 127 had not
-settled, so it gives no INL figure (the unsettled reading was 1.51 LSB). ``signoff/pi.toml`` still simulates the
-schematic of pi_core (pending row ``extracted_chain``).
+costs about 0.54 LSB (failure note 5.13).
+
+``signoff/pi.toml`` simulates the merged extracted core in every bench that
+instantiates pi_core. ``signoff sim`` runs at tt on this revision give the
+following figures and one-core rates against the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Schematic
+     - Extracted core
+   * - whole
+     - inl, settle_whole (LSB)
+     - 1.556, 0.087
+     - 1.474, 0.087
+   * - whole
+     - CPU s per simulated ns
+     - 2.12
+     - 2.27
+   * - interp_law
+     - inl, settle (LSB)
+     - 2.12, 0.010
+     - 2.70, 0.127
+   * - interp_law
+     - CPU time (s)
+     - about 730
+     - about 860
+   * - startup
+     - settle_ns, still current
+     - 52.2 ns, 3.12 mA
+     - 51.4 ns, 3.16 mA
+   * - startup
+     - CPU time (s)
+     - 641
+     - 737
+   * - loads
+     - tau (ns), C a side (pF), slope (mV/ps)
+     - 3.78, 2.61, 0.383
+     - 4.40, 2.96, 0.338
+   * - stability
+     - margin_deg
+     - 124.7
+     - 124.9
+
+Every code of ``whole`` settles within its 44 periods on the extracted core
+(0.038 to 0.087 LSB left, 0.075 and 0.087 LSB at codes 80 and 127). Both
+netlists ran side by side with five to seven runs on the machine, so their
+rates compare directly: the extracted core costs 7% more CPU time in
+``whole`` and 15% more in ``startup``, far less than the earlier scratch
+figures of 1.95 and 1.3 CPU s per ns, which came from separate runs. ``interp_law``
+settles its 20-period windows to 0.127 LSB only, because the output wiring
+slows the load (5.13), and it has no row. ``dac_dc`` and ``dac_unit`` hold
+the DAC's tails at fixed levels, which the drawn core does not expose, so
+they still simulate the schematic of the DAC.

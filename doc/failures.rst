@@ -946,6 +946,20 @@ and 75.8 CPU s with no wiring capacitor at all. Leaving out the small ones
 moved the phase of the code by +0.19 ps (0.12 LSB) and gained nothing, so
 the merged netlist keeps every capacitor that Magic finds.
 
+4.17 The order of the benches does not move the start-up runs
+--------------------------------------------------------------
+
+The four start-up runs of the clean-clone CI started 1278 to 1391 s into
+the spec check of ``signoff/pi.toml`` and ended it at 1927 s, with four
+cores idle for their last 8 minutes. signoff submits its runs in the order
+of the ``[[spec]]`` rows, those of the locked limits first, and not in the
+order of the ``[[bench]]`` entries: in that run ``stability`` started
+before ``noise``, as its row comes first, although its bench entry comes
+after. Replaying the runs of that CI with the times of the extracted core
+gives about 2100 s for the spec check, and about 1940 s if the start-up
+runs went first, but the project cannot reorder the locked rows, so the
+bench entries were left as they were.
+
 5. Layout
 =========
 
