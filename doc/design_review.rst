@@ -423,6 +423,18 @@ following figures and one-core rates against the schematic.
      - CPU time (s)
      - 641
      - 737
+   * - carry, 44 periods
+     - settle_carry (LSB), worst dnl_carry (LSB)
+     - (not run at 44 periods)
+     - 0.089, -0.028
+   * - mismatch, draws 1 and 2
+     - settle_mismatch (LSB), dnl_64 (LSB)
+     - 0.069 and 0.042, +0.024 and -0.154
+     - 0.089 and 0.062, -0.138 and -0.006
+   * - noise
+     - jitter_ps
+     - 1.53
+     - 1.57
    * - loads
      - tau (ns), C a side (pF), slope (mV/ps)
      - 3.78, 2.61, 0.383
@@ -432,8 +444,12 @@ following figures and one-core rates against the schematic.
      - 124.7
      - 124.9
 
-Every code of ``whole`` settles within its 44 periods on the extracted core
-(0.038 to 0.087 LSB left, 0.075 and 0.087 LSB at codes 80 and 127). Both
+The schematic's mismatch and noise figures come from the clean-clone CI
+run, and the mismatch draws differ between the two netlists, whose devices
+are not the same. Every code of ``whole`` settles within its 44 periods on
+the extracted core (0.038 to 0.087 LSB left, 0.075 and 0.087 LSB at codes
+80 and 127), and ``carry`` does too once it runs as long (failure note
+4.18). Both
 netlists ran side by side with five to seven runs on the machine, so their
 rates compare directly: the extracted core costs 7% more CPU time in
 ``whole`` and 15% more in ``startup``, far less than the earlier scratch

@@ -930,10 +930,17 @@ both netlists. ``loads`` and ``interp_law`` now read the bleed source and
 the in-phase pair device from twins of the same size in the deck, whose
 gate, drain and source follow the core's nets (vbp, out_p, out_n, cki_p and
 the tail net xcore.tail_i) through unit-gain voltage sources, so the twins
-load nothing in the core. On the schematic at tt the twins give every
-figure of the old probes to the last digit (``signoff sim --schematic``:
-bleed_p_ua = 407.31, bleed_n_ua = 405.73, bleed_vdsat_mv = 132.54 and
-bleed_margin_mv = 52.359 in ``loads``).
+load nothing in the core. A twin carries neither the drawn junctions nor a
+mismatch draw. Neither bench runs with mismatch, and their figures are
+currents and saturation margins at the bias, which the junctions do not
+set. On the schematic at tt (``signoff sim --schematic``) the twins give
+every figure of ``loads`` to the last digit (bleed_p_ua = 407.31,
+bleed_n_ua = 405.73, bleed_vdsat_mv = 132.54 and bleed_margin_mv =
+52.359), and ``interp_law`` reads saturation_v = 0.151435 and
+bleed_saturation_v = 0.0106895 V against 0.151434 and 0.0106897 V from
+the probes. Its phases move by up to 2 fs and its INL from 2.11693 to
+2.11728 LSB, because the twins' nodes take part in the choice of the time
+step.
 
 4.16 Leaving out the smallest wiring capacitors saves no time
 -------------------------------------------------------------
@@ -956,9 +963,26 @@ of the ``[[spec]]`` rows, those of the locked limits first, and not in the
 order of the ``[[bench]]`` entries: in that run ``stability`` started
 before ``noise``, as its row comes first, although its bench entry comes
 after. Replaying the runs of that CI with the times of the extracted core
-gives about 2100 s for the spec check, and about 1940 s if the start-up
-runs went first, but the project cannot reorder the locked rows, so the
-bench entries were left as they were.
+and ``carry`` at 44 periods (4.18) gives about 2170 s for the spec check,
+and about 2050 s if the start-up runs went first, but the project cannot
+reorder the locked rows, so the bench entries were left as they were.
+
+4.18 The carry deck does not settle in 20 periods on the extracted core
+-----------------------------------------------------------------------
+
+``carry`` ran 20 periods a code, enough on the schematic at tt, where the
+start shifts of ``tools/schedule.py`` were fitted (4.11). On the merged
+extracted core (``signoff sim`` at tt) its block means still rose by 0.15
+to 0.31 ps between the last two blocks at codes 0 to 32, leaving up to
+0.171 LSB at code 16 against the 0.1 LSB of row settle_carry, so
+``tools/phase.py`` gave no DNL figure and every dnl_carry row went
+unmeasured. The load of the extracted core is slower (4.40 ns against 3.78
+ns in ``loads``), and its phases in ``whole`` lie 1.8 to 3.5 ps later than
+the schematic's, so the start shifts miss by more. Run for 44 periods, as
+the other phase decks are, every code leaves 0.032 to 0.089 LSB, and the
+carries read -0.028 to +0.005 LSB. The carry deck now takes RUN_PERIODS,
+which multiplies its simulated time by 2.2 (892 against 503 CPU s in these
+two runs).
 
 5. Layout
 =========

@@ -139,18 +139,19 @@ of a reference at 0.25 ps and reltol 1e-5 (20 periods, measured on the
 converter before its tails were mirrored from vbp; failure note 4.9). With
 five to seven runs on the machine, `whole` at tt takes 2.12 s of one core
 for each simulated ns on the schematic and 2.27 s on the extracted core.
-The decks run 44 periods a code (20 in `carry`) because of a slow drift
-(failure note 4.14). A whole `.ci/run` in a clean clone of this revision
+The decks run 44 periods a code because of a slow drift (failure notes
+4.14 and 4.18). A whole `.ci/run` in a clean clone of this revision
 on the schematic, with an empty HOME, took 2613 s, about 44 minutes, on
 8 cores: the spec check of `signoff/pi.toml` 32 minutes and its planted
 fault 1.2 minutes, then `signoff/pi_core.toml` about 9 minutes (its core
 bench 8 minutes), the layout and the tests about 2 minutes. The figures of
 that run equal the integration run's quoted above. The extracted core costs
-7% more CPU time in the phase decks and 15% in `startup`, which puts the
-spec check of `signoff/pi.toml` at about 2100 s and the whole run at about
-2800 s (47 minutes), over the 30 minutes aimed at (pending row `ci_time`).
-That estimate replays the runs of the clean-clone CI in signoff's order
-with their times scaled, and adds about 15 s in which signoff extracts and
+7% more CPU time in the phase decks and 15% in `startup`, and `carry` now
+runs 44 periods a code in place of 20, which puts the spec check of
+`signoff/pi.toml` at about 2170 s and the whole run at about 2870 s
+(48 minutes), over the 30 minutes aimed at (pending row `ci_time`). That
+estimate replays the runs of the clean-clone CI in signoff's order with
+their times scaled, and adds about 15 s in which signoff extracts and
 matches the core.
 
 ## 4. Layout
