@@ -939,8 +939,8 @@ bleed_n_ua = 405.73, bleed_vdsat_mv = 132.54 and bleed_margin_mv =
 52.359), and ``interp_law`` reads saturation_v = 0.151435 and
 bleed_saturation_v = 0.0106895 V against 0.151434 and 0.0106897 V from
 the probes. Its phases move by up to 2 fs and its INL from 2.11693 to
-2.11728 LSB, because the twins' nodes take part in the choice of the time
-step.
+2.11728 LSB, most likely because the device charges of the twins also
+steer the time step.
 
 4.16 Leaving out the smallest wiring capacitors saves no time
 -------------------------------------------------------------
