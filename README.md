@@ -139,8 +139,8 @@ of a reference at 0.25 ps and reltol 1e-5 (20 periods, measured on the
 converter before its tails were mirrored from vbp; failure note 4.9). With
 five to seven runs on the machine, `whole` at tt takes 2.12 s of one core
 for each simulated ns on the schematic and 2.27 s on the extracted core.
-The decks run 44 periods a code because of a slow drift (failure notes
-4.14 and 4.18). A whole `.ci/run` in a clean clone of this revision
+The decks run 44 periods a code because of a slow drift and, in `carry`,
+the start error of the extracted core (failure notes 4.14 and 4.18). A whole `.ci/run` in a clean clone of this revision
 on the schematic, with an empty HOME, took 2613 s, about 44 minutes, on
 8 cores: the spec check of `signoff/pi.toml` 32 minutes and its planted
 fault 1.2 minutes, then `signoff/pi_core.toml` about 9 minutes (its core
