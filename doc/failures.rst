@@ -946,6 +946,72 @@ converter's reference, is the first suspect. The phase decks other than
 ``carry`` now run 44 periods a code. Note 3.13 traces it to vbc and vbp and
 removes it.
 
+4.15 Device probes of the schematic void the runs on the extracted core
+-----------------------------------------------------------------------
+
+With pi_core simulated from its merged extracted netlist in
+``signoff/pi.toml``, ``loads`` stopped at tt with "no such device or model
+name n.xcore.xinterp.xbleed_p.nsg13_lv_pmos", and signoff voided the run.
+The flat netlist names its devices after Magic's fingers (the bleed source
+on out_p is X0 there), so no probe of a schematic device name can serve
+both netlists. ``loads`` and ``interp_law`` now read the bleed source and
+the in-phase pair device from twins of the same size in the deck, whose
+gate, drain and source follow the core's nets (vbp, out_p, out_n, cki_p and
+the tail net xcore.tail_i) through unit-gain voltage sources, so the twins
+load nothing in the core. A twin carries neither the drawn junctions nor a
+mismatch draw. Neither bench runs with mismatch, and their figures are
+currents and saturation margins at the bias, which the junctions do not
+set. On the schematic at tt (``signoff sim --schematic``) the twins give
+every figure of ``loads`` to the last digit (bleed_p_ua = 407.31,
+bleed_n_ua = 405.73, bleed_vdsat_mv = 132.54 and bleed_margin_mv =
+52.359), and ``interp_law`` reads saturation_v = 0.151435 and
+bleed_saturation_v = 0.0106895 V against 0.151434 and 0.0106897 V from
+the probes. Its phases move by up to 2 fs and its INL from 2.11693 to
+2.11728 LSB, most likely because the device charges of the twins also
+steer the time step.
+
+4.16 Leaving out the smallest wiring capacitors saves no time
+-------------------------------------------------------------
+
+The merged extracted core holds 916 wiring capacitors, 357 of them under
+0.1 fF between two signal nets (11.4 fF in all). Code 64 of ``whole`` at
+tt, run alone at 44 periods from the run folder of the extracted core,
+took 84.4 CPU s with every capacitor, 84.1 CPU s with those 357 left out
+and 75.8 CPU s with no wiring capacitor at all. Leaving out the small ones
+moved the phase of the code by +0.19 ps (0.12 LSB) and gained nothing, so
+the merged netlist keeps every capacitor that Magic finds.
+
+4.17 The order of the benches does not move the start-up runs
+--------------------------------------------------------------
+
+The four start-up runs of the clean-clone CI started 1278 to 1391 s into
+the spec check of ``signoff/pi.toml`` and ended it at 1927 s, with four
+cores idle for their last 8 minutes. signoff submits its runs in the order
+of the ``[[spec]]`` rows, those of the locked limits first, and not in the
+order of the ``[[bench]]`` entries: in that run ``stability`` started
+before ``noise``, as its row comes first, although its bench entry comes
+after. Replaying the runs of that CI with the times of the extracted core
+and ``carry`` at 44 periods (4.18) gives about 2170 s for the spec check,
+and about 2050 s if the start-up runs went first, but the project cannot
+reorder the locked rows, so the bench entries were left as they were.
+
+4.18 The carry deck does not settle in 20 periods on the extracted core
+-----------------------------------------------------------------------
+
+``carry`` ran 20 periods a code, enough on the schematic at tt, where the
+start shifts of ``tools/schedule.py`` were fitted (4.11). On the merged
+extracted core (``signoff sim`` at tt) its block means still rose by 0.15
+to 0.31 ps between the last two blocks at codes 0 to 32, leaving up to
+0.171 LSB at code 16 against the 0.1 LSB of row settle_carry, so
+``tools/phase.py`` gave no DNL figure and every dnl_carry row went
+unmeasured. The load of the extracted core is slower (4.40 ns against 3.78
+ns in ``loads``), and its phases in ``whole`` lie 1.8 to 3.5 ps later than
+the schematic's, so the start shifts miss by more. Run for 44 periods, as
+the other phase decks are, every code leaves 0.032 to 0.089 LSB, and the
+carries read -0.028 to +0.005 LSB. The carry deck now takes RUN_PERIODS,
+which multiplies its simulated time by 2.2 (892 against 503 CPU s in these
+two runs).
+
 5. Layout
 =========
 
