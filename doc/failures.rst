@@ -1010,7 +1010,25 @@ the schematic's, so the start shifts miss by more. Run for 44 periods, as
 the other phase decks are, every code leaves 0.032 to 0.089 LSB, and the
 carries read -0.028 to +0.005 LSB. The carry deck now takes RUN_PERIODS,
 which multiplies its simulated time by 2.2 (892 against 503 CPU s in these
-two runs).
+two runs). Once the drift of 4.14 was removed (3.13), the decks were tried
+at 28 periods in the integration run: on the extracted core, codes 80 and
+96 of ``whole`` at ss_hot still left 0.107 and 0.127 LSB, decaying at about
+0.55 a block from a start 1 to 2 ps further off than at tt. RUN_PERIODS is
+now 32.
+
+4.19 Step accuracy on the converter with its own reference
+----------------------------------------------------------
+
+``make accuracy`` measured the trapezoidal rule at 2 ps again on the
+converter of 3.13, at tt on the schematic, 20 periods a code, against the
+reference at 0.125 ps (reltol 1e-4, the configuration's). Every code reads
+later than the reference, by +0.024 (code 112) to +0.053 LSB (code 64),
+and the difference from code 0 lies within -0.006 and +0.023 LSB. The
+figures that the rows take are phases from code 0 and differences of
+phases, so they carry at most 0.03 LSB of step error. The absolute reading
+of codes 16, 32 and 64 is 0.0006 to 0.003 LSB over the 0.05 LSB aimed at.
+The reference took 62 minutes of one core with five to seven runs on the
+machine, and the step was kept, as 1.5 ps would add a third to the CI time.
 
 5. Layout
 =========

@@ -34,7 +34,7 @@ LSB_PS        = 200.0 / 128
 # because the extracted core starts further from the shifts below, which
 # were fitted on the schematic (failure notes 3.13, 4.14 and 4.18).
 START_PS      = 20.0
-RUN_PERIODS   = 28
+RUN_PERIODS   = 32
 BLOCK_PERIODS = 4                   # three blocks end each run, for the settle check
 CLOCK_PERIODS = 128                 # clock corners written, the longest run allowed
 
