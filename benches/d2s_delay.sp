@@ -18,7 +18,7 @@
 .param period  = 800p
 .param tedge   = 30p
 .param tstart  = 100p
-.param periods = 8
+.param periods = 12
 .param tstop   = {tstart + periods*period + 100p}
 .param wq      = {(code + 0.5)/128}
 .param wi      = {1 - wq}

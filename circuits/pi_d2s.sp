@@ -92,9 +92,11 @@ xp6o  stage mirror vdd  vdd sg13_lv_pmos w=6u   l=0.13u ng=2
 * The first inverter is small, so it loads the mirror output little and
 * draws little crowbar current from its slow edge. Its strong PMOS raises the
 * trip point, which sets the duty cycle because the rising edge of the
-* mirror output is the slower one.
+* mirror output is the slower one. 2.4 um centres the duty between ss_hot
+* and ff_cold on the extracted core; each 0.1 um moves it by about 0.5% at
+* ss_hot and 0.25% at ff_cold.
 xn7   restore stage vss vss sg13_lv_nmos w=1u   l=0.13u
-xp7   restore stage vdd vdd sg13_lv_pmos w=2.7u l=0.13u
+xp7   restore stage vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 
 * taper of about 2 toward the buffer
 xn8   out   restore vss vss sg13_lv_nmos w=1.6u l=0.13u

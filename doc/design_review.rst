@@ -231,7 +231,7 @@ signoff run recorded in the README, unless they name another run.
 Every code of the phase decks is simulated from its own operating point,
 with the clocks balanced and started where that code's load waveform
 crosses its middle, shifted by a table fitted at tt (failure note 4.11),
-for 44 periods (20 in ``carry``, failure note 4.14). The error left in the
+for 32 periods (failure notes 3.13, 4.14 and 4.18). The error left in the
 last block of four periods is bounded by the settle rows, whose figures are
 in the README.
 Most of these bounds come from steps under the 0.01 LSB floor, read as if
@@ -257,14 +257,15 @@ ff_cold (scratch runs). The carries 0 to 1 through 3 to 4 read -0.037 to
 ----------------------------------------------------
 
 The DC-coupled limiter toggles at every corner, and ckout rests at a rail
-with no edge while the clocks are still. Its tails mirror 52 uA a unit from
-vbp of pi_bias (failure note 3.12), so they lose 14% of their current at
-ss_hot, not a third as with the earlier rppd reference. Its code-dependent
-delay (``d2s_delay``) is 2.40, 2.30, 4.53 and 1.72 LSB at tt, ss_cold,
+with no edge while the clocks are still. Its tails mirror about 54 uA a unit
+from a diode of their own in pi_bias (vbd, failure notes 3.12 and 3.13), so
+they lose 14% of their current at ss_hot, not a third as with the earlier
+rppd reference. Its code-dependent
+delay (``d2s_delay``) is 2.37, 2.28, 4.50 and 1.72 LSB at tt, ss_cold,
 ss_hot and ff_cold, far above the 0.4 LSB aimed at after three recorded
 attempts (failure notes 3.9, 3.10 and 3.12). The limiter stays linear for
 about 100 ps around the crossing, four times the 25 ps that the row would
-need. The input offset is 2.15 mV sigma over 30 draws at tt (``d2s_ac``),
+need. The input offset is 1.95 mV sigma over 30 draws at tt (``d2s_ac``),
 and the duty over 30 draws of the whole chain is held by the open row
 ``duty_mismatch``. Within one draw the duty moves with the code through the
 offset of the interpolator pairs, about 1.5% per mV at code 0 where the
@@ -280,8 +281,8 @@ The time-offset budget, term by term at tt, reads as follows.
      - Figure
      - Time offset, sigma
    * - Converter
-     - 2.15 mV over 0.38 to 0.46 mV/ps
-     - 4.7 to 5.7 ps
+     - 1.95 mV over 0.38 to 0.46 mV/ps
+     - 4.2 to 5.1 ps
    * - Interpolator pairs, code 0
      - 1.17 mV at 6.2 ps of edge per mV (failure note 2.15)
      - 7.2 ps
@@ -293,7 +294,7 @@ The time-offset budget, term by term at tt, reads as follows.
      - 0.24 ps
    * - Sum of squares
      -
-     - 8.9 to 9.4 ps, against 3.5 ps
+     - 8.6 to 9.1 ps, against 3.5 ps
 
 3.4 DAC unit (R5)
 -----------------
@@ -310,10 +311,13 @@ stack needs 0.33 V at ss_cold.
 Every phase run takes about three Newton iterations a time point and
 rejects none, so its cost follows its maximum step. With the trapezoidal
 rule at 2 ps the whole chain simulates at about 1.3 s of one core for each
-simulated ns at tt, and reads every code of ``whole`` within +0.019 to
-+0.023 LSB of a reference at 0.25 ps and reltol 1e-5 (failure note 4.9).
-The earlier reference at 0.25 ps and reltol 1e-4 was itself about
-0.1 LSB off at code 0. The CI time is in the README.
+simulated ns at tt on an idle machine, and reads every code of ``whole``
+within +0.019 to +0.023 LSB of a reference at 0.25 ps and reltol 1e-5
+(failure note 4.9). The earlier reference at 0.25 ps and reltol 1e-4 was
+itself about 0.1 LSB off at code 0. On the present converter, against a
+0.125 ps reference, the codes read +0.024 to +0.053 LSB late, and their
+phases from code 0 within -0.006 and +0.023 LSB (failure note 4.19,
+schematic, 20 periods). The CI time is in the README.
 
 3.6 Crossed corners
 -------------------
@@ -322,10 +326,9 @@ The earlier reference at 0.25 ps and reltol 1e-4 was itself about
 crossed corners: ss at 1.08 V and -20 C on fast passives
 (ss_cold_fastpass), ff at 1.08 V and 105 C on slow passives (ff_hot_low),
 sf and fs at 1.2 V and 27 C, and tt at 1.32 V and 105 C (tt_hot_high).
-Every block works at each of them. The table gives the main figures,
-from the run on the converter with its tails mirrored from pi_bias
-(failure note 3.12); the load and DAC columns did not change from the
-converter's previous version.
+The table gives the main figures of the run on this revision, with the
+converter on its own reference diode (failure note 3.13) and the loads and
+DAC from the merged extracted core in ``loads``.
 
 .. list-table::
    :header-rows: 1
@@ -337,45 +340,53 @@ converter's previous version.
      - Duty behind the converter
      - DAC total
    * - ss_cold_fastpass
-     - 123.1 deg
-     - 2.65 ns, 0.934 V
-     - 1.97 LSB
-     - 47.66%
+     - 120.1 deg
+     - 3.14 ns, 0.930 V
+     - no figure (see below)
+     - 47.69%
      - 997.6 uA
    * - ff_hot_low
-     - 133.2 deg
-     - 5.08 ns, 0.855 V
-     - 3.86 LSB
-     - 50.61%
+     - 129.1 deg
+     - 5.80 ns, 0.851 V
+     - 3.82 LSB
+     - 50.57%
      - 1004.7 uA
    * - sf
-     - 125.0 deg
-     - 3.76 ns, 1.023 V
-     - 2.42 LSB
-     - 50.06%
+     - 121.9 deg
+     - 4.38 ns, 1.019 V
+     - 2.39 LSB
+     - 50.04%
      - 999.2 uA
    * - fs
-     - 124.3 deg
-     - 3.79 ns, 1.018 V
-     - 2.35 LSB
-     - 50.60%
+     - 121.2 deg
+     - 4.40 ns, 1.015 V
+     - 2.32 LSB
+     - 50.56%
      - 1000.3 uA
    * - tt_hot_high
-     - 135.3 deg
-     - 4.33 ns, 1.113 V
-     - 3.60 LSB
-     - 51.83%
+     - 131.6 deg
+     - 5.04 ns, 1.108 V
+     - 3.53 LSB
+     - 51.75%
      - 1001.3 uA
 
-The converter's code-dependent delay misses its 0.4 LSB row there as it
-does at the four locked corners (pending row ``d2s_code_delay``), and is
-largest at the two corners at 105 C. The load
+At ss_cold_fastpass ngspice found no operating point for code 32 of
+``d2s_delay``: gmin stepping, source stepping and the transient start all
+failed, with NaN on the thermal nodes of the kit's resistors, and the same
+code alone failed again with rshunt, a larger gmin, more stepping and a
+nodeset on the converter output (scratch runs). The 18 other codes ran and
+toggled, so the bench gives no code delay there. The same corner ran every
+code in the run before the converter's reference diode was added (1.97
+LSB). This case is listed in ``signoff/pending`` (row ``crossings``).
+
+The converter's code-dependent delay misses its 0.4 LSB row at every other
+crossing, as it does at the four locked corners (pending row
+``d2s_code_delay``), and is largest at the two corners at 105 C. The load
 time constant stays above 2.5 ns and the common mode above 0.84 V at every
-crossing, and the converter's edges stay under 29 ps. ``dac_dc`` reads a
-cascode margin of -47 mV at ff_hot_low and tt_hot_high, because the bench
-holds both tails at a fixed 0.38 V, while the tails of the running core sit
-at 0.48 V or more at 105 C; the whole chain was not run at the crossed
-corners.
+crossing, and the converter's edges stay under 29 ps. ``dac_dc`` holds
+both tails at a fixed 0.38 V, which leaves the cascodes short of margin at
+105 C, while the tails of the running core sit at 0.48 V or more there; the
+whole chain was not run at the crossed corners.
 
 3.7 Drawn core
 --------------
@@ -384,15 +395,19 @@ pi_core is drawn (``layout/pi_core.tcl``) and passes the kit's DRC deck and
 LVS in ``signoff run signoff/pi_core.toml``; the README gives its floorplan
 and area. As first drawn, the core carried 123 and 124 fF of wiring on the
 tails and 195 and 192 fF on the outputs. In a scratch copy of
-``interp_law`` on the extracted core the law reads 2.70 LSB at tt against 2.12 LSB on the schematic, and
+``interp_law`` on the extracted core the law reads 2.70 LSB at tt against
+2.12 LSB on the schematic, and
 2.16 LSB with the tails' wiring capacitors left out, so the tail wiring
 costs about 0.54 LSB (failure note 5.13). Redrawn, the tails carry 58.6
 and 58.2 fF, and the core bench reads 2.36 LSB at tt against 2.83 LSB
 before (failure note 5.14).
 
 ``signoff/pi.toml`` simulates the merged extracted core in every bench that
-instantiates pi_core. ``signoff sim`` runs at tt on this revision give the
-following figures and one-core rates against the schematic.
+instantiates pi_core, and the README gives its figures at every corner.
+Before the converter took a reference diode of its own (failure note 3.13)
+and before the tails were redrawn (5.14), ``signoff sim`` runs at tt gave
+the following figures and one-core rates for the extracted core against
+the schematic of the same revision.
 
 .. list-table::
    :header-rows: 1
@@ -448,8 +463,8 @@ following figures and one-core rates against the schematic.
 
 The schematic's mismatch and noise figures come from the clean-clone CI
 run, and the mismatch draws differ between the two netlists, whose devices
-are not the same. Every code of ``whole`` settles within its 44 periods on
-the extracted core (0.038 to 0.087 LSB left, 0.075 and 0.087 LSB at codes
+are not the same. In those runs every code of ``whole`` settled within its
+44 periods on the extracted core (0.038 to 0.087 LSB left, 0.075 and 0.087 LSB at codes
 80 and 127), and ``carry`` does too once it runs as long (failure note
 4.18). Both
 netlists ran side by side with five to seven runs on the machine, so their

@@ -637,6 +637,27 @@ load common mode still creeps with vbp by about 4 uV a period, which the
 converter does not see. The supply grows by about 0.1 mW, and the phase
 decks run 28 periods a code again.
 
+3.14 Duty at ss_hot on the extracted core
+----------------------------------------
+
+In the integration run on the extracted core, with the converter's own
+reference diode (3.13), the duty cycle of ``whole`` at ss_hot read 46.54 to
+47.74% (lowest at code 80) against the 47% of row duty, while ff_cold read
+51.54 to 51.78%. The extracted load has a lower crossing slope than the
+schematic's (0.338 against 0.383 mV/ps at tt), and the slow turn-off of the
+mirror stage at ss_hot turns that into a shorter high time. The first
+restoring inverter's PMOS went from 2.7 um to 2.4 um, which lowers its trip
+point. On the emulated load of ``d2s_delay`` (12 periods, scratch runs)
+this raised the duty from 48.46 to 49.54% at ss_hot and from 51.88 to
+52.42% at ff_cold, and 2.2 um gave 50.37 and 52.84%; the code delay moved
+by under 0.03 LSB.
+
+The same run found ``d2s_settle`` at ff_cold at 0.114 LSB: at code 108 the
+last two block changes were both 0.0054 LSB (8.5 fs), a slow common drift
+just above the 0.005 LSB floor, which the bench bounds by 20 times the last
+change when the ratio reaches 0.95. The bench now runs 12 periods a code
+in place of 8, and reads 0.022 LSB there (scratch run).
+
 4. Benches
 ==========
 
@@ -1029,6 +1050,19 @@ phases, so they carry at most 0.03 LSB of step error. The absolute reading
 of codes 16, 32 and 64 is 0.0006 to 0.003 LSB over the 0.05 LSB aimed at.
 The reference took 62 minutes of one core with five to seven runs on the
 machine, and the step was kept, as 1.5 ps would add a third to the CI time.
+
+4.20 A mismatch draw far from the fitted start
+----------------------------------------------
+
+In the integration run at 32 periods, draw 20 of ``mismatch`` on the
+extracted core read code 127 at 769.3 ps against about 795 ps in the other
+draws, and code 0 11 ps late, so its span was 161 ps. The offsets of the
+interpolator pairs in that draw move the end codes (note 2.15), and code
+127 started 26 ps from its steady phase. Its block means still rose by
+0.754, 0.360 and 0.178 ps (a ratio of 0.49), which left 0.111 LSB against
+the 0.1 LSB of row settle_mismatch, so that draw gave no DNL. The mismatch
+deck now runs 40 periods a code (``BENCH_PERIODS`` in
+``tools/schedule.py``), two blocks more than the other phase decks.
 
 5. Layout
 =========

@@ -149,7 +149,9 @@ def test_held_clock_waits_for_its_start():
 
 
 @pytest.mark.parametrize("bench", sorted(schedule.CODES))
-def test_stimulus_runs_the_full_periods(bench):
-    assert f".param periods = {schedule.RUN_PERIODS} " in schedule.stimulus(bench)
+def test_stimulus_runs_its_own_periods(bench):
+    periods = schedule.run_periods(bench)
+    assert f".param periods = {periods} " in schedule.stimulus(bench)
     # the first period and four settle blocks, with one more fall to spare
-    assert schedule.RUN_PERIODS >= 2 + 4 * schedule.BLOCK_PERIODS
+    assert periods >= 2 + 4 * schedule.BLOCK_PERIODS
+    assert periods <= schedule.CLOCK_PERIODS

@@ -24,8 +24,8 @@ This is the second revision, on transistors and kit passives. PMOS bleed
 sources carry most of the load current, so the rsil loads can be large and
 the crossing slope rises to about 0.4 mV/ps, and the converter is a
 DC-coupled limiter of rppd-loaded NMOS stages with a PMOS mirror stage
-behind it and no loop, its tails mirrored from the bleed reference of
-pi_bias. pi_core (the DAC with its drivers and the interpolator with its
+behind it and no loop, its tails mirrored from a reference diode of their
+own in pi_bias. pi_core (the DAC with its drivers and the interpolator with its
 loads) is drawn in Magic and passes DRC and LVS, and both configurations
 simulate its extracted netlist: `signoff/pi_core.toml` in the core bench,
 and `signoff/pi.toml` in every bench that instantiates pi_core. Sign-off uses
@@ -58,75 +58,64 @@ held the other way.
 
 ## 3. Results
 
-The figures of `signoff/pi.toml` come from the schematic, and those of
-`signoff/pi_core.toml` from the drawn core, extracted by Magic with its
-parallel fingers merged. Both come from `signoff run` on the integration
-tree of this revision on 8 cores, before `signoff/pi.toml` took the
-extracted core; its rows have been run on the extracted core at tt only
-(below). Each code is simulated from its own
-operating point, and a reading counts only when its settle check bounds the
-error left in it under 0.1 LSB.
+`signoff/pi.toml` simulates pi_core from its drawn layout, extracted by
+Magic with its parallel fingers merged, and pi_bias, pi_d2s and pi_buf from
+their schematics; `signoff/pi_core.toml` simulates the extracted core
+alone. The figures below come from `signoff run` of both configurations on
+the integration tree of this revision (8 cores) and from `signoff sim`
+reruns of the benches that the last two changes touched: `whole` and
+`d2s_delay` at the four corners after the duty trim of failure note 3.14,
+and `mismatch` at 40 periods a code (failure note 4.20). Each code is
+simulated from its own operating point, and a reading counts only when its
+settle check bounds the error left in it under 0.1 LSB.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Run | Status |
 |---|---|---|---|---|---|---|---|
-| lsb, mean step (ps) | 1.516 to 1.609 | 1.563 | | | | schematic | met |
-| span (ps) | 190 to 206 | 198.54 | 198.56 | 198.58 | 198.52 | schematic | met |
-| inl (LSB) | at most 2.5 | 1.56 | 1.77 | 2.98 | 1.24 | schematic | open |
-| inl_stretch (LSB) | at most 1 | 1.56 | 1.77 | 2.98 | 1.24 | schematic | stretch |
-| dnl_carry_1 / 2 / 4 / 8 (LSB) | within 0.5 | -0.037 / -0.038 / -0.037 / -0.040 | | | | schematic | met |
-| dnl_carry_16 / 32 / 64 (LSB) | within 0.5 | -0.039 / -0.021 / +0.025 | | | | schematic | met |
-| dnl_mismatch, 30 draws (LSB) | within 1 | -0.325 to +0.330 | | | | schematic | met |
-| edge_rise (ps) | at most 45 | 20.94 | 29.81 | 32.59 | 14.51 | schematic | met |
-| edge_fall (ps) | at most 45 | 18.22 | 26.36 | 28.79 | 12.62 | schematic | met |
-| duty (%) | 47 to 53 | 50.26 to 50.39 | 48.33 to 48.43 | 47.40 to 48.13 | 51.94 to 51.97 | schematic | met |
-| power (mW) | at most 4 | 3.78 | | | | schematic | met |
-| startup, settle_ns (ns) | at most 200 | 52.2 | 60.3 | 115.5 | 44.9 | schematic | met |
-| stability, margin_deg | at least 45 | 124.7 | 114.1 | 133.0 | 121.2 | schematic | met |
-| jitter, stretch (ps) | at most 0.3 | 1.53 | 1.85 | 1.79 | 1.33 | schematic | stretch |
-| core_inl (LSB) | at most 2.5 | 2.83 | 2.79 | 3.35 | 3.02 | extracted | open |
+| lsb, mean step (ps) | 1.516 to 1.609 | 1.553 | | | | whole rerun | met |
+| span (ps) | 190 to 206 | 197.27 | 197.18 | 197.25 | 197.40 | whole rerun | met |
+| inl (LSB) | at most 2.5 | 1.79 | 2.22 | 2.80 | 1.17 | whole rerun | open |
+| inl_stretch (LSB) | at most 1 | 1.79 | 2.22 | 2.80 | 1.17 | whole rerun | stretch |
+| dnl_carry_1 / 2 / 4 / 8 (LSB) | within 0.5 | -0.162 / -0.121 / -0.077 / -0.043 | | | | integration | met |
+| dnl_carry_16 / 32 / 64 (LSB) | within 0.5 | -0.029 / -0.021 / +0.013 | | | | integration | met |
+| dnl_mismatch, 30 draws (LSB) | within 1 | -0.238 to +0.547 | | | | mismatch rerun | met |
+| edge_rise (ps) | at most 45 | 20.93 | 29.81 | 32.58 | 14.51 | whole rerun | met |
+| edge_fall (ps) | at most 45 | 18.24 | 26.37 | 28.82 | 12.64 | whole rerun | met |
+| duty (%) | 47 to 53 | 50.55 to 50.93 | 48.91 to 49.30 | 47.69 to 48.84 | 52.08 to 52.33 | whole rerun | met |
+| power (mW) | at most 4 | 3.90 | | | | whole rerun | met |
+| startup, settle_ns (ns) | at most 200 | 63.4 | 83.5 | 115.5 | 28.9 | integration | met |
+| stability, margin_deg | at least 45 | 121.6 | 112.3 | 128.6 | 118.5 | integration | met |
+| jitter, stretch (ps) | at most 0.3 | 1.58 | 1.86 | 1.91 | 1.37 | integration | stretch |
+| core_inl (LSB) | at most 2.5 | 2.36 | 2.25 | 2.78 | 2.62 | integration (pi_core) | open |
 | model rows and agree | | no model yet | | | | | open |
 
-The rows of the project's own configuration give the following, from the
-same run of `signoff/pi.toml` on the schematic.
+The rows of the project's own configuration give the following.
 
-| Row | Limit | Figure | Status |
-|---|---|---|---|
-| settle_whole (LSB) | at most 0.1 | 0.087, 0.080, 0.061, 0.087 at the four corners | met |
-| settle_carry (LSB) | at most 0.1 | 0.087 at tt | met |
-| settle_mismatch (LSB) | at most 0.1 | 0.038 to 0.089 over 30 draws | met |
-| duty_mismatch (%) | 47 to 53 | 44.0 to 58.6 over 30 draws | open |
-| still_toggles (edges) | 0 | 0 at every corner | met |
-| d2s_code_delay (LSB) | at most 0.4 | 2.40, 2.30, 4.53, 1.72 | open |
-| d2s_settle (LSB) | at most 0.1 | 0.011, 0.003, 0.014, 0.077 | met |
-| d2s_duty (%) | 47 to 53 | 50.42, 48.33, 48.46, 51.97 | met |
-| d2s_rise / d2s_fall (ps) | at most 45 | 20.8 / 18.1 at tt, 32.4 / 28.6 at ss_hot | met |
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+| settle_whole (LSB) | at most 0.1 | 0.089, 0.064, 0.079, 0.088 at the four corners | whole rerun | met |
+| settle_carry (LSB) | at most 0.1 | 0.090 at tt | integration | met |
+| settle_mismatch (LSB) | at most 0.1 | 0.016 to 0.090 over 30 draws | mismatch rerun | met |
+| duty_mismatch (%) | 47 to 53 | 42.1 to 58.1 over 30 draws | mismatch rerun | open |
+| still_toggles (edges) | 0 | 0 at every corner | integration | met |
+| d2s_code_delay (LSB) | at most 0.4 | 2.37, 2.28, 4.50, 1.72 | d2s_delay rerun | open |
+| d2s_settle (LSB) | at most 0.1 | 0.005, 0.011, 0.004, 0.015 | d2s_delay rerun | met |
+| d2s_duty (%) | 47 to 53 | 49.3 to 52.4 over the four corners | d2s_delay rerun | met |
+| d2s_rise / d2s_fall (ps) | at most 45 | 32.4 / 28.6 at ss_hot, the slowest | d2s_delay rerun | met |
 
-The whole chain on the merged extracted core gives the following at tt,
-against the schematic, from `signoff sim` runs of `whole` at 44 periods a
-code on this revision.
+The mismatch rerun preceded the duty trim, which moves every draw's duty by
+about +0.5 to +1%. The carry, start-up, noise and stability figures of the
+integration run also preceded it. The clean-clone CI run below repeats
+every figure on the final tree.
 
-| Figure | Schematic | Extracted core |
-|---|---|---|
-| lsb (ps) | 1.5633 | 1.5510 |
-| span (ps) | 198.54 | 196.98 |
-| inl (LSB) | 1.556 | 1.474 |
-| settle_whole (LSB) | 0.087 | 0.087 |
-| edge_rise / edge_fall (ps) | 20.94 / 18.22 | 20.93 / 18.23 |
-| duty (%) | 50.26 to 50.39 | 50.08 to 50.44 |
-| power (mW) | 3.781 | 3.780 |
-
-Every code of the extracted core settles within 44 periods (0.038 to
-0.087 LSB left). The law of the core alone moves more, from 2.12 to
-2.70 LSB in `interp_law` (failure note 5.13).
-
-With the clocks held still after the supply ramp, the IP draws 3.12 mA at
-tt (3.07 mA at ss_cold, 2.93 mA at ss_hot and 3.14 mA at ff_cold), and
-ckout rests at 0 V with no edge (`startup`). The main open problems are
-the converter's code-dependent delay, which bends the law by up to 4.5 LSB
-at ss_hot, the law of the core (2.8 to 3.4 LSB on the extracted core,
-against about 2.5 on the schematic, the rest from the wiring of the tails),
-and the duty cycle over mismatch. They are described in `doc/failures.rst`
-and `doc/design_review.rst`.
+With the clocks held still after the supply ramp, the IP draws 3.11 mA at
+tt (3.12 mA at ss_cold, 2.99 mA at ss_hot and 3.23 mA at ff_cold), and
+ckout rests at 0 V with no edge (`startup`). In 30 mismatch draws at tt
+the span reads 161 to 221 ps and the INL 0.19 to 3.67 LSB, both set mainly
+by the offsets of the interpolator pairs, which move the end codes. The
+main open problems are the converter's code-dependent delay, which bends
+the law by up to 4.5 LSB at ss_hot, the law of the core (2.25 to 2.78 LSB
+on the extracted core), and the duty cycle over mismatch. They are
+described in `doc/failures.rst` and `doc/design_review.rst`.
 
 The crossed corners (slow and cold on fast passives, fast and hot at low
 supply on slow passives, sf and fs, and typical at 1.32 V and 105 C) run
@@ -134,25 +123,15 @@ the shortest bench of each block by `make crossings`, outside CI. Their
 results are in `doc/design_review.rst`, section 3.6.
 
 The phase decks integrate with the trapezoidal rule at a 2 ps maximum
-step, which read every code of `whole` at tt within +0.019 to +0.023 LSB
-of a reference at 0.25 ps and reltol 1e-5 (20 periods, measured on the
-converter before its tails were mirrored from vbp; failure note 4.9). With
-five to seven runs on the machine, `whole` at tt takes 2.12 s of one core
-for each simulated ns on the schematic and 2.27 s on the extracted core.
-The decks run 44 periods a code because of a slow drift and, in `carry`,
-the start error of the extracted core (failure notes 4.14 and 4.18). A whole `.ci/run` in a clean clone of this revision
-on the schematic, with an empty HOME, took 2613 s, about 44 minutes, on
-8 cores: the spec check of `signoff/pi.toml` 32 minutes and its planted
-fault 1.2 minutes, then `signoff/pi_core.toml` about 9 minutes (its core
-bench 8 minutes), the layout and the tests about 2 minutes. The figures of
-that run equal the integration run's quoted above. The extracted core costs
-7% more CPU time in the phase decks and 15% in `startup`, and `carry` now
-runs 44 periods a code in place of 20, which puts the spec check of
-`signoff/pi.toml` at about 2170 s and the whole run at about 2870 s
-(48 minutes), over the 30 minutes aimed at (pending row `ci_time`). That
-estimate replays the runs of the clean-clone CI in signoff's order with
-their times scaled, and adds about 15 s in which signoff extracts and
-matches the core.
+step. Against a reference at 0.125 ps (tt, 20 periods, schematic, failure
+note 4.19) every code reads +0.024 to +0.053 LSB late, and the phases from
+code 0, which the rows take, lie within -0.006 and +0.023 LSB of the
+reference. On an idle machine the whole chain simulates at about 1.3 s of
+one core for each simulated ns on the schematic, and the extracted core
+costs 7% more in `whole` and 15% more in `startup`. The decks run 32
+periods a code, and `mismatch` 40 (failure notes 3.13, 4.18 and 4.20).
+A whole `.ci/run` of the previous revision, on the schematic, took 2613 s
+on 8 cores; the time of this revision's run is given below.
 
 ## 4. Layout
 
