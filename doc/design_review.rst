@@ -231,7 +231,8 @@ signoff run recorded in the README, unless they name another run.
 Every code of the phase decks is simulated from its own operating point,
 with the clocks balanced and started where that code's load waveform
 crosses its middle, shifted by a table fitted at tt (failure note 4.11),
-for 32 periods (failure notes 3.13, 4.14 and 4.18). The error left in the
+for 32 periods, 40 in ``mismatch`` (failure notes 3.13, 4.14, 4.18 and
+4.20). The error left in the
 last block of four periods is bounded by the settle rows, whose figures are
 in the README.
 Most of these bounds come from steps under the 0.01 LSB floor, read as if

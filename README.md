@@ -61,61 +61,58 @@ held the other way.
 `signoff/pi.toml` simulates pi_core from its drawn layout, extracted by
 Magic with its parallel fingers merged, and pi_bias, pi_d2s and pi_buf from
 their schematics; `signoff/pi_core.toml` simulates the extracted core
-alone. The figures below come from `signoff run` of both configurations on
-the integration tree of this revision (8 cores) and from `signoff sim`
-reruns of the benches that the last two changes touched: `whole` and
-`d2s_delay` at the four corners after the duty trim of failure note 3.14,
-and `mismatch` at 40 periods a code (failure note 4.20). Each code is
-simulated from its own operating point, and a reading counts only when its
-settle check bounds the error left in it under 0.1 LSB.
+alone. Every figure below comes from the clean-clone CI run of this
+revision (`.ci/run`, 8 cores), which ran `signoff run` on both
+configurations. Each code is simulated from its own operating point, and a
+reading counts only when its settle check bounds the error left in it
+under 0.1 LSB.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Run | Status |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| lsb, mean step (ps) | 1.516 to 1.609 | 1.553 | | | | whole rerun | met |
-| span (ps) | 190 to 206 | 197.27 | 197.18 | 197.25 | 197.40 | whole rerun | met |
-| inl (LSB) | at most 2.5 | 1.79 | 2.22 | 2.80 | 1.17 | whole rerun | open |
-| inl_stretch (LSB) | at most 1 | 1.79 | 2.22 | 2.80 | 1.17 | whole rerun | stretch |
-| dnl_carry_1 / 2 / 4 / 8 (LSB) | within 0.5 | -0.162 / -0.121 / -0.077 / -0.043 | | | | integration | met |
-| dnl_carry_16 / 32 / 64 (LSB) | within 0.5 | -0.029 / -0.021 / +0.013 | | | | integration | met |
-| dnl_mismatch, 30 draws (LSB) | within 1 | -0.238 to +0.547 | | | | mismatch rerun | met |
-| edge_rise (ps) | at most 45 | 20.93 | 29.81 | 32.58 | 14.51 | whole rerun | met |
-| edge_fall (ps) | at most 45 | 18.24 | 26.37 | 28.82 | 12.64 | whole rerun | met |
-| duty (%) | 47 to 53 | 50.55 to 50.93 | 48.91 to 49.30 | 47.69 to 48.84 | 52.08 to 52.33 | whole rerun | met |
-| power (mW) | at most 4 | 3.90 | | | | whole rerun | met |
-| startup, settle_ns (ns) | at most 200 | 63.4 | 83.5 | 115.5 | 28.9 | integration | met |
-| stability, margin_deg | at least 45 | 121.6 | 112.3 | 128.6 | 118.5 | integration | met |
-| jitter, stretch (ps) | at most 0.3 | 1.58 | 1.86 | 1.91 | 1.37 | integration | stretch |
-| core_inl (LSB) | at most 2.5 | 2.36 | 2.25 | 2.78 | 2.62 | integration (pi_core) | open |
+| lsb, mean step (ps) | 1.516 to 1.609 | 1.553 | | | | extracted core | met |
+| span (ps) | 190 to 206 | 197.27 | 197.18 | 197.25 | 197.40 | extracted core | met |
+| inl (LSB) | at most 2.5 | 1.79 | 2.22 | 2.80 | 1.17 | extracted core | open |
+| inl_stretch (LSB) | at most 1 | 1.79 | 2.22 | 2.80 | 1.17 | extracted core | stretch |
+| dnl_carry_1 / 2 / 4 / 8 (LSB) | within 0.5 | -0.160 / -0.120 / -0.075 / -0.041 | | | | extracted core | met |
+| dnl_carry_16 / 32 / 64 (LSB) | within 0.5 | -0.027 / -0.021 / +0.011 | | | | extracted core | met |
+| dnl_mismatch, 30 draws (LSB) | within 1 | -0.238 to +0.547 | | | | extracted core | met |
+| edge_rise (ps) | at most 45 | 20.93 | 29.81 | 32.58 | 14.51 | extracted core | met |
+| edge_fall (ps) | at most 45 | 18.24 | 26.37 | 28.82 | 12.64 | extracted core | met |
+| duty (%) | 47 to 53 | 50.55 to 50.93 | 48.91 to 49.30 | 47.69 to 48.84 | 52.08 to 52.33 | extracted core | met |
+| power (mW) | at most 4 | 3.90 | | | | extracted core | met |
+| startup, settle_ns (ns) | at most 200 | 64.2 | 84.3 | 116.3 | 28.9 | extracted core | met |
+| stability, margin_deg | at least 45 | 121.6 | 112.3 | 128.6 | 118.5 | extracted core | met |
+| jitter, stretch (ps) | at most 0.3 | 1.58 | 1.87 | 1.92 | 1.37 | extracted core | stretch |
+| core_inl (LSB) | at most 2.5 | 2.36 | 2.25 | 2.78 | 2.62 | extracted core alone | open |
 | model rows and agree | | no model yet | | | | | open |
 
-The rows of the project's own configuration give the following.
+In the Netlist column, "extracted core" means pi_core extracted and
+pi_bias, pi_d2s and pi_buf from their schematics. The rows of the
+project's own configuration give the following, from the same run.
 
-| Row | Limit | Figure | Run | Status |
-|---|---|---|---|---|
-| settle_whole (LSB) | at most 0.1 | 0.089, 0.064, 0.079, 0.088 at the four corners | whole rerun | met |
-| settle_carry (LSB) | at most 0.1 | 0.090 at tt | integration | met |
-| settle_mismatch (LSB) | at most 0.1 | 0.016 to 0.090 over 30 draws | mismatch rerun | met |
-| duty_mismatch (%) | 47 to 53 | 42.1 to 58.1 over 30 draws | mismatch rerun | open |
-| still_toggles (edges) | 0 | 0 at every corner | integration | met |
-| d2s_code_delay (LSB) | at most 0.4 | 2.37, 2.28, 4.50, 1.72 | d2s_delay rerun | open |
-| d2s_settle (LSB) | at most 0.1 | 0.005, 0.011, 0.004, 0.015 | d2s_delay rerun | met |
-| d2s_duty (%) | 47 to 53 | 49.3 to 52.4 over the four corners | d2s_delay rerun | met |
-| d2s_rise / d2s_fall (ps) | at most 45 | 32.4 / 28.6 at ss_hot, the slowest | d2s_delay rerun | met |
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| settle_whole (LSB) | at most 0.1 | 0.089, 0.064, 0.079, 0.088 at the four corners | met |
+| settle_carry (LSB) | at most 0.1 | 0.089 at tt | met |
+| settle_mismatch (LSB) | at most 0.1 | 0.016 to 0.090 over 30 draws | met |
+| duty_mismatch (%) | 47 to 53 | 42.9 to 58.8 over 30 draws | open |
+| still_toggles (edges) | 0 | 0 at every corner | met |
+| d2s_code_delay (LSB) | at most 0.4 | 2.37, 2.28, 4.50, 1.72 | open |
+| d2s_settle (LSB) | at most 0.1 | 0.005, 0.011, 0.004, 0.015 | met |
+| d2s_duty (%) | 47 to 53 | 51.12, 49.34, 49.54, 52.42 | met |
+| d2s_rise / d2s_fall (ps) | at most 45 | 20.8 / 18.1 at tt, 32.4 / 28.6 at ss_hot | met |
 
-The mismatch rerun preceded the duty trim, which moves every draw's duty by
-about +0.5 to +1%. The carry, start-up, noise and stability figures of the
-integration run also preceded it. The clean-clone CI run below repeats
-every figure on the final tree.
-
-With the clocks held still after the supply ramp, the IP draws 3.11 mA at
-tt (3.12 mA at ss_cold, 2.99 mA at ss_hot and 3.23 mA at ff_cold), and
-ckout rests at 0 V with no edge (`startup`). In 30 mismatch draws at tt
-the span reads 161 to 221 ps and the INL 0.19 to 3.67 LSB, both set mainly
-by the offsets of the interpolator pairs, which move the end codes. The
-main open problems are the converter's code-dependent delay, which bends
-the law by up to 4.5 LSB at ss_hot, the law of the core (2.25 to 2.78 LSB
-on the extracted core), and the duty cycle over mismatch. They are
-described in `doc/failures.rst` and `doc/design_review.rst`.
+The converter rows (`d2s_*`) come from its own bench, on an emulated load
+with the converter's schematic. With the clocks held still after the
+supply ramp, the IP draws 3.11 mA at tt (3.12 mA at ss_cold, 2.99 mA at
+ss_hot and 3.23 mA at ff_cold), and ckout rests at 0 V with no edge
+(`startup`). In the 30 mismatch draws at tt the span reads 161 to 221 ps
+and the INL 0.19 to 3.66 LSB, both set mainly by the offsets of the
+interpolator pairs, which move the end codes (failure notes 2.15 and
+4.20). The main open problems are the converter's code-dependent delay,
+which bends the law by up to 4.5 LSB at ss_hot, the law of the core, and
+the duty cycle over mismatch. They are described in `doc/failures.rst` and
+`doc/design_review.rst`.
 
 The crossed corners (slow and cold on fast passives, fast and hot at low
 supply on slow passives, sf and fs, and typical at 1.32 V and 105 C) run
@@ -130,8 +127,13 @@ reference. On an idle machine the whole chain simulates at about 1.3 s of
 one core for each simulated ns on the schematic, and the extracted core
 costs 7% more in `whole` and 15% more in `startup`. The decks run 32
 periods a code, and `mismatch` 40 (failure notes 3.13, 4.18 and 4.20).
-A whole `.ci/run` of the previous revision, on the schematic, took 2613 s
-on 8 cores; the time of this revision's run is given below.
+The clean-clone `.ci/run` of this revision, with an empty HOME, took
+2826 s (47 minutes) on 8 cores: the spec check of `signoff/pi.toml` 2084 s
+and its planted fault 155 s, then the spec check of `signoff/pi_core.toml`
+499 s and its planted fault 23 s, the tests, the layout and its extraction
+about 1 minute. That is over the 30 minutes aimed at (pending row
+`ci_time`). The 30 mismatch draws take most of the CPU time, and the four
+start-up runs start only after them (failure note 4.17).
 
 ## 4. Layout
 
