@@ -375,8 +375,8 @@ At ss_cold_fastpass ngspice found no operating point for code 32 of
 ``d2s_delay``: gmin stepping, source stepping and the transient start all
 failed, with NaN on the thermal nodes of the kit's resistors, and the same
 code alone failed again with rshunt, a larger gmin, more stepping and a
-nodeset on the converter output (scratch runs). The 18 other codes ran and
-toggled, so the bench gives no code delay there. The same corner ran every
+nodeset on the converter output (scratch runs, failure note 4.21). The 18
+other codes ran and toggled, so the bench gives no code delay there. The same corner ran every
 code in the run before the converter's reference diode was added (1.97
 LSB). This case is listed in ``signoff/pending`` (row ``crossings``).
 

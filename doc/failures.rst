@@ -1064,6 +1064,20 @@ the 0.1 LSB of row settle_mismatch, so that draw gave no DNL. The mismatch
 deck now runs 40 periods a code (``BENCH_PERIODS`` in
 ``tools/schedule.py``), two blocks more than the other phase decks.
 
+4.21 No operating point for one code at a crossed corner
+--------------------------------------------------------
+
+In ``make crossings`` on this revision, ``d2s_delay`` at ss_cold_fastpass
+(ss, 1.08 V, -20 C, fast passives) found no operating point for code 32:
+gmin stepping, source stepping and the transient start all failed, and the
+last iteration held NaN on the thermal nodes of the kit's rsil and rppd
+resistors. The other 18 codes ran and toggled, and the same corner ran
+every code before the converter took its own reference diode (3.13). Code
+32 alone failed again in scratch runs with rshunt = 1e12, gmin = 1e-10,
+50 gmin and source steps, and a nodeset on the converter output or its
+inputs, so the cause is not found and nothing is fixed. The corner gives no
+code delay, and the case is listed in ``signoff/pending`` (``crossings``).
+
 5. Layout
 =========
 

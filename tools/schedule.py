@@ -30,9 +30,10 @@ LSB_PS        = 200.0 / 128
 # balanced until START_PS and then join their steady waveforms, shifted so
 # that the start falls where that code's load waveform crosses its middle.
 
-# Every phase deck runs RUN_PERIODS a code, the carry deck included,
-# because the extracted core starts further from the shifts below, which
-# were fitted on the schematic (failure notes 3.13, 4.14 and 4.18).
+# The phase decks run RUN_PERIODS a code, the carry deck included, because
+# the extracted core starts further from the shifts below, which were fitted
+# on the schematic (failure notes 3.13, 4.14 and 4.18); BENCH_PERIODS lists
+# the decks that run longer.
 START_PS      = 20.0
 RUN_PERIODS   = 32
 BLOCK_PERIODS = 4                   # three blocks end each run, for the settle check
