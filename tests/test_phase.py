@@ -20,6 +20,15 @@ OFFSET_PS = 431.7
 BLOCK = schedule.BLOCK_PERIODS
 
 
+def rewrite(path, layout=phase.CHAIN, **signals):
+    """Rewrite a waveform file with some signals replaced, each by a function of the time in ps and the old values."""
+    columns = phase.read_columns(path, ["time", *layout.values()])
+    time_ps = columns["time"] * 1e12
+    values = {name: columns[layout[name]] for name in layout}
+    values.update({name: change(time_ps, values[name]) for name, change in signals.items()})
+    waves.write(path, layout, time_ps, values)
+
+
 def run(bench, folder, vdd="1.2", extra=()):
     out = io.StringIO()
     code = phase.main([bench, "--dir", str(folder), "--vdd", vdd, *extra], out)
@@ -190,9 +199,10 @@ def lsb(values):
     return [value * LSB for value in values]
 
 
-def test_remainder_of_a_quiet_code_is_bounded_by_the_slowest_mode():
-    # steps of 0.001 and 0.0005 LSB, read as a decay of 0.9 a block
-    assert phase.remainder_lsb(lsb([0.3, 0.0, 0.001, 0.0015])) == pytest.approx(0.009, abs=1e-9)
+def test_remainder_of_a_quiet_code_is_bounded_by_the_load():
+    # steps of 0.001 and 0.0005 LSB, read as the load decaying at 0.86 a period
+    block = 0.86 ** BLOCK
+    assert phase.remainder_lsb(lsb([0.3, 0.0, 0.001, 0.0015])) == pytest.approx(0.001 * block / (1 - block), rel=1e-9)
 
 
 def test_remainder_of_a_code_that_falls_quiet_keeps_its_decay():
@@ -275,6 +285,7 @@ def test_supply_is_the_worst_code_in_both_orders(tmp_path, hungry_code):
     for code in schedule.codes("mismatch"):
         waves.code_run(tmp_path / schedule.wave_file(code), code, lambda period, code=code: straight(code),
                        supply_a=-3e-3 if code == hungry_code else -2e-3)
+    waves.bench_waves(tmp_path, "mismatch", straight, codes=[])
     assert figures(run("mismatch", tmp_path)[1])["supply_mw"] == [pytest.approx(3.6, abs=1e-6)]
 
 
@@ -285,13 +296,10 @@ def test_power_sign_follows_the_source(tmp_path):
 
 def test_stuck_output_gives_no_figures(tmp_path):
     waves.bench_waves(tmp_path, "mismatch", straight)
-    path = tmp_path / schedule.wave_file(64)
-    data = phase.read_waves(path)
-    positive, negative = waves.code_reference(data.time_ps, 64)
-    waves.write(path, data.time_ps, numpy.full_like(data.time_ps, 0.6 * 1.2), positive, negative, data.supply)
+    rewrite(tmp_path / schedule.wave_file(63), ckout=lambda time, ckout: numpy.full_like(time, 0.6 * 1.2))
     code, text = run("mismatch", tmp_path)
     assert code == 1
-    assert "code 64: ckout falls 0 times" in text
+    assert "code 63: ckout falls 0 times" in text
     found = figures(text)
     for name in ("dnl_64", "settle_lsb", "inl_lsb", "supply_mw"):
         assert name not in found
@@ -300,10 +308,8 @@ def test_stuck_output_gives_no_figures(tmp_path):
 
 def test_output_that_stops_early_gives_no_reading(tmp_path):
     waves.bench_waves(tmp_path, "mismatch", straight)
-    path = tmp_path / schedule.wave_file(127)
-    data = phase.read_waves(path)
-    ckout = numpy.where(data.time_ps > data.time_ps[-1] - 3 * schedule.PERIOD_PS, 0.0, data.ckout)
-    waves.write(path, data.time_ps, ckout, *waves.code_reference(data.time_ps, 127), data.supply)
+    rewrite(tmp_path / schedule.wave_file(127),
+            ckout=lambda time, ckout: numpy.where(time > time[-1] - 3 * schedule.PERIOD_PS, 0.0, ckout))
     code, text = run("mismatch", tmp_path)
     assert code == 1
     assert "code 127: ckout stops toggling" in text or "code 127: ckout does not fall once a period" in text
@@ -320,17 +326,16 @@ def test_difference_from_a_reference(tmp_path):
     waves.bench_waves(tmp_path / "reference", "mismatch", straight)
     waves.bench_waves(tmp_path / "candidate", "mismatch", lambda code: straight(code) + (0.1 if code == 63 else -0.02))
     # One early period off by 0.5 ps shows as a single period, not in the reading.
-    path = tmp_path / "candidate" / schedule.wave_file(0)
-    data = phase.read_waves(path)
-    early = (data.time_ps > 1000.0) & (data.time_ps < 1600.0)
-    ckout = numpy.where(early, numpy.interp(data.time_ps - 0.5, data.time_ps, data.ckout), data.ckout)
-    waves.write(path, data.time_ps, ckout, *waves.code_reference(data.time_ps, 0), data.supply)
+    def late(time, ckout):
+        early = (time > 1000.0) & (time < 1600.0)
+        return numpy.where(early, numpy.interp(time - 0.5, time, ckout), ckout)
+    rewrite(tmp_path / "candidate" / schedule.wave_file(0), ckout=late)
     shutil.copy(CASES / "rusage.log", tmp_path / "candidate" / "run.log")
     code, text = run("mismatch", tmp_path / "candidate", extra=["--reference", str(tmp_path / "reference")])
     assert code == 0
     assert "worst difference 0.0640 LSB at code 63 (single periods 0.3072 LSB)" in text
-    # 4 runs of the default length, and 8 CPU s in all
-    assert f"rate {round(8.0 / (4 * schedule.stop_ps() / 1e3), 3)} CPU s" in text
+    # 4 code runs and 3 sensitivity runs of the default length, and 8 CPU s in all
+    assert f"rate {round(8.0 / (7 * schedule.stop_ps() / 1e3), 3)} CPU s" in text
 
 
 @pytest.mark.parametrize("off_code", [0, 127])
@@ -348,20 +353,9 @@ def test_worst_difference_in_both_orders(tmp_path, off_code):
 # Start-up
 # -----------------------------------------------------------------------------
 
-def startup_waves(path, tau_ns, offset_ps, duty_pct=50.0, toggles_still=False):
-    clock = schedule.STARTUP_CLOCK_NS * 1e3
-    time_ps = numpy.concatenate([numpy.arange(0.0, clock - 60e3, 1000.0),
-                                 numpy.arange(clock - 60e3, clock + schedule.STARTUP_RUN_NS * 1e3, waves.STEP_PS)])
-    periods = numpy.arange(clock // schedule.PERIOD_PS + 1, (clock + schedule.STARTUP_RUN_NS * 1e3) // schedule.PERIOD_PS)
-    falls = [period * schedule.PERIOD_PS + 300.0 + offset_ps * math.exp(-(period * schedule.PERIOD_PS - clock) / (tau_ns * 1e3))
-             for period in periods]
-    ckout = waves.clock_out(time_ps, falls, duty_pct / 100 * schedule.PERIOD_PS, 30.0)
-    if toggles_still:
-        ckout = numpy.where((time_ps > clock - 25e3) & (time_ps < clock - 15e3), waves.VDD, ckout)
-    ckout = numpy.where(time_ps < clock, numpy.maximum(ckout, 0.3), ckout)
-    positive, negative = waves.reference(time_ps, clock, "high")
-    supply = numpy.where(time_ps < clock, -1.5e-3, -2e-3)
-    waves.write(path / phase.WAVE_FILE, time_ps, ckout, positive, negative, supply)
+def startup_files(folder, tau_ns=20.0, offset_ps=10.0, duty_pct=50.0, ramp=None, clocked=None):
+    waves.ramp_run(folder / phase.RAMP_FILE, **(ramp or {}))
+    waves.clocked_run(folder / phase.WAVE_FILE, tau_ns, offset_ps, duty_pct, **(clocked or {}))
 
 
 def first_settled_edge_ns(tau_ns, offset_ps):
@@ -376,45 +370,93 @@ def first_settled_edge_ns(tau_ns, offset_ps):
 
 def test_startup_settling_time(tmp_path):
     # 10 ps decaying with 20 ns reaches 0.5 LSB after 20 ln(10 / 0.78125) = 51.0 ns.
-    startup_waves(tmp_path, 20.0, 10.0)
+    startup_files(tmp_path)
     code, text = run("startup", tmp_path)
     assert code == 0
     found = figures(text)
     assert found["settle_ns"][0] == pytest.approx(first_settled_edge_ns(20.0, 10.0), abs=0.001)
     assert found["settle_ns"][0] == pytest.approx(51.0, abs=1.2)
-    assert found["still_ua"][0] == pytest.approx(1500.0, rel=1e-6)
-    assert found["still_ckout_v"][0] == pytest.approx(0.3, abs=1e-6)
-    assert found["still_toggles"][0] == 0
 
 
 def test_startup_scales_with_the_decay(tmp_path):
-    startup_waves(tmp_path, 40.0, 10.0)
+    startup_files(tmp_path, tau_ns=40.0)
     found = figures(run("startup", tmp_path)[1])
     assert found["settle_ns"][0] == pytest.approx(first_settled_edge_ns(40.0, 10.0), abs=0.001)
 
 
 def test_startup_duty_outside_never_settles(tmp_path):
-    startup_waves(tmp_path, 20.0, 10.0, duty_pct=45.0)
+    startup_files(tmp_path, duty_pct=45.0)
     code, text = run("startup", tmp_path)
     assert code == 0
-    assert "did not settle" in text
-    assert math.isnan(figures(text)["settle_ns"][0])
+    assert "settle_ns not given: the output did not settle" in text
+    assert "settle_ns" not in figures(text)
 
 
-def test_startup_counts_still_toggles(tmp_path):
-    startup_waves(tmp_path, 20.0, 10.0, toggles_still=True)
-    assert figures(run("startup", tmp_path)[1])["still_toggles"][0] == 2
+def test_still_figures_come_from_the_end_of_the_ramp(tmp_path):
+    # The clocked file holds 1.5 mA and 0.02 V as well, within its match, so 1.49 mA must come from ramp.dat.
+    startup_files(tmp_path, ramp={"still_a": -1.49e-3, "still_v": 0.021})
+    found = figures(run("startup", tmp_path)[1])
+    assert found["still_ua"] == [pytest.approx(1490.0, rel=1e-6)]
+    assert found["still_ckout_v"] == [pytest.approx(0.021, abs=1e-6)]
+    assert found["still_toggles"] == [0]
 
 
-def test_startup_still_state_ignores_the_supply_ramp(tmp_path):
-    # An edge 40 ns before the clocks lies before the still window.
-    startup_waves(tmp_path, 20.0, 10.0)
-    data = phase.read_waves(tmp_path / phase.WAVE_FILE)
-    clock = schedule.STARTUP_CLOCK_NS * 1e3
-    ckout = numpy.where(data.time_ps < clock - 40e3, 0.0, data.ckout)
-    positive, negative = waves.reference(data.time_ps, clock, "high")
-    waves.write(tmp_path / phase.WAVE_FILE, data.time_ps, ckout, positive, negative, data.supply)
-    assert figures(run("startup", tmp_path)[1])["still_toggles"][0] == 0
+@pytest.mark.parametrize("rest", ["low", "high"])
+def test_ramp_excursion_from_its_rest_rail(tmp_path, rest):
+    # 0.15 V off the rail at mid-ramp; against the wrong rail it would read about half of vdd or more.
+    startup_files(tmp_path, ramp={"rest": rest, "excursion_v": 0.15},
+                  clocked={"still_v": 0.02 if rest == "low" else 1.18})
+    code, text = run("startup", tmp_path)
+    assert code == 0
+    found = figures(text)
+    assert found["ramp_excursion_v"] == [pytest.approx(0.15 + 0.02 * 0.5, abs=0.002)]
+    assert found["still_ckout_v"] == [pytest.approx(0.02 if rest == "low" else 1.18, abs=1e-6)]
+
+
+def test_still_toggles_counted_after_the_ramp_only(tmp_path):
+    # One pulse during the ramp, one after it: two crossings of vdd/2 count, the ramp's are excursion.
+    ramp_ps = schedule.STARTUP_RAMP_NS * 1e3
+    startup_files(tmp_path, ramp={"pulses": [(ramp_ps - 20e3, ramp_ps - 10e3), (ramp_ps + 20e3, ramp_ps + 25e3)]})
+    found = figures(run("startup", tmp_path)[1])
+    assert found["still_toggles"] == [2]
+    assert found["ramp_excursion_v"][0] > 1.0
+
+
+@pytest.mark.parametrize("clocked, words", [
+    ({"still_v": 0.3}, "ckout sits at 0.3000 V"),
+    ({"still_v": 1.18}, "ckout sits at 1.1800 V"),
+    ({"still_a": -1.55e-3}, "still supply current is 1550.0 uA"),
+])
+def test_clocked_run_must_continue_the_ramp(tmp_path, capsys, clocked, words):
+    startup_files(tmp_path, clocked=clocked)
+    code, text = run("startup", tmp_path)
+    assert code == 2
+    assert figures(text) == {}
+    error = capsys.readouterr().err
+    assert words in error and "does not continue the ramp" in error
+
+
+def test_clocked_run_within_its_match_passes(tmp_path):
+    # 0.05 V (4% of vdd) and 1.5% of current apart
+    startup_files(tmp_path, clocked={"still_v": 0.07, "still_a": -1.5225e-3})
+    assert run("startup", tmp_path)[0] == 0
+
+
+@pytest.mark.parametrize("ramp, words", [
+    ({"after_ns": 20.0}, "shorter than the 30 ns still window"),
+    ({"end_v": 1.08}, "the supply ends at 1.0800 V"),
+])
+def test_ramp_that_cannot_be_read_fails(tmp_path, capsys, ramp, words):
+    startup_files(tmp_path, ramp=ramp)
+    assert run("startup", tmp_path)[0] == 2
+    assert words in capsys.readouterr().err
+
+
+def test_ramp_with_the_clocked_columns_fails(tmp_path, capsys):
+    startup_files(tmp_path)
+    shutil.copy(tmp_path / phase.WAVE_FILE, tmp_path / phase.RAMP_FILE)
+    assert run("startup", tmp_path)[0] == 2
+    assert "header has no column v(vdd)" in capsys.readouterr().err
 
 
 # -----------------------------------------------------------------------------
@@ -437,8 +479,11 @@ def test_empty_folder_gives_no_figure(tmp_path):
 
 @pytest.mark.parametrize("case, words", [
     ("garbled_row.dat", "not a row of numbers"),
-    ("wrong_header.dat", "header is"),
-    ("cut_row.dat", "expected 5 finite numbers"),
+    ("wrong_header.dat", "header has no column v(cki_src_p)"),
+    ("missing_column.dat", "header has no column v(xdut.vbd)"),
+    ("no_header.dat", "not a header of vector names"),
+    ("doubled_column.dat", "header names v(xdut.vbn) twice"),
+    ("cut_row.dat", "expected 10 finite numbers"),
     ("time_backwards.dat", "time does not increase"),
 ])
 def test_garbled_file_fails(tmp_path, case, words):
@@ -459,8 +504,13 @@ def test_supply_must_be_given(tmp_path, vdd, monkeypatch):
     assert phase.main(argv, out) == 2
 
 
-def test_startup_missing_file_fails(tmp_path, capsys):
-    assert run("startup", tmp_path)[0] == 2
+@pytest.mark.parametrize("present", [phase.RAMP_FILE, phase.WAVE_FILE])
+def test_startup_missing_file_fails(tmp_path, capsys, present):
+    startup_files(tmp_path)
+    (tmp_path / ({phase.RAMP_FILE, phase.WAVE_FILE} - {present}).pop()).unlink()
+    code, text = run("startup", tmp_path)
+    assert code == 2
+    assert figures(text) == {}
     assert "no such waveform file" in capsys.readouterr().err
 
 
@@ -525,8 +575,8 @@ def test_core_refuses_a_ckout_file(tmp_path):
 
 
 @pytest.mark.parametrize("line, words", [
-    ("0.1e-9 0.9 0.9 abc 1.0 -2e-3", "not a row of numbers"),
-    ("0.1e-9 0.9 0.9 1.0 -2e-3", "expected 6 finite numbers"),
+    ("0.1e-9 0.9 0.9 abc 1.0 -2e-3 0.45 0.62 0.52", "not a row of numbers"),
+    ("0.1e-9 0.9 0.9 1.0 -2e-3 0.45 0.62 0.52", "expected 9 finite numbers"),
 ])
 def test_core_garbled_file_fails(tmp_path, line, words):
     waves.core_waves(tmp_path, straight)
@@ -542,11 +592,270 @@ def test_core_garbled_file_fails(tmp_path, line, words):
 
 def test_core_flat_difference_gives_no_reading(tmp_path):
     waves.core_waves(tmp_path, straight)
-    path = tmp_path / schedule.wave_file(0)
-    data = phase.read_waves(path, phase.CORE_COLUMNS)
-    level = numpy.full_like(data.time_ps, 0.9)
-    waves.write_core(path, data.time_ps, level + 0.01, level, *waves.code_reference(data.time_ps, 0), data.supply)
+    rewrite(tmp_path / schedule.wave_file(0), phase.CORE,
+            out_p=lambda time, values: numpy.full_like(time, 0.91), out_n=lambda time, values: numpy.full_like(time, 0.9))
     code, text = run_core(tmp_path)
     assert code == 1
     assert "code 0: out_p - out_n rises through zero 0 times" in text
     assert "inl_lsb" not in figures(text)
+
+
+# -----------------------------------------------------------------------------
+# Columns by name
+# -----------------------------------------------------------------------------
+
+def test_columns_found_by_name_in_any_order(tmp_path):
+    waves.bench_waves(tmp_path, "whole", bowed)
+    for path in tmp_path.iterdir():
+        lines = path.read_text().split("\n")
+        rows = [line.split() for line in lines if line]
+        order = [0, 9, 5, 4, 8, 1, 7, 6, 3, 2]
+        path.write_text("\n".join(" ".join(row[index] for index in order) for row in rows) + "\n")
+    bowed_figures("whole", tmp_path)
+
+
+@pytest.mark.parametrize("case, words", [
+    ("missing_column.dat", "header has no column v(xdut.vbd)"),
+    ("garbled_row.dat", "not a row of numbers"),
+    ("cut_row.dat", "expected 10 finite numbers"),
+    ("no_header.dat", "not a header of vector names"),
+])
+def test_garbled_sensitivity_file_fails(tmp_path, case, words):
+    waves.bench_waves(tmp_path, "mismatch", straight)
+    shutil.copy(CASES / case, tmp_path / "sens_vbp.dat")
+    code, text = run("mismatch", tmp_path)
+    assert code == 1
+    assert "sensitivities not given: sens_vbp.dat" in text and words in text
+    assert figures(text) == {}
+
+
+@pytest.mark.parametrize("node", phase.BIAS_NODES)
+def test_missing_sensitivity_file_fails(tmp_path, node):
+    waves.bench_waves(tmp_path, "whole", straight)
+    (tmp_path / f"sens_{node}.dat").unlink()
+    code, text = run("whole", tmp_path)
+    assert code == 1
+    assert f"sens_{node}.dat: no such waveform file" in text
+    assert figures(text) == {}
+
+
+def test_core_file_in_a_chain_bench_fails(tmp_path):
+    waves.bench_waves(tmp_path, "mismatch", straight)
+    waves.core_waves(tmp_path, straight, codes=[127], sensitivity_runs=False)
+    code, text = run("mismatch", tmp_path)
+    assert code == 1
+    assert "code 127:" in text and "header has no column v(ckout)" in text
+    assert "dnl_64" not in figures(text)
+
+
+# -----------------------------------------------------------------------------
+# Converter delay in the chain
+# -----------------------------------------------------------------------------
+
+def delays(text):
+    found = {}
+    for line in text.split("\n"):
+        if ": converter delay " in line:
+            found[int(line.split()[1].rstrip(":"))] = float(line.split()[4])
+    return found
+
+
+def humped(code):
+    return waves.CONVERTER_DELAY_PS + 0.3 * LSB * math.sin(math.pi * code / 127)
+
+
+def test_converter_delay_of_each_code(tmp_path):
+    # A swapped load difference would read 330 ps off, a load read against the edge the other way round negative.
+    waves.bench_waves(tmp_path, "whole", bowed, delay=humped)
+    code, text = run("whole", tmp_path)
+    assert code == 0
+    found = delays(text)
+    assert sorted(found) == schedule.codes("whole")
+    for number, value in found.items():
+        assert value == pytest.approx(humped(number), abs=0.01)
+    assert figures(text)["d2s_code_delay_lsb"] == [pytest.approx(0.3 * math.sin(math.pi * 64 / 127), abs=0.002)]
+
+
+def test_converter_delay_in_lsb_of_the_run(tmp_path):
+    # Twice the step of the edge phase, the same delay in ps: half the figure.
+    waves.bench_waves(tmp_path, "whole", lambda code: OFFSET_PS + 2 * LSB * code, delay=humped)
+    found = figures(run("whole", tmp_path)[1])
+    assert found["d2s_code_delay_lsb"] == [pytest.approx(0.15 * math.sin(math.pi * 64 / 127), abs=0.002)]
+
+
+def test_converter_delay_against_the_end_point_line(tmp_path):
+    # A delay that grows evenly with the code only changes the step, so the figure is zero.
+    waves.bench_waves(tmp_path, "whole", straight, delay=lambda code: 100.0 + 0.02 * code)
+    assert figures(run("whole", tmp_path)[1])["d2s_code_delay_lsb"] == [pytest.approx(0.0, abs=0.002)]
+
+
+def test_converter_delay_across_the_period_boundary(tmp_path):
+    # Edges near 790 ps, load crossings before the cki crossing: the delay stays continuous.
+    waves.bench_waves(tmp_path, "whole", lambda code: 700.0 + LSB * code, delay=lambda code: 150.0 - 0.5 * LSB * (code == 96))
+    code, text = run("whole", tmp_path)
+    assert delays(text)[127] == pytest.approx(150.0, abs=0.01)
+    assert figures(text)["d2s_code_delay_lsb"] == [pytest.approx(0.5, abs=0.002)]
+
+
+def test_swapped_load_legs_read_the_other_crossing(tmp_path):
+    waves.bench_waves(tmp_path, "whole", straight, swapped=True)
+    found = delays(run("whole", tmp_path)[1])
+    assert found[64] == pytest.approx(waves.CONVERTER_DELAY_PS - waves.LOAD_HIGH_PS + schedule.PERIOD_PS, abs=0.01)
+
+
+@pytest.mark.parametrize("signs", [(1, -1), (-1, 1)])
+def test_worst_converter_delay_in_both_orders(tmp_path, signs):
+    bend = {32: signs[0] * 0.2, 96: signs[1] * 0.35}
+    waves.bench_waves(tmp_path, "whole", straight, delay=lambda code: 120.0 + LSB * bend.get(code, 0.0))
+    assert figures(run("whole", tmp_path)[1])["d2s_code_delay_lsb"] == [pytest.approx(0.35, abs=0.002)]
+
+
+def test_converter_delay_needs_the_load_settled(tmp_path):
+    # The load crossing of code 48 still decays while its sampling edge has settled.
+    amplitude = 0.4 / left_after_last_block(1.0, 0.9, 48)
+    waves.bench_waves(tmp_path, "whole", straight,
+                      delay=lambda code: 120.0,
+                      load_decay=lambda code, period: amplitude * 0.9 ** period if code == 48 else 0.0)
+    code, text = run("whole", tmp_path)
+    found = figures(text)
+    assert "d2s_code_delay_lsb" not in found
+    assert "d2s_code_delay_lsb not given: code 48 has not settled (load phase" in text
+    assert found["settle_lsb"] == [pytest.approx(0.4, rel=0.1)]
+
+
+# -----------------------------------------------------------------------------
+# Bias drift and sensitivities
+# -----------------------------------------------------------------------------
+
+def sensitivities(text):
+    found = {}
+    for line in text.split("\n"):
+        if line.startswith("sensitivity of the "):
+            kind = line.split()[3]
+            words = line.split(": ")[1].replace(" ps/mV", "").split(", ")
+            found[kind] = {word.split()[0]: float(word.split()[1]) for word in words}
+    return found
+
+
+def parts(text, kind="phase"):
+    """{code: (phase part, bias part)} in LSB, None where not known."""
+    found = {}
+    for line in text.split("\n"):
+        if line.startswith("code ") and f": {kind} " in line and "phase part" in line:
+            code = int(line.split()[1].rstrip(":"))
+            phase_text = line.split("phase part ")[1].split(",")[0]
+            bias_text = line.split("bias part ")[1]
+            found[code] = tuple(None if "not" in value else float(value.split()[0]) for value in (phase_text, bias_text))
+    return found
+
+
+def drift_left(amplitude, ratio, code):
+    """Mean of amplitude ratio**period over the last block window of a code's run, in V."""
+    end = waves.read_periods(code, straight(code))[-1] + straight(code) / schedule.PERIOD_PS
+    start = end - BLOCK
+    return amplitude * (ratio ** end - ratio ** start) / ((end - start) * math.log(ratio))
+
+
+def node_drift(node, amplitude, ratio):
+    return lambda code: lambda name, period: amplitude * ratio ** period if name == node else 0.0 * period
+
+
+@pytest.mark.parametrize("bench", ["whole", "mismatch", "core"])
+def test_sensitivities_solved_from_the_runs(tmp_path, bench):
+    waves.bench_waves(tmp_path, bench, straight)
+    found = sensitivities(run(bench, tmp_path)[1])
+    kinds = phase.bench_kinds(bench)
+    assert sorted(found) == sorted(kinds)
+    for kind in kinds:
+        for node in phase.BIAS_NODES:
+            assert found[kind][node] == pytest.approx(waves.SENSITIVITY[kind][node] * 1e-3, abs=2e-4)
+
+
+def test_sensitivity_signs_kept(tmp_path):
+    swapped = {kind: {node: -value for node, value in values.items()} for kind, values in waves.SENSITIVITY.items()}
+    waves.bench_waves(tmp_path, "mismatch", straight, sensitivity=swapped)
+    found = sensitivities(run("mismatch", tmp_path)[1])
+    assert found["edge"] == {node: pytest.approx(-waves.SENSITIVITY["edge"][node] * 1e-3, abs=2e-4) for node in phase.BIAS_NODES}
+
+
+@pytest.mark.parametrize("node, ratio", [("vbn", 0.98), ("vbp", 0.95), ("vbd", 0.95)])
+def test_known_bias_drift_gives_its_bias_part(tmp_path, node, ratio):
+    # vbp has a negative sensitivity: its part must add, never cancel.
+    sensitivity = abs(waves.SENSITIVITY["edge"][node])
+    amplitude = 0.05 * LSB / sensitivity / drift_left(1.0, ratio, 0)
+    waves.bench_waves(tmp_path, "mismatch", straight, drift=node_drift(node, amplitude, ratio))
+    found = parts(run("mismatch", tmp_path)[1])
+    known = sensitivity * drift_left(amplitude, ratio, 0) / LSB
+    assert known == pytest.approx(0.05)
+    assert found[0][1] == pytest.approx(known, rel=0.1)
+    assert found[127][1] == pytest.approx(sensitivity * drift_left(amplitude, ratio, 127) / LSB, rel=0.1)
+
+
+@pytest.mark.parametrize("node", ["vbn", "vbd"])
+def test_slow_mode_hidden_under_the_floor_must_not_pass(tmp_path, node):
+    # A bias mode of 0.93 a block moves the phase by steps under 0.01 LSB and leaves 0.11 LSB. With a
+    # large vbd sensitivity the node's own steps fall under its floor as well.
+    ratio = 0.93 ** (1 / BLOCK)
+    sensitivity = dict(waves.SENSITIVITY, edge=dict(waves.SENSITIVITY["edge"], vbd=4000.0))
+    scale = sensitivity["edge"][node]
+    amplitude = 0.11 * LSB / scale / drift_left(1.0, ratio, 0)
+
+    def decay(code, period):
+        return scale * amplitude * ratio ** (period + straight(code) / schedule.PERIOD_PS)
+
+    waves.bench_waves(tmp_path, "mismatch", straight, decay=decay, drift=node_drift(node, amplitude, ratio),
+                      sensitivity=sensitivity)
+    code, text = run("mismatch", tmp_path)
+    found = figures(text)
+    phase_part, bias_part = parts(text)[0]
+    assert phase_part < 0.02
+    assert bias_part == pytest.approx(0.11, rel=0.1)
+    assert found["settle_lsb"][0] > 0.1
+    assert "dnl_64 not given: code 0 has not settled" in text
+
+
+@pytest.mark.parametrize("late_code", [0, 127])
+def test_worst_bias_part_sets_settle_lsb_in_both_orders(tmp_path, late_code):
+    ratio = 0.95
+    amplitude = 0.05 * LSB / 1500.0 / drift_left(1.0, ratio, 0)
+
+    def drift(code):
+        return node_drift("vbd", amplitude * (1.6 if code == late_code else 1.0), ratio)(code)
+
+    waves.bench_waves(tmp_path, "mismatch", straight, drift=drift)
+    found = figures(run("mismatch", tmp_path)[1])
+    assert found["settle_lsb"] == [pytest.approx(0.08, rel=0.1)]
+
+
+def test_bias_node_that_has_not_settled_gives_no_reading(tmp_path):
+    waves.bench_waves(tmp_path, "mismatch", straight,
+                      drift=lambda code: (lambda name, period: 1e-4 * period if name == "vbp" and code == 127 else 0.0 * period))
+    code, text = run("mismatch", tmp_path)
+    assert "settle_lsb not given" in text
+    assert "dnl_64 not given: no reading" not in text
+    assert "inl_lsb not given: code 127 has not settled (vbp has not settled)" in text
+
+
+def test_node_steps_under_the_floor_bounded_with_the_bias_ratio():
+    ratio = phase.BIAS_BLOCK_RATIO / (1 - phase.BIAS_BLOCK_RATIO)
+    assert phase.node_remainder_v([0.5, 0.5 + 4e-6, 0.5 + 7e-6, 0.5 + 9e-6]) == pytest.approx(3e-6 * ratio, rel=1e-6)
+    # readable steps keep their own ratio
+    assert phase.node_remainder_v([0.5, 0.5 + 4e-4, 0.5 + 6e-4, 0.5 + 7e-4]) == pytest.approx(1e-4, rel=1e-6)
+
+
+def test_stuck_base_code_takes_the_sensitivities_with_it(tmp_path):
+    waves.bench_waves(tmp_path, "mismatch", straight)
+    rewrite(tmp_path / schedule.wave_file(64), ckout=lambda time, ckout: numpy.full_like(time, 0.6 * 1.2))
+    code, text = run("mismatch", tmp_path)
+    assert code == 1
+    assert "sensitivities not given: no reading of code 64" in text
+    assert figures(text) == {}
+
+
+def test_injection_that_does_not_move_its_node_fails(tmp_path):
+    weak = dict(waves.SHIFTS, vbp={"vbn": 0.0, "vbp": -0.5e-3, "vbd": 0.0})
+    waves.bench_waves(tmp_path, "mismatch", straight, shifts=weak)
+    code, text = run("mismatch", tmp_path)
+    assert code == 1
+    assert "sens_vbp.dat: vbp moves -0.500 mV, under the 1 mV needed" in text
+    assert figures(text) == {}
