@@ -205,6 +205,14 @@ def test_remainder_of_a_quiet_code_is_bounded_by_the_load():
     assert phase.remainder_lsb(lsb([0.3, 0.0, 0.001, 0.0015])) == pytest.approx(0.001 * block / (1 - block), rel=1e-9)
 
 
+def test_halving_steps_under_the_floor_pass_and_stay_monotonic():
+    # Steps of 0.0198, 0.0099 and 0.0051 LSB, then the same series five times larger.
+    block = 0.86 ** BLOCK
+    quiet = phase.remainder_lsb(lsb([0.0, 0.0198, 0.0297, 0.0348]))
+    assert quiet == pytest.approx(0.0099 * block / (1 - block), rel=1e-6)
+    assert phase.remainder_lsb(lsb([0.0, 0.099, 0.1485, 0.174])) > quiet
+
+
 def test_remainder_of_a_code_that_falls_quiet_keeps_its_decay():
     # steps 0.4, 0.2 and 0.001 LSB: the rest of the 0.5 decay after the 0.2 step
     assert phase.remainder_lsb(lsb([0.0, 0.4, 0.6, 0.601])) == pytest.approx(0.2 * 0.25 / 0.5)
