@@ -633,7 +633,7 @@ def test_garbled_sensitivity_file_fails(tmp_path, case, words):
     shutil.copy(CASES / case, tmp_path / "sens_vbp.dat")
     code, text = run("mismatch", tmp_path)
     assert code == 1
-    assert "sensitivities not given: sens_vbp.dat" in text and words in text
+    assert "sensitivities not given: " in text and "sens_vbp.dat" in text and words in text
     assert figures(text) == {}
 
 

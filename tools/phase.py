@@ -513,7 +513,9 @@ def read_sensitivities(folder, readings, vdd, kinds, layout, blocks=schedule.BLO
         path = Path(folder, sensitivity_file(node))
         try:
             runs[node] = read_code(SENSITIVITY_CODE, read_waves(path, layout), vdd, kinds, blocks)
-        except (WaveError, CodeError) as error:
+        except WaveError as error:
+            raise SensitivityError(str(error)) from None
+        except CodeError as error:
             raise SensitivityError(f"{path.name}: {error}") from None
     return {kind: solve_sensitivity(readings[SENSITIVITY_CODE].tracks[kind], runs, kind) for kind in kinds}
 
