@@ -23,6 +23,14 @@ iiref  0        iref_src  62.5u
 riref  iref_src iref      50
 rhold  hold_src hold_in   50
 
+* sensitivity currents into the bias nodes, zero but in the sensitivity runs
+isens_vbn  0        vbn       dc {sens_vbn}
+isens_vbp  0        vbp       dc {sens_vbp}
+isens_vbd  0        vbd       dc {sens_vbd}
+
+* the floating hold node starts at the level that the switch samples
+.ic v(xload.hold) = {vdd/2}
+
 * -----------------------------------------------------------------------------
 * Core, its bias and its load
 * -----------------------------------------------------------------------------

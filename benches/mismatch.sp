@@ -13,6 +13,14 @@ vhold  hold_src 0  {vdd/2}
 * eight units, present at the operating point
 iiref  0  iref_src  62.5u
 
+* sensitivity currents into the bias nodes, zero but in the sensitivity runs
+isens_vbn  0  xdut.vbn  dc {sens_vbn}
+isens_vbp  0  xdut.vbp  dc {sens_vbp}
+isens_vbd  0  xdut.vbd  dc {sens_vbd}
+
+* the floating hold node starts at the level that the switch samples
+.ic v(xload.hold) = {vdd/2}
+
 * reltol is the configuration's, whose .option line comes first and wins
 .options trtol = {trtol}
 .tran {tstep_ps * 1e-12} {(start_ps + periods * period_ps) * 1e-12} 0 {tmax_ps * 1e-12}

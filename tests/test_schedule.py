@@ -47,21 +47,16 @@ def rising_crossings(time, value):
 # Start phase
 # -----------------------------------------------------------------------------
 
-def test_start_phase_is_the_ideal_law_and_its_shift():
-    for code, shift in schedule.START_SHIFT_PS.items():
-        assert schedule.start_phase_ps(code) == pytest.approx(200.0 + code * LSB + shift)
-    assert schedule.start_phase_ps(64) - schedule.start_phase_ps(0) == pytest.approx(100.0 + 0.1 - 1.2)
+def test_first_estimate_is_the_ideal_law():
+    assert schedule.start_phase_ps(0) == pytest.approx(200.0)
+    assert schedule.start_phase_ps(64) - schedule.start_phase_ps(0) == pytest.approx(100.0)
+    assert schedule.start_phase_ps(127) == pytest.approx(200.0 + 127 * LSB)
 
 
-def test_start_shift_interpolates_between_listed_codes():
-    assert schedule.start_shift_ps(12) == pytest.approx((6.4 + 5.5) / 2)
-    assert schedule.start_shift_ps(104) == pytest.approx((-9.0 - 15.2) / 2)
-    assert schedule.start_shift_ps(127) == pytest.approx(-10.3)
-
-
-def test_start_shift_covers_every_code():
-    assert min(schedule.START_SHIFT_PS) == 0 and max(schedule.START_SHIFT_PS) == 127
-    assert all(abs(schedule.start_shift_ps(code)) < schedule.QUADRATURE_PS / 4 for code in range(128))
+def test_lead_band_covers_every_code_with_its_margin():
+    low, high = schedule.lead_band([16, 0, 127])
+    assert low == pytest.approx(200.0 - schedule.LEAD_MARGIN_PS)
+    assert high == pytest.approx(200.0 + 127 * LSB + schedule.LEAD_MARGIN_PS)
 
 
 @pytest.mark.parametrize("code", [-1, 128])
@@ -84,8 +79,8 @@ def test_clocks_start_balanced_where_each_code_crosses(bench):
     sources = pwl_sources(schedule.stimulus(bench))
     assert sorted(sources) == ["vcki_n", "vcki_p", "vckq_n", "vckq_p"]
     middle = -schedule.SWING_V / 2
-    for code in schedule.codes(bench):
-        lead = schedule.start_phase_ps(code)
+    low, high = schedule.lead_band(schedule.codes(bench))
+    for lead in [low, *map(schedule.start_phase_ps, schedule.codes(bench)), high]:
         legs = {name: leg(pairs, lead) for name, pairs in sources.items()}
         for times, levels in legs.values():
             assert numpy.all(numpy.diff(times) > 0)
@@ -97,13 +92,15 @@ def test_clocks_start_balanced_where_each_code_crosses(bench):
         joined = grid > schedule.START_PS + schedule.CLOCK_EDGE_PS / 2
         first = rising_crossings(grid[joined], inphase[joined])[0]
         assert first - schedule.PERIOD_PS == pytest.approx(schedule.START_PS - lead, abs=0.01)
-        assert rising_crossings(grid[joined], quadrature[joined])[0] - first == pytest.approx(schedule.QUADRATURE_PS, abs=0.01)
+        assert (rising_crossings(grid[joined], quadrature[joined])[0] - first) % schedule.PERIOD_PS == pytest.approx(schedule.QUADRATURE_PS, abs=0.01)
         assert numpy.max(numpy.abs(inphase + quadrature)) <= 2 * schedule.SWING_V + 1e-9
 
 
 @pytest.mark.parametrize("bench, code", [(bench, code) for bench in sorted(schedule.CODES) for code in schedule.codes(bench)])
-def test_joined_clock_matches_its_steady_waveform(bench, code):
-    lead = schedule.start_phase_ps(code)
+@pytest.mark.parametrize("shift", [-schedule.LEAD_MARGIN_PS, 0.0, 17.3, schedule.LEAD_MARGIN_PS])
+def test_joined_clock_matches_its_steady_waveform(bench, code, shift):
+    lead = min(max(schedule.start_phase_ps(code) + shift, schedule.lead_band(schedule.codes(bench))[0]),
+               schedule.lead_band(schedule.codes(bench))[1])
     sources = pwl_sources(schedule.stimulus(bench))
     grid = numpy.arange(schedule.START_PS + schedule.CLOCK_EDGE_PS / 2, schedule.stop_ps(), 0.5)
     frame = grid - schedule.START_PS + lead
@@ -125,16 +122,119 @@ def test_code_pins_follow_the_parameter(code):
         assert evaluate(line.split(None, 3)[3], code=code, vdd=1.2) == pytest.approx(1.2 * ((code >> bit) & 1))
 
 
+def code_blocks(text):
+    """{label: lines} of the control block, split at its comment lines."""
+    block = text[text.index(".control"):text.index(".endc")].split("\n")
+    found, label = {}, None
+    for line in block:
+        if line.startswith("* "):
+            label = line[2:]
+            found[label] = []
+        elif label:
+            found[label].append(line)
+    return found
+
+
 @pytest.mark.parametrize("bench", sorted(schedule.CODES))
-def test_control_block_runs_each_code_from_its_own_operating_point(bench):
+def test_control_block_runs_each_code_twice_from_its_own_operating_point(bench):
     text = schedule.stimulus(bench)
-    block = text[text.index(".control"):text.index(".endc")]
-    runs = re.findall(r"alterparam code = (\d+)\nalterparam lead = (\S+)\nreset\noption method=(\w+)\nrun\n(?:.*\n)*?wrdata (\S+) ", block)
-    assert [int(code) for code, _, _, _ in runs] == schedule.codes(bench)
-    for code, lead, method, wave in runs:
-        assert float(lead) == schedule.start_phase_ps(int(code))
-        assert method == "trap"
-        assert wave == schedule.wave_file(int(code))
+    blocks = code_blocks(text)
+    assert [label for label in blocks if label.startswith("code ")] == [f"code {code}" for code in schedule.codes(bench)]
+    assert "optran 1 1 1 0 10u 0" in text[text.index(".control"):]
+    for code in schedule.codes(bench):
+        lines = blocks[f"code {code}"]
+        assert lines[:3] == [f"alterparam code = {code}", f"alterparam lead = {schedule.start_phase_ps(code):.10g}", "reset"]
+        assert lines.count("reset") == 2 and lines.count("option method=trap") == 2
+        assert lines.index("alterparam lead = $&start") < lines.index("reset", 3) < lines.index("run")
+        assert [line for line in lines if line.startswith("wrdata")] == [f"wrdata {schedule.wave_file(code)} {schedule.saved(bench)}"]
+        assert lines[-1] == "destroy all"
+
+
+@pytest.mark.parametrize("bench", sorted(schedule.CODES))
+def test_sensitivity_runs_follow_the_codes_from_the_start_of_code_64(bench):
+    text = schedule.stimulus(bench)
+    lines = code_blocks(text)[f"sensitivity runs, code {schedule.SENSITIVITY_CODE} from the same start"]
+    assert "set sensitivity_lead = $&start" in code_blocks(text)[f"code {schedule.SENSITIVITY_CODE}"]
+    assert lines[:2] == [f"alterparam code = {schedule.SENSITIVITY_CODE}", "alterparam lead = $sensitivity_lead"]
+    for node, current in schedule.SENSITIVITY_A.items():
+        on = lines.index(f"alterparam sens_{node} = {current:g}")
+        off = lines.index(f"alterparam sens_{node} = 0")
+        assert lines.index("run", on) < lines.index(f"wrdata {schedule.sensitivity_file(node)} {schedule.saved(bench)}") < off
+    assert all(f"sens_{node} = 0" in text.split("\n")[5] for node in ("vbn", "vbp", "vbd"))
+
+
+def test_sensitivity_currents_are_positive_and_small():
+    assert sorted(schedule.SENSITIVITY_A) == ["vbd", "vbn", "vbp"]
+    assert all(0 < current <= 10e-6 for current in schedule.SENSITIVITY_A.values())
+
+
+# -----------------------------------------------------------------------------
+# First-pass arithmetic, run through a small reader of the control lines
+# -----------------------------------------------------------------------------
+
+def run_first_pass(code, phases):
+    """Variables after the first pass's arithmetic, from the three measured phases in ps; echoed errors too."""
+    lines = schedule.first_pass(code, schedule.LOAD["chain"])
+    arithmetic = lines[lines.index("let step_1 = phase_2 - phase_1"):]
+    scope = {"phase_1": phases[0], "phase_2": phases[1], "phase_3": phases[2], "abs": abs}
+    program, depth = [], 0
+    for line in arithmetic:
+        word = line.strip()
+        if word.startswith("let "):
+            program.append("    " * depth + word[4:])
+        elif word.startswith("if "):
+            program.append("    " * depth + word + ":")
+            depth += 1
+        elif word == "end":
+            depth -= 1
+        elif word.startswith("echo Error"):
+            program.append("    " * depth + "errors.append(1)")
+    scope["errors"] = []
+    exec("\n".join(program), {"__builtins__": {}}, scope)
+    return scope
+
+
+@pytest.mark.parametrize("ratio", [0.55, 0.8, 0.86])
+@pytest.mark.parametrize("amplitude", [-3.0, 1.5])
+def test_first_pass_finds_a_geometric_steady_phase(ratio, amplitude):
+    steady = 262.4
+    phases = [steady + amplitude * ratio ** period for period in (2, 3, 4)]
+    scope = run_first_pass(32, phases)
+    assert scope["ratio"] == pytest.approx(ratio)
+    assert scope["steady"] == pytest.approx(steady)
+    assert scope["start"] == pytest.approx(schedule.start_phase_ps(32) + (steady - phases[2]) / schedule.LEAD_SENSITIVITY)
+    assert not scope["errors"]
+
+
+@pytest.mark.parametrize("phases", [[203.797, 203.912, 204.093], [205.0, 204.0, 204.5], [230.0, 230.0, 230.0]])
+def test_first_pass_takes_the_load_ratio_without_a_geometric_decay(phases):
+    scope = run_first_pass(0, phases)
+    assert scope["ratio"] == schedule.LOAD_RATIO
+    expected = phases[2] + (phases[2] - phases[1]) * schedule.LOAD_RATIO / (1 - schedule.LOAD_RATIO)
+    assert scope["steady"] == pytest.approx(expected)
+
+
+def test_first_pass_stops_a_start_outside_the_band():
+    assert not run_first_pass(64, [301.0, 301.5, 301.8])["errors"]
+    assert run_first_pass(64, [300.0, 320.0, 335.0])["errors"]
+
+
+def test_first_pass_measures_after_each_cki_crossing():
+    for code in (0, 64, 127):
+        lines = schedule.first_pass(code, schedule.LOAD["core"])
+        assert "let load = v(out_p) - v(out_n)" in lines
+        windows = schedule.first_pass_windows(code)
+        assert [period for period, _ in windows] == list(range(schedule.FIRST_PERIODS - 3, schedule.FIRST_PERIODS))
+        stop = schedule.START_PS + schedule.FIRST_PERIODS * schedule.PERIOD_PS
+        for rank, (period, crossing) in enumerate(windows, start=1):
+            assert crossing == pytest.approx(schedule.START_PS - schedule.start_phase_ps(code) + period * schedule.PERIOD_PS)
+            clock = [line for line in lines if line.startswith(f"meas tran clock_{rank} ")][0]
+            load = [line for line in lines if line.startswith(f"meas tran load_{rank} ")][0]
+            clock_from = float(clock.split("td=")[1].rstrip("p"))
+            load_from = float(load.split("td=")[1].rstrip("p"))
+            assert crossing - schedule.PERIOD_PS / 2 < clock_from < crossing < load_from
+            # the load crosses 150 to 450 ps after cki, inside the pass
+            assert load_from < crossing + 150.0 and crossing + 450.0 < stop
 
 
 def test_committed_stimulus_is_fresh():
@@ -152,6 +252,6 @@ def test_held_clock_waits_for_its_start():
 def test_stimulus_runs_its_own_periods(bench):
     periods = schedule.run_periods(bench)
     assert f".param periods = {periods} " in schedule.stimulus(bench)
-    # the first period and four settle blocks, with one more fall to spare
-    assert periods >= 2 + 4 * schedule.BLOCK_PERIODS
+    # the first period and four settle blocks
+    assert periods >= 1 + 4 * schedule.BLOCK_PERIODS
     assert periods <= schedule.CLOCK_PERIODS

@@ -30,13 +30,13 @@ LSB_PS        = 200.0 / 128
 # balanced until START_PS and then join their steady waveforms, shifted so
 # that the start falls where that code's load waveform crosses its middle.
 
-# The phase decks run RUN_PERIODS a code, the carry deck included, because
-# the extracted core starts further from the shifts below, which were fitted
-# on the schematic (failure notes 3.13, 4.14 and 4.18); BENCH_PERIODS lists
-# the decks that run longer.
+# Each code runs twice from its own operating point. A short first pass
+# from the ideal law finds the steady crossing of the load, and the reading
+# pass starts there (see control()).
 START_PS      = 20.0
-RUN_PERIODS   = 32
-BLOCK_PERIODS = 4                   # three blocks end each run, for the settle check
+FIRST_PERIODS = 5
+RUN_PERIODS   = 14
+BLOCK_PERIODS = 3                   # four blocks end each run, for the settle check
 CLOCK_PERIODS = 128                 # clock corners written, the longest run allowed
 
 # Transient settings, chosen against a reference run at a 0.25 ps step and
@@ -57,49 +57,21 @@ CODES = {
 
 LAW_OFFSET_PS = 200.0
 
-# The balanced start sits on the steady waveform only near code 64. Elsewhere
-# a code's reading starts off by -5 to +16.5 ps and decays at 0.79 a period
-# (the load's 3.8 ns), and moving the start by 1 ps moves that error by
-# 0.94 ps. The shifts below cancel the start error fitted at tt on the whole
-# and carry decks (schematic, failure note 4.11), and are interpolated
-# between the listed codes.
-START_SHIFT_PS = {
-    0:     1.2,
-    1:     3.9,
-    2:     5.1,
-    4:     6.1,
-    8:     6.4,
-    16:    5.5,
-    32:    3.6,
-    48:    2.0,
-    64:    0.1,
-    80:   -3.0,
-    96:   -9.0,
-    112: -15.2,
-    127: -10.3,
-}
-
-
-def start_shift_ps(code):
-    listed = sorted(START_SHIFT_PS)
-    for low, high in zip(listed, listed[1:]):
-        if low <= code <= high:
-            share = (code - low) / (high - low)
-            return START_SHIFT_PS[low] + share * (START_SHIFT_PS[high] - START_SHIFT_PS[low])
-    raise ValueError(f"code {code} is outside {listed[0]} to {listed[-1]}")
-
-
 def start_phase_ps(code):
-    """Instant of the clock cycle, after a rising zero crossing of cki, at which a run of code starts.
+    """First estimate of the steady crossing of code's load difference after a rising crossing of cki.
 
     On the ideal law the load difference of code c crosses zero 200 ps +
-    c LSB after cki does, where the steady load waveform passes the
-    balanced state of the operating point. The measured shift of each code
-    is added to that instant.
+    c LSB after cki does. The first pass of each code starts there.
     """
     if not 0 <= code < 2 ** BITS:
         raise ValueError(f"code {code} is outside 0 to {2 ** BITS - 1}")
-    return LAW_OFFSET_PS + LSB_PS * code + start_shift_ps(code)
+    return LAW_OFFSET_PS + LSB_PS * code
+
+
+def lead_band(code_list):
+    """(lowest, highest) start phase that the clock text of a bench must serve."""
+    leads = [start_phase_ps(code) for code in code_list]
+    return min(leads) - LEAD_MARGIN_PS, max(leads) + LEAD_MARGIN_PS
 
 
 def codes(name):
@@ -108,9 +80,7 @@ def codes(name):
     return list(CODES[name])
 
 
-# A mismatch draw moves the end codes by up to 26 ps, so they start that far
-# from their steady phase and need one or two blocks more (failure note 4.20).
-BENCH_PERIODS = {"mismatch": 40}
+BENCH_PERIODS = {}
 
 
 def run_periods(name):
@@ -225,13 +195,13 @@ def joined_leg(delay_ps, periods, code_list):
     Times and levels are numparam expressions of the parameter lead (ps),
     which is start_phase_ps of the code being run. In the frame of cki the
     run starts at lead, and the leg moves from the middle level at START_PS
-    to its steady level half an edge later. Corners that some codes skip
-    are clamped to the join, so one text serves every code of the bench.
+    to its steady level half an edge later. Corners that some starts skip
+    are clamped to the join, so one text serves every start in lead_band.
     """
     ramp = CLOCK_EDGE_PS / 2
     middle = -SWING_V / 2
-    leads = [start_phase_ps(code) for code in code_list]
-    earliest, latest = min(leads) + ramp, max(leads) + ramp
+    lowest, highest = lead_band(code_list)
+    earliest, latest = lowest + ramp, highest + ramp
     points = steady_points(delay_ps, earliest - PERIOD_PS, latest + (periods + 1) * PERIOD_PS)
     text = [("0", _number(middle)), (f"{START_PS:g}e-12", _number(middle)),
             (f"{START_PS + ramp:.6g}e-12", "{" + level_expression(points, earliest, latest, "lead + " + _number(ramp)) + "}")]
@@ -291,33 +261,163 @@ def wave_file(code):
     return f"wave_{code}.dat"
 
 
-SAVED = "v(ckout) v(cki_src_p) v(cki_src_n) i(vdd)"
-CORE_SAVED = "v(out_p) v(out_n) v(cki_src_p) v(cki_src_n) i(vdd)"
+def sensitivity_file(node):
+    return f"sens_{node}.dat"
+
+
+# -----------------------------------------------------------------------------
+# Saved vectors
+# -----------------------------------------------------------------------------
+
+SAVED = ("v(ckout) v(xdut.out_p) v(xdut.out_n) v(cki_src_p) v(cki_src_n) i(vdd) "
+         "v(xdut.vbn) v(xdut.vbp) v(xdut.vbd)")
+CORE_SAVED = "v(out_p) v(out_n) v(cki_src_p) v(cki_src_n) i(vdd) v(vbn) v(vbp) v(vbd)"
+LOAD = {"chain": ("v(xdut.out_p)", "v(xdut.out_n)"), "core": ("v(out_p)", "v(out_n)")}
+
+# The switch leaves the hold node floating while ckout is low, and at
+# ss_cold Newton and gmin stepping cannot settle its leakage balance, so
+# ngspice fell back to a transient operating point. Each deck holds the node
+# at the level that the switch samples (.ic), and the control block checks
+# that the node started there.
+HOLD_NODE = "v(xload.hold)"
+HOLD_SOURCE = "v(hold_in)"
+HOLD_TOLERANCE_V = 1e-3
 
 
 def saved(name):
-    """Vectors that a bench writes: the core bench reads the load nodes, the others ckout."""
+    """Vectors that a bench writes: the core bench holds pi_core at its top level."""
     return CORE_SAVED if name == "core" else SAVED
 
 
-def control(code_list, vectors=SAVED):
-    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+# -----------------------------------------------------------------------------
+# Sensitivity runs
+# -----------------------------------------------------------------------------
+# Code 64 is run again with a DC current into one bias node at a time. The
+# currents move each node by 4 to 7 mV at the four corners (about 3.0 to
+# 4.0 mV/uA on vbn, 0.8 to 1.1 on vbp and 2.3 to 3.0 on vbd).
+
+SENSITIVITY_CODE = 64
+SENSITIVITY_A = {
+    "vbn": 1.5e-6,
+    "vbp": 6.0e-6,
+    "vbd": 2.0e-6,
+}
+
+
+# -----------------------------------------------------------------------------
+# Control block
+# -----------------------------------------------------------------------------
+# The first pass measures the rising crossings of the load difference after
+# its last three rising crossings of cki, and takes the steady phase from
+# those three by Aitken's extrapolation, p3 + d2 q/(1 - q) with q = d2/d1.
+# When the steps do not decay geometrically (q outside 0 to AITKEN_MAX_RATIO,
+# as at code 0, where a fast mode of the other sign overlaps) the load's own
+# ratio LOAD_RATIO is taken instead.
+#
+# The steady phase is not the best start. A balanced start reaches the steady
+# waveform only at a code-dependent offset from it (0 to 7 ps at tt), so the
+# start is moved by the error left at the last measured period over the
+# lead sensitivity of that period: 0.45 to 0.58 ps of phase for each ps of
+# start, at tt and ss_cold, from first passes against their reading passes.
+
+AITKEN_MAX_RATIO = 0.9
+LOAD_RATIO       = 0.8
+LEAD_SENSITIVITY = 0.51
+LEAD_MARGIN_PS   = 50.0
+
+
+def first_pass_windows(code):
+    """[(period, cki crossing in ps)] of the periods that the first pass of code measures."""
+    lead = start_phase_ps(code)
+    return [(period, START_PS - lead + period * PERIOD_PS) for period in range(FIRST_PERIODS - 3, FIRST_PERIODS)]
+
+
+def _seconds(value_ps):
+    return f"{value_ps:.6g}p"
+
+
+def first_pass(code, load):
+    positive, negative = load
+    stop = START_PS + FIRST_PERIODS * PERIOD_PS
+    lines = [f"tran {_seconds(TSTEP_PS)} {_seconds(stop)} 0 {_seconds(TMAX_PS)}",
+             "rusage trantime",
+             f"let load = {positive} - {negative}",
+             "let clock = v(cki_src_p) - v(cki_src_n)"]
+    for rank, (period, crossing) in enumerate(first_pass_windows(code), start=1):
+        lines += [f"meas tran clock_{rank} when clock=0 rise=1 td={_seconds(crossing - PERIOD_PS / 4)}",
+                  f"meas tran load_{rank} when load=0 rise=1 td={_seconds(crossing + PERIOD_PS / 8)}",
+                  f"let phase_{rank} = (load_{rank} - clock_{rank}) * 1e12"]
+    lower, upper = start_phase_ps(code) - LEAD_MARGIN_PS, start_phase_ps(code) + LEAD_MARGIN_PS
+    lines += ["let step_1 = phase_2 - phase_1",
+              "let step_2 = phase_3 - phase_2",
+              f"let ratio = {LOAD_RATIO:g}",
+              "if abs(step_1) > 1e-3",
+              "  let measured = step_2 / step_1",
+              f"  if measured > 0 and measured < {AITKEN_MAX_RATIO:g}",
+              "    let ratio = measured",
+              "  end",
+              "end",
+              "let steady = phase_3 + step_2 * ratio / (1 - ratio)",
+              f"let start = {start_phase_ps(code):.10g} + (steady - phase_3) / {LEAD_SENSITIVITY:g}",
+              f"if start < {lower:.10g} or start > {upper:.10g}",
+              f"  echo Error: code {code}, the first pass puts its start at $&start ps, "
+              f"outside {lower:.10g} to {upper:.10g} ps",
+              "end",
+              f"echo code {code}: first pass phases $&phase_1 $&phase_2 $&phase_3 ps, ratio $&ratio, "
+              "steady phase $&steady ps, start at $&start ps"]
+    return lines
+
+
+def hold_check(label):
+    return [f"let hold_error = abs({HOLD_NODE}[0] - {HOLD_SOURCE}[0])",
+            f"if hold_error > {HOLD_TOLERANCE_V:g}",
+            f"  echo Error: {label}, the hold node started $&hold_error V from its initial condition",
+            "end"]
+
+
+def reading_pass(label, wave, vectors):
+    return ["reset", f"option method={METHOD}", "run", "rusage trantime", *hold_check(label),
+            f"wrdata {wave} {vectors}", "destroy all"]
+
+
+def control(code_list, vectors=SAVED, load=LOAD["chain"]):
+    # The optran line switches off ngspice's transient operating point, so
+    # that an operating point which Newton and gmin or source stepping miss
+    # fails the run instead of starting it from a ramped state.
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "optran 1 1 1 0 10u 0"]
     for code in code_list:
-        lines += [f"alterparam code = {code}", f"alterparam lead = {start_phase_ps(code):.10g}", "reset",
-                  f"option method={METHOD}", "run", "rusage trantime", f"wrdata {wave_file(code)} {vectors}",
-                  "destroy all"]
+        lines += [f"* code {code}",
+                  f"alterparam code = {code}",
+                  f"alterparam lead = {start_phase_ps(code):.10g}",
+                  "reset",
+                  f"option method={METHOD}",
+                  *first_pass(code, load),
+                  "alterparam lead = $&start"]
+        if code == SENSITIVITY_CODE:
+            lines.append("set sensitivity_lead = $&start")
+        lines += ["destroy all", *reading_pass(f"code {code}", wave_file(code), vectors)]
+    if SENSITIVITY_CODE in code_list:
+        lines += [f"* sensitivity runs, code {SENSITIVITY_CODE} from the same start",
+                  f"alterparam code = {SENSITIVITY_CODE}",
+                  "alterparam lead = $sensitivity_lead"]
+        for node, current in SENSITIVITY_A.items():
+            lines += [f"alterparam sens_{node} = {current:g}",
+                      *reading_pass(f"sensitivity run of {node}", sensitivity_file(node), vectors),
+                      f"alterparam sens_{node} = 0"]
     return lines + [".endc"]
 
 
 def stimulus(name):
     code_list = codes(name)
+    load = LOAD["core" if name == "core" else "chain"]
     head = [f"* stimulus_{name}.inc  generated by tools/schedule.py, do not edit",
             f".param code = {code_list[0]} lead = {start_phase_ps(code_list[0]):.10g}",
             f".param periods = {run_periods(name)} tstep_ps = {TSTEP_PS:g} tmax_ps = {TMAX_PS:g}",
             f".param trtol = {TRTOL:g}",
             f".param start_ps = {START_PS:g} period_ps = {PERIOD_PS:g}",
-            f".save {saved(name)}"]
-    body = joined_clock_sources(code_list, CLOCK_PERIODS) + code_sources() + control(code_list, saved(name))
+            " ".join([".param", *[f"sens_{node} = 0" for node in SENSITIVITY_A]]),
+            f".save {saved(name)} {HOLD_NODE} {HOLD_SOURCE}"]
+    body = joined_clock_sources(code_list, CLOCK_PERIODS) + code_sources() + control(code_list, saved(name), load)
     return "\n".join(head + body) + "\n"
 
 
