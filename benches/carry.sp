@@ -2,7 +2,8 @@
 * =============================================================================
 * carry.sp  whole chain, codes around each binary carry
 * =============================================================================
-* Each code runs from its own operating point. The stimulus file holds the
+* Each code runs a first pass and a reading pass, each from its own operating
+* point, and code 64 three sensitivity runs. The stimulus file holds the
 * clocks, the code pins and the control block that steps through the codes.
 
 .include chain.inc

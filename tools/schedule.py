@@ -26,16 +26,14 @@ LSB_PS        = 200.0 / 128
 # -----------------------------------------------------------------------------
 # Runs of the phase decks
 # -----------------------------------------------------------------------------
-# Every code is simulated from its own operating point. The clocks sit
-# balanced until START_PS and then join their steady waveforms, shifted so
-# that the start falls where that code's load waveform crosses its middle.
-
-# Each code runs twice from its own operating point. A short first pass
-# from the ideal law finds the steady crossing of the load, and the reading
-# pass starts there (see control()).
+# Every code is simulated twice, each time from its own operating point. The
+# clocks sit balanced until START_PS and then join their steady waveforms at
+# the phase lead. A first pass of FIRST_PERIODS from the ideal law finds where
+# the code's load difference settles, and the reading pass of RUN_PERIODS
+# starts from there (see control()).
 START_PS      = 20.0
 FIRST_PERIODS = 5
-RUN_PERIODS   = 14
+RUN_PERIODS   = 18
 BLOCK_PERIODS = 3                   # four blocks end each run, for the settle check
 CLOCK_PERIODS = 128                 # clock corners written, the longest run allowed
 
@@ -56,6 +54,7 @@ CODES = {
 }
 
 LAW_OFFSET_PS = 200.0
+
 
 def start_phase_ps(code):
     """First estimate of the steady crossing of code's load difference after a rising crossing of cki.
@@ -80,11 +79,9 @@ def codes(name):
     return list(CODES[name])
 
 
-BENCH_PERIODS = {}
-
-
 def run_periods(name):
-    return BENCH_PERIODS.get(name, RUN_PERIODS)
+    codes(name)
+    return RUN_PERIODS
 
 
 def stop_ps(periods=RUN_PERIODS):
