@@ -34,7 +34,7 @@ LSB_PS        = 200.0 / 128
 START_PS      = 20.0
 FIRST_PERIODS = 5
 RUN_PERIODS   = 18
-BLOCK_PERIODS = 3                   # four blocks end each run, for the settle check
+BLOCK_PERIODS = 4                   # four blocks end each run, for the settle check
 CLOCK_PERIODS = 128                 # clock corners written, the longest run allowed
 
 # Transient settings, chosen against a reference run at a 0.25 ps step and
