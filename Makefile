@@ -45,24 +45,23 @@ crossings: deps stimuli extracted
 # -----------------------------------------------------------------------------
 # Transient accuracy
 # -----------------------------------------------------------------------------
-# The whole deck at tt, as the hand-run bench accuracy with a 90-minute
-# limit, under each candidate setting and under the reference at a 0.125 ps
-# step, about 100 minutes on one core. A 0.25 ps run at the configuration's
-# reltol of 1e-4 is itself about 0.1 LSB off at code 0, so it is a candidate
-# here (failure note 4.9). Parameters of one candidate are joined by '+'.
+# The whole chain at codes 0, 64 and 127 and tt, the hand-run bench accuracy
+# with a 90-minute limit, under each candidate setting and under the
+# reference at a 0.125 ps step. A 0.25 ps run at the configuration's reltol
+# of 1e-4 is itself about 0.1 LSB off at code 0, so it is a candidate here
+# (failure note 4.9). Parameters of one candidate are joined by '+'.
 # Neither reltol nor the method is a candidate: the .option line of [spice]
 # in signoff/pi.toml comes first in a run and wins over a deck's, and the
 # control block of the stimulus sets the method.
 
 ACCURACY_DIR        = build/accuracy
-ACCURACY_PERIODS    = 20
 ACCURACY_REFERENCE  = tmax_ps=0.125
-ACCURACY_CANDIDATES = tmax_ps=0.25 tmax_ps=1 tmax_ps=1.5 tmax_ps=2
+ACCURACY_CANDIDATES = tmax_ps=0.25 tmax_ps=1 tmax_ps=2
 
 accuracy: deps stimuli extracted
 	@for setting in $(ACCURACY_REFERENCE) $(ACCURACY_CANDIDATES); do \
 	    at=$$(echo $$setting | tr '+' ' ' | sed 's/[^ ]*/--at &/g'); \
-	    signoff sim signoff/pi.toml accuracy --corner tt --at periods=$(ACCURACY_PERIODS) $$at \
+	    signoff sim signoff/pi.toml accuracy --corner tt $$at \
 	        --out $(ACCURACY_DIR)/$$setting > /dev/null; \
 	done
 	@$(MAKE) --no-print-directory accuracy-table
@@ -71,7 +70,7 @@ accuracy: deps stimuli extracted
 accuracy-table:
 	@for setting in $(ACCURACY_REFERENCE) $(ACCURACY_CANDIDATES); do \
 	    echo "== $$setting"; \
-	    $(PYTHON) tools/phase.py whole --vdd 1.2 --dir $(ACCURACY_DIR)/$$setting/spec/accuracy/tt* \
+	    $(PYTHON) tools/phase.py accuracy --vdd 1.2 --dir $(ACCURACY_DIR)/$$setting/spec/accuracy/tt* \
 	        --reference $(ACCURACY_DIR)/$(ACCURACY_REFERENCE)/spec/accuracy/tt* | tail -1; \
 	done
 

@@ -205,12 +205,15 @@ def test_remainder_of_a_quiet_code_is_bounded_by_the_load():
     assert phase.remainder_lsb(lsb([0.3, 0.0, 0.001, 0.0015])) == pytest.approx(0.001 * block / (1 - block), rel=1e-9)
 
 
-def test_halving_steps_under_the_floor_pass_and_stay_monotonic():
-    # Steps of 0.0198, 0.0099 and 0.0051 LSB, then the same series five times larger.
+def test_quiet_steps_pass_and_stay_monotonic():
+    # Steps decaying at the load's own block ratio, the last two under the floor, then the same series
+    # five times larger, read with its measured ratio: the larger error must give the larger bound.
     block = 0.86 ** BLOCK
-    quiet = phase.remainder_lsb(lsb([0.0, 0.0198, 0.0297, 0.0348]))
-    assert quiet == pytest.approx(0.0099 * block / (1 - block), rel=1e-6)
-    assert phase.remainder_lsb(lsb([0.0, 0.099, 0.1485, 0.174])) > quiet
+    steps = [0.012, 0.012 * block, 0.012 * block * block]
+    means = numpy.cumsum([0.0, *steps])
+    quiet = phase.remainder_lsb(lsb(means))
+    assert quiet == pytest.approx(steps[1] * block / (1 - block), rel=1e-6)
+    assert phase.remainder_lsb(lsb(5 * means)) > quiet
 
 
 def test_remainder_of_a_code_that_falls_quiet_keeps_its_decay():
@@ -342,8 +345,9 @@ def test_difference_from_a_reference(tmp_path):
     code, text = run("mismatch", tmp_path / "candidate", extra=["--reference", str(tmp_path / "reference")])
     assert code == 0
     assert "worst difference 0.0640 LSB at code 63 (single periods 0.3072 LSB)" in text
-    # 4 code runs and 3 sensitivity runs of the default length, and 8 CPU s in all
-    assert f"rate {round(8.0 / (7 * schedule.stop_ps() / 1e3), 3)} CPU s" in text
+    # 4 code runs of the synthetic length, 3 sensitivity runs of their own, and 8 CPU s in all
+    simulated = 4 * schedule.stop_ps(waves.RUN_PERIODS) + 3 * schedule.stop_ps(schedule.SENS_PERIODS)
+    assert f"rate {round(8.0 / (simulated / 1e3), 3)} CPU s" in text
 
 
 @pytest.mark.parametrize("off_code", [0, 127])
@@ -816,7 +820,7 @@ def test_slow_mode_hidden_under_the_floor_must_not_pass(tmp_path, node):
     code, text = run("mismatch", tmp_path)
     found = figures(text)
     phase_part, bias_part = parts(text)[0]
-    assert phase_part < 0.02
+    assert phase_part < 0.05
     assert bias_part == pytest.approx(0.11, rel=0.1)
     assert found["settle_lsb"][0] > 0.1
     assert "dnl_64 not given: code 0 has not settled" in text
@@ -846,7 +850,7 @@ def test_bias_node_that_has_not_settled_gives_no_reading(tmp_path):
 
 def test_node_steps_under_the_floor_bounded_with_the_bias_ratio():
     ratio = phase.BIAS_BLOCK_RATIO / (1 - phase.BIAS_BLOCK_RATIO)
-    assert phase.node_remainder_v([0.5, 0.5 + 4e-6, 0.5 + 7e-6, 0.5 + 9e-6]) == pytest.approx(3e-6 * ratio, rel=1e-6)
+    assert phase.node_remainder_v([0.5, 0.5 + 0.8e-6, 0.5 + 1.4e-6, 0.5 + 1.8e-6]) == pytest.approx(0.6e-6 * ratio, rel=1e-6)
     # readable steps keep their own ratio
     assert phase.node_remainder_v([0.5, 0.5 + 4e-4, 0.5 + 6e-4, 0.5 + 7e-4]) == pytest.approx(1e-4, rel=1e-6)
 

@@ -8,6 +8,7 @@ import re
 import numpy
 import pytest
 
+import phase
 import schedule
 
 LSB = 200.0 / 128
@@ -202,7 +203,8 @@ def test_first_pass_finds_a_geometric_steady_phase(ratio, amplitude):
     scope = run_first_pass(32, phases)
     assert scope["ratio"] == pytest.approx(ratio)
     assert scope["steady"] == pytest.approx(steady)
-    assert scope["start"] == pytest.approx(schedule.start_phase_ps(32) + (steady - phases[2]) / schedule.LEAD_SENSITIVITY)
+    sensitivity = schedule.LEAD_SHARE * ratio ** 3
+    assert scope["start"] == pytest.approx(schedule.start_phase_ps(32) + (steady - phases[2]) / sensitivity)
     assert not scope["errors"]
 
 
@@ -255,3 +257,96 @@ def test_stimulus_runs_its_own_periods(bench):
     # the first period and four settle blocks
     assert periods >= 1 + 4 * schedule.BLOCK_PERIODS
     assert periods <= schedule.CLOCK_PERIODS
+
+
+# -----------------------------------------------------------------------------
+# Reading pass
+# -----------------------------------------------------------------------------
+
+def run_control(lines, **values):
+    """Variables after control lines of let, if, else and end, run as Python."""
+    program, depth = [], 0
+    for line in lines:
+        word = line.strip()
+        if word.startswith("let "):
+            program.append("    " * depth + word[4:])
+        elif word.startswith("if "):
+            program.append("    " * depth + word.replace(" = ", " == ") + ":")
+            depth += 1
+        elif word == "else":
+            program.append("    " * (depth - 1) + "else:")
+        elif word == "end":
+            depth -= 1
+    scope = dict(abs=abs, max=max, min=min, **values)
+    exec("\n".join(program), {"__builtins__": {}}, scope)
+    return scope
+
+
+def run_stop_arithmetic(phases, nodes_decay=1):
+    """Variables after the reading pass's stop rule, from eight load phases in ps."""
+    values = {f"phase_{rank}": value for rank, value in enumerate(phases)}
+    return run_control(schedule.stop_arithmetic(), nodes_decay=nodes_decay, **values)
+
+
+def block_phases(means):
+    return [value for mean in means for value in (mean - 0.01, mean + 0.01)]
+
+
+@pytest.mark.parametrize("means", [
+    [300.0, 300.6, 300.9, 301.05],              # readable decay, ratio 0.5
+    [300.0, 300.3, 300.305, 300.308],           # quiet last steps
+    [300.0, 300.2, 300.21, 300.215],            # a decay that falls quiet
+    [300.0, 300.0, 300.1, 300.3],               # growing
+    [300.0, 300.2, 300.1, 300.15],              # oscillating
+    [300.0, 300.004, 300.007, 300.009],         # every step under the floor
+])
+def test_stop_rule_matches_the_settle_rule_of_phase(means):
+    scope = run_stop_arithmetic(block_phases(means))
+    expected = phase.geometric_remainder([value / LSB for value in means], schedule.STOP_FLOOR_LSB,
+                                                schedule.STOP_RATIO)
+    if expected is None:
+        assert scope["bound"] == 1e3 and scope["settled"] == 0
+    else:
+        assert scope["bound"] == pytest.approx(expected)
+        assert scope["settled"] == (1 if expected < schedule.STOP_LSB else 0)
+
+
+def test_stop_rule_waits_for_the_bias_nodes():
+    quiet = block_phases([300.0, 300.004, 300.007, 300.009])
+    assert run_stop_arithmetic(quiet)["settled"] == 1
+    assert run_stop_arithmetic(quiet, nodes_decay=0)["settled"] == 0
+
+
+@pytest.mark.parametrize("means", [
+    [0.5, 0.5 + 40e-6, 0.5 + 60e-6, 0.5 + 70e-6],      # decaying
+    [0.5, 0.5 + 1e-7, 0.5 + 2e-7, 0.5 + 2.5e-7],       # under the floor
+    [0.5, 0.5 + 10e-6, 0.5 + 25e-6, 0.5 + 30e-6],      # rising first, as after the kick
+    [0.5, 0.5 + 10e-6, 0.5 + 15e-6, 0.5 + 15.1e-6],    # falls quiet after a decay
+    [0.5, 0.5 + 0.1e-6, 0.5 + 5e-6, 0.5 + 5.1e-6],     # a step after a quiet one
+    [0.5, 0.5 + 10e-6, 0.5 + 5e-6, 0.5 + 7e-6],        # oscillating
+    [0.5, 0.5 - 10e-6, 0.5 - 15e-6, 0.5 - 17e-6],      # decaying downward
+])
+def test_node_rule_matches_the_bias_rule_of_phase(means):
+    steps = {f"node_{rank}": means[rank] - means[rank - 1] for rank in (1, 2, 3)}
+    scope = run_control(schedule.node_decay_arithmetic(), nodes_decay=1, **steps)
+    expected = phase.geometric_remainder(list(means), schedule.STOP_NODE_V, phase.BIAS_BLOCK_RATIO)
+    assert scope["nodes_decay"] == (0 if expected is None else 1)
+
+
+def test_node_rule_shares_the_floor_of_phase():
+    assert schedule.STOP_NODE_V == phase.NODE_FLOOR_V
+
+
+def test_stop_rule_shares_the_load_ratio_of_phase():
+    assert schedule.STOP_RATIO == pytest.approx(phase.LOAD_BLOCK_RATIO)
+    assert schedule.STOP_FLOOR_LSB == phase.SETTLE_FLOOR_LSB
+    assert schedule.STOP_LSB < phase.SETTLE_LIMIT_LSB / 2
+
+
+@pytest.mark.parametrize("bench", ["whole", "carry", "mismatch", "core"])
+def test_reading_pauses_between_its_least_and_most_periods(bench):
+    text = schedule.stimulus(bench)
+    assert f".param periods = {schedule.MAX_PERIODS + 1} " in text
+    assert text.count(f"let pause_at = ({schedule.START_PS:g} + {schedule.MIN_PERIODS} * ") == len(schedule.codes(bench))
+    assert f"if settled = 0 and periods_done >= {schedule.MAX_PERIODS}" in text
+    assert f"alterparam periods = {schedule.SENS_PERIODS}" in text

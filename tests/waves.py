@@ -4,6 +4,7 @@
 
 import numpy
 
+import phase
 import schedule
 from phase import BIAS_NODES, CHAIN, CLOCKED, CORE, RAMP, sensitivity_file
 
@@ -14,6 +15,8 @@ LOAD_SWING_V = 0.2
 LOAD_COMMON_V = 0.9
 LOAD_HIGH_PS = 330.0
 LOAD_EDGE_PS = 120.0
+
+RUN_PERIODS = 18                    # length of a synthetic reading pass
 
 BIAS_LEVELS = {"vbn": 0.45, "vbp": 0.62, "vbd": 0.52}
 
@@ -81,7 +84,7 @@ def code_reference(time_ps, code):
     return reference(time_ps, schedule.START_PS, None, first_crossing_ps(code))
 
 
-def fall_times(code, phase_of, periods=schedule.RUN_PERIODS):
+def fall_times(code, phase_of, periods=RUN_PERIODS):
     """{period index: edge time} of the edges that a synthetic run holds."""
     stop = schedule.stop_ps(periods)
     first = first_crossing_ps(code)
@@ -89,7 +92,7 @@ def fall_times(code, phase_of, periods=schedule.RUN_PERIODS):
     return {index: fall for index, fall in falls.items() if schedule.START_PS + 100.0 < fall < stop - 50.0}
 
 
-def read_periods(code, phase_ps=431.7, periods=schedule.RUN_PERIODS):
+def read_periods(code, phase_ps=431.7, periods=RUN_PERIODS):
     """Period indices of the blocks that phase.py reads, for a steady phase_ps."""
     return sorted(fall_times(code, lambda index: phase_ps, periods))[-4 * schedule.BLOCK_PERIODS:]
 
@@ -111,7 +114,7 @@ def bias_nodes(time_ps, code, drift=None, shift=None):
 
 
 def code_run(path, code, phase_of, load_of=None, high_ps=400.0, edge_ps=30.0, supply_a=-2e-3,
-             periods=schedule.RUN_PERIODS, drift=None, shift=None, core=False, swapped=False):
+             periods=RUN_PERIODS, drift=None, shift=None, core=False, swapped=False):
     """One code's run: ckout falls phase_of(k) ps after the k-th rising crossing of cki.
 
     out_p - out_n rises through zero load_of(k) ps after it, by default
@@ -150,6 +153,9 @@ def bench_waves(folder, bench, law, decay=None, codes=None, delay=None, drift=No
 
     def one(path, code, shift=None):
         extra = dict(options)
+        rising = (lambda period: 1.0) if shift is None else (lambda period: 1 - phase.LOAD_PERIOD_RATIO ** period)
+        if shift is not None:
+            extra.setdefault("periods", schedule.SENS_PERIODS)
         if edge_of:
             extra["edge_ps"] = edge_of(code)
         if high_of:
@@ -159,11 +165,11 @@ def bench_waves(folder, bench, law, decay=None, codes=None, delay=None, drift=No
         before = delay(code) if delay else CONVERTER_DELAY_PS
 
         def phase_of(period):
-            return law(code) + (decay(code, period) if decay else 0.0) + moved["load" if core else "edge"]
+            return law(code) + (decay(code, period) if decay else 0.0) + moved["load" if core else "edge"] * rising(period)
 
         def load_of(period):
             extra_ps = load_decay(code, period) if load_decay else 0.0
-            return law(code) + (decay(code, period) if decay else 0.0) + extra_ps - before + moved["load"]
+            return law(code) + (decay(code, period) if decay else 0.0) + extra_ps - before + moved["load"] * rising(period)
 
         code_run(path, code, phase_of, load_of, drift=drift(code) if drift else None, shift=shift, core=core, **extra)
 

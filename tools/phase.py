@@ -90,13 +90,15 @@ SETTLE_FLOOR_LSB   = 0.01
 LOAD_PERIOD_RATIO  = 0.86
 LOAD_BLOCK_RATIO   = LOAD_PERIOD_RATIO ** schedule.BLOCK_PERIODS
 
-# Node block steps under NODE_FLOOR_V are within five times ngspice's vntol
-# (1 uV), the absolute accuracy asked of every node, so they give no
-# readable ratio. They are bounded with the slowest bias mode measured, the
-# bias filter seen through the iref pin (46 ns, 0.93 a block), which is the
-# mode that a floor on the phase alone would hide.
-NODE_FLOOR_V       = 5e-6
-BIAS_BLOCK_RATIO   = 0.93
+# Node block steps under NODE_FLOOR_V, ngspice's vntol, give no readable
+# ratio. They are bounded with the slowest bias mode measured, the bias
+# filter seen through the iref pin (46 ns, 0.93 a block of four periods),
+# which is the mode that a floor on the phase alone would hide. A slow mode
+# that overlaps a fast one of the other sign shows growing steps until the
+# fast one has gone, so a node whose steps stay above the floor without a
+# decay has not settled.
+NODE_FLOOR_V       = 1e-6
+BIAS_BLOCK_RATIO   = 0.93 ** (schedule.BLOCK_PERIODS / 4)
 
 # The injections move their own node by about 3 to 10 mV. A shift under
 # MIN_SHIFT_V, or a set of shifts that hardly separates the nodes, would make
@@ -233,7 +235,7 @@ KINDS = {
     "load": ("out_p - out_n", "rises through zero", "rise through zero"),
 }
 
-BENCH_KINDS = {"whole": ("edge", "load"), "core": ("load",)}
+BENCH_KINDS = {"whole": ("edge", "load"), "accuracy": ("edge", "load"), "core": ("load",)}
 
 
 def bench_kinds(bench):
@@ -482,42 +484,89 @@ def sensitivity_file(node):
     return f"sens_{node}.dat"
 
 
-def solve_sensitivity(base, runs, kind):
-    """{node: ps per V} of one phase, from the code-64 track and one track a node injected."""
-    if base.phase_part is None:
-        raise SensitivityError(f"code {SENSITIVITY_CODE} has not settled, so it is no base for the sensitivities")
-    shifts, moves = [], []
+# A sensitivity run holds SENS_PERIODS periods from the start of code 64,
+# too few to settle. Against code 64 over the same periods its phase shift
+# rises towards S dV as 1 - a q**k after k periods, where a is the share of
+# the shift that rides on the load's memory (0 for a shift of the
+# converter's own delay, at most 1) and q is the load's ratio a period. The
+# final shift is taken as the intercept of a straight line through the
+# shifts against LOAD_PERIOD_RATIO**k, the slowest corner's ratio. That is
+# exact for a = 0 and for q at that ratio, and overstates the shift for a
+# faster load, so S is never understated. Edges of the first SENS_SKIP
+# periods are left out.
+SENS_SKIP = 2
+
+
+def sensitivity_edges(waves, vdd, kind):
+    """{k: edge time} of one phase's edges, k the periods since the start at the load crossing before it."""
+    loads = output_edges(waves, vdd, "load")
+    edges = loads if kind == "load" else output_edges(waves, vdd, kind)
+    found = {}
+    for edge in edges[edges < waves.time_ps[-1] - schedule.PERIOD_PS / 8]:
+        before = loads[loads <= edge]
+        if before.size:
+            periods = int(round((before[-1] - waves.time_ps[0] - schedule.START_PS) / schedule.PERIOD_PS))
+            if periods >= SENS_SKIP:
+                found[periods] = edge
+    return found
+
+
+def sensitivity_move(base, run, vdd, kind):
+    """(phase move in ps scaled to its final value, {node: shift in V}) of one run against code 64."""
+    base_edges, run_edges = sensitivity_edges(base, vdd, kind), sensitivity_edges(run, vdd, kind)
+    shared = sorted(set(base_edges) & set(run_edges))
+    if len(shared) < 3:
+        raise CodeError(f"the {kind} phase shows {len(shared)} edges in common with code {SENSITIVITY_CODE}, fewer than 3")
+    base_phases = reference_phase(base, [base_edges[k] for k in shared])
+    run_phases = reference_phase(run, [run_edges[k] for k in shared])
+    moves = [wrap_near(later, earlier) - earlier for earlier, later in zip(base_phases, run_phases)]
+    memory = [LOAD_PERIOD_RATIO ** k for k in shared]
+    slope, final = numpy.polyfit(memory, moves, 1)
+    window = (run_edges[shared[0]], run_edges[shared[-1]])
+    shift = {node: window_mean(run.time_ps, run.bias[node], *window) - window_mean(base.time_ps, base.bias[node], *window)
+             for node in BIAS_NODES}
+    return float(final), shift
+
+
+def solve_sensitivity(moves, kind):
+    """{node: ps per V} of one phase from {node injected: (move, shifts)}."""
+    shifts, phases = [], []
     for row, node in enumerate(BIAS_NODES):
-        track = runs[node].tracks[kind]
-        if track.phase_part is None:
-            raise SensitivityError(f"{sensitivity_file(node)}: the {kind} phase has not settled")
-        shift = [track.node_means[other][-1] - base.node_means[other][-1] for other in BIAS_NODES]
-        if abs(shift[row]) < MIN_SHIFT_V:
-            raise SensitivityError(f"{sensitivity_file(node)}: {node} moves {shift[row] * 1e3:+.3f} mV, "
+        move, shift = moves[node]
+        if abs(shift[node]) < MIN_SHIFT_V:
+            raise SensitivityError(f"{sensitivity_file(node)}: {node} moves {shift[node] * 1e3:+.3f} mV, "
                                    f"under the {MIN_SHIFT_V * 1e3:g} mV needed")
-        shifts.append(shift)
-        moves.append(wrap_near(track.phase, base.phase) - base.phase)
+        shifts.append([shift[other] for other in BIAS_NODES])
+        phases.append(move)
     matrix = numpy.array(shifts)
     condition = numpy.linalg.cond(matrix)
     if not condition < MAX_CONDITION:
         raise SensitivityError(f"the node shifts of the sensitivity runs do not separate the nodes (condition {condition:.3g})")
-    return dict(zip(BIAS_NODES, (float(value) for value in numpy.linalg.solve(matrix, numpy.array(moves)))))
+    return dict(zip(BIAS_NODES, (float(value) for value in numpy.linalg.solve(matrix, numpy.array(phases)))))
 
 
-def read_sensitivities(folder, readings, vdd, kinds, layout, blocks=schedule.BLOCK_PERIODS):
+def read_sensitivities(folder, readings, vdd, kinds, layout):
     """{kind: {node: ps per V}} for every phase the bench reads."""
     if SENSITIVITY_CODE not in readings:
         raise SensitivityError(f"no reading of code {SENSITIVITY_CODE}, the base of the sensitivity runs")
-    runs = {}
+    if any(track.phase_part is None for track in readings[SENSITIVITY_CODE].tracks.values()):
+        raise SensitivityError(f"code {SENSITIVITY_CODE} has not settled, so it is no base for the sensitivities")
+    try:
+        base = read_waves(Path(folder, schedule.wave_file(SENSITIVITY_CODE)), layout)
+    except WaveError as error:
+        raise SensitivityError(str(error)) from None
+    moves = {kind: {} for kind in kinds}
     for node in BIAS_NODES:
         path = Path(folder, sensitivity_file(node))
         try:
-            runs[node] = read_code(SENSITIVITY_CODE, read_waves(path, layout), vdd, kinds, blocks)
+            run = read_waves(path, layout)
+            for kind in kinds:
+                moves[kind][node] = sensitivity_move(base, run, vdd, kind)
         except WaveError as error:
             raise SensitivityError(str(error)) from None
         except CodeError as error:
             raise SensitivityError(f"{path.name}: {error}") from None
-    return {kind: solve_sensitivity(readings[SENSITIVITY_CODE].tracks[kind], runs, kind) for kind in kinds}
+    return {kind: solve_sensitivity(moves[kind], kind) for kind in kinds}
 
 
 # -----------------------------------------------------------------------------

@@ -29,12 +29,14 @@ LSB_PS        = 200.0 / 128
 # Every code is simulated twice, each time from its own operating point. The
 # clocks sit balanced until START_PS and then join their steady waveforms at
 # the phase lead. A first pass of FIRST_PERIODS from the ideal law finds where
-# the code's load difference settles, and the reading pass of RUN_PERIODS
-# starts from there (see control()).
+# the code's load difference settles. The reading pass starts from there
+# and runs MIN_PERIODS to MAX_PERIODS, until its own settle estimate passes
+# (see reading_pass()).
 START_PS      = 20.0
 FIRST_PERIODS = 5
-RUN_PERIODS   = 18
-BLOCK_PERIODS = 4                   # four blocks end each run, for the settle check
+BLOCK_PERIODS = 2                   # four blocks end each reading, for the settle check
+MAX_PERIODS   = 33
+SENS_PERIODS  = 6
 CLOCK_PERIODS = 128                 # clock corners written, the longest run allowed
 
 # Transient settings, chosen against a reference run at a 0.25 ps step and
@@ -51,6 +53,7 @@ CODES = {
     "carry":    [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127],
     "mismatch": [0, 63, 64, 127],
     "core":     [0, 16, 32, 48, 64, 80, 96, 112, 127],
+    "accuracy": [0, 64, 127],
 }
 
 LAW_OFFSET_PS = 200.0
@@ -80,11 +83,12 @@ def codes(name):
 
 
 def run_periods(name):
+    """Periods of a reading pass's transient: one past the last pause, so a pause always comes first."""
     codes(name)
-    return RUN_PERIODS
+    return MAX_PERIODS + 1
 
 
-def stop_ps(periods=RUN_PERIODS):
+def stop_ps(periods=MAX_PERIODS):
     return START_PS + periods * PERIOD_PS
 
 
@@ -270,6 +274,7 @@ SAVED = ("v(ckout) v(xdut.out_p) v(xdut.out_n) v(cki_src_p) v(cki_src_n) i(vdd) 
          "v(xdut.vbn) v(xdut.vbp) v(xdut.vbd)")
 CORE_SAVED = "v(out_p) v(out_n) v(cki_src_p) v(cki_src_n) i(vdd) v(vbn) v(vbp) v(vbd)"
 LOAD = {"chain": ("v(xdut.out_p)", "v(xdut.out_n)"), "core": ("v(out_p)", "v(out_n)")}
+NODES = {"chain": ("v(xdut.vbn)", "v(xdut.vbp)", "v(xdut.vbd)"), "core": ("v(vbn)", "v(vbp)", "v(vbd)")}
 
 # The switch leaves the hold node floating while ckout is low, and at
 # ss_cold Newton and gmin stepping cannot settle its leakage balance, so
@@ -312,14 +317,16 @@ SENSITIVITY_A = {
 # ratio LOAD_RATIO is taken instead.
 #
 # The steady phase is not the best start. A balanced start reaches the steady
-# waveform only at a code-dependent offset from it (0 to 7 ps at tt), so the
-# start is moved by the error left at the last measured period over the
-# lead sensitivity of that period: 0.45 to 0.58 ps of phase for each ps of
-# start, at tt and ss_cold, from first passes against their reading passes.
+# waveform only at a code-dependent offset from it (0 to 7 ps at tt, up to
+# 20 ps at ss_hot), so the start is moved by the error left at the last
+# measured period over the lead sensitivity of that period, LEAD_SHARE
+# ratio**3: a start error passes to the first period at about 0.94 and then
+# decays with the load (0.45 to 0.58 at period 4, at tt and ss_cold, from
+# first passes against their reading passes).
 
 AITKEN_MAX_RATIO = 0.9
 LOAD_RATIO       = 0.8
-LEAD_SENSITIVITY = 0.51
+LEAD_SHARE       = 0.94
 LEAD_MARGIN_PS   = 50.0
 
 
@@ -355,7 +362,7 @@ def first_pass(code, load):
               "  end",
               "end",
               "let steady = phase_3 + step_2 * ratio / (1 - ratio)",
-              f"let start = {start_phase_ps(code):.10g} + (steady - phase_3) / {LEAD_SENSITIVITY:g}",
+              f"let start = {start_phase_ps(code):.10g} + (steady - phase_3) / ({LEAD_SHARE:g} * ratio * ratio * ratio)",
               f"if start < {lower:.10g} or start > {upper:.10g}",
               f"  echo Error: code {code}, the first pass puts its start at $&start ps, "
               f"outside {lower:.10g} to {upper:.10g} ps",
@@ -372,12 +379,156 @@ def hold_check(label):
             "end"]
 
 
-def reading_pass(label, wave, vectors):
-    return ["reset", f"option method={METHOD}", "run", "rusage trantime", *hold_check(label),
+# -----------------------------------------------------------------------------
+# Reading pass
+# -----------------------------------------------------------------------------
+# A reading pass pauses after MIN_PERIODS and then every block, and stops
+# once the load phase of its last four blocks leaves less than STOP_LSB by
+# the geometric rule of tools/phase.py and every bias node decays over the
+# same blocks, or at MAX_PERIODS. phase.py judges the written run by its own
+# full rule, so the pause only saves the periods that a settled code does
+# not need. STOP_LSB is under a third of the settle limit, because the edge
+# phase and the bias drift add to it. The clocks kick the bias nodes when
+# they start, and the kick peaks 2 to 3 ns later, so no reading can settle
+# before MIN_PERIODS. A pause comes 0.85 of a period after the load
+# crossing that ends a block, after the sampling edge that follows it.
+
+MIN_PERIODS     = 13
+STOP_LSB        = 0.03
+STOP_FLOOR_LSB  = 0.01
+STOP_RATIO      = 0.86 ** BLOCK_PERIODS
+STOP_NODE_V     = 1e-6
+PAUSE_PERIODS   = 0.85
+
+
+def stop_arithmetic():
+    """Control lines from the phases phase_0 to phase_7 (ps) to settled (1 or 0) and bound (LSB)."""
+    slowest = STOP_RATIO / (1 - STOP_RATIO)
+    lines = [f"let mean_{block} = (phase_{2 * block} + phase_{2 * block + 1}) / 2" for block in range(4)]
+    lines += [f"let step_{rank} = (mean_{rank} - mean_{rank - 1}) / {LSB_PS:.10g}" for rank in (1, 2, 3)]
+    lines += ["let bound = 1e3",
+              f"if abs(step_2) < {STOP_FLOOR_LSB:g} and abs(step_3) < {STOP_FLOOR_LSB:g}",
+              f"  let bound = {slowest:.10g} * max(abs(step_2), abs(step_3))",
+              "end",
+              f"if abs(step_2) >= {STOP_FLOOR_LSB:g} and abs(step_3) < {STOP_FLOOR_LSB:g} and abs(step_1) >= {STOP_FLOOR_LSB:g}",
+              "  let ratio = step_2 / step_1",
+              "  if ratio >= 0 and ratio < 1",
+              f"    let bound = max({slowest:.10g} * abs(step_3), abs(step_2) * ratio * ratio / (1 - ratio))",
+              "  end",
+              "end",
+              f"if abs(step_3) >= {STOP_FLOOR_LSB:g} and abs(step_2) >= {STOP_FLOOR_LSB:g} and abs(step_1) >= {STOP_FLOOR_LSB:g}",
+              "  let ratio = max(step_2 / step_1, step_3 / step_2)",
+              "  if min(step_2 / step_1, step_3 / step_2) >= 0 and ratio < 1",
+              "    let bound = abs(step_3) * ratio / (1 - ratio)",
+              "  end",
+              "end",
+              "let settled = 0",
+              f"if bound < {STOP_LSB:g} and nodes_decay = 1",
+              "  let settled = 1",
+              "end"]
+    return lines
+
+
+def stop_measures(load, nodes):
+    """Control lines that measure the last eight load phases and the bias nodes' last block step."""
+    positive, negative = load
+    block = BLOCK_PERIODS * PERIOD_PS * 1e-12
+    lines = [f"let load = {positive} - {negative}",
+             "let clock = v(cki_src_p) - v(cki_src_n)",
+             "let rank = 0",
+             "while rank < 8",
+             f"  let crossing = ({START_PS:g} - $lead_used + (periods_done - 7 + rank) * {PERIOD_PS:g}) * 1e-12",
+             f"  let from = crossing - {PERIOD_PS / 4 * 1e-12:.6g}",
+             "  let clock_at = -1",
+             "  meas tran clock_at when clock=0 rise=1 td=$&from",
+             f"  let from = clock_at + {PERIOD_PS / 8 * 1e-12:.6g}",
+             "  let load_at = -1",
+             "  meas tran load_at when load=0 rise=1 td=$&from",
+             "  let phase_list[rank] = (load_at - clock_at) * 1e12",
+             "  let rank = rank + 1",
+             "end",
+             *[f"let phase_{rank} = phase_list[{rank}]" for rank in range(8)],
+             f"let window_to = ({START_PS:g} + periods_done * {PERIOD_PS:g}) * 1e-12",
+             "let nodes_decay = 1"]
+    for node in nodes:
+        lines += ["let node_means = vector(4)",
+                  "let rank = 0",
+                  "while rank < 4",
+                  f"  let from = window_to - (4 - rank) * {block:.6g}",
+                  f"  let to = from + {block:.6g}",
+                  "  let node_mean = -1",
+                  f"  meas tran node_mean avg {node} from=$&from to=$&to",
+                  "  let node_means[rank] = node_mean",
+                  "  let rank = rank + 1",
+                  "end",
+                  "let node_1 = node_means[1] - node_means[0]",
+                  "let node_2 = node_means[2] - node_means[1]",
+                  "let node_3 = node_means[3] - node_means[2]",
+                  *node_decay_arithmetic()]
+    return lines
+
+
+def node_decay_arithmetic():
+    """Control lines that clear nodes_decay where phase.py would find no decay in the node steps node_1 to node_3 (V)."""
+    floor = f"{STOP_NODE_V:g}"
+    return [f"if abs(node_3) < {floor}",
+            f"  if abs(node_2) >= {floor}",
+            f"    if abs(node_1) < {floor}",
+            "      let nodes_decay = 0",
+            "    else",
+            "      if node_2 / node_1 < 0 or node_2 / node_1 >= 1",
+            "        let nodes_decay = 0",
+            "      end",
+            "    end",
+            "  end",
+            "else",
+            f"  if abs(node_1) < {floor} or abs(node_2) < {floor}",
+            "    let nodes_decay = 0",
+            "  else",
+            "    if node_2 / node_1 < 0 or node_2 / node_1 >= 1 or node_3 / node_2 < 0 or node_3 / node_2 >= 1",
+            "      let nodes_decay = 0",
+            "    end",
+            "  end",
+            "end"]
+
+
+def reading_pass(label, wave, vectors, load, nodes):
+    pause = f"({START_PS:g} + periods_done * {PERIOD_PS:g} + {PAUSE_PERIODS * PERIOD_PS:g}) * 1e-12"
+    # destroy all takes every vector with it, so the loop's vectors are made
+    # in the plot of the reading once it runs
+    return ["reset", f"option method={METHOD}", "delete all",
+            f"let pause_at = {pause.replace('periods_done', str(MIN_PERIODS))}",
+            "stop when time > $&pause_at",
+            "run",
+            f"let periods_done = {MIN_PERIODS}",
+            "let phase_list = vector(8)",
+            "let settled = 0",
+            "while settled = 0",
+            *["  " + line for line in stop_measures(load, nodes)],
+            *["  " + line for line in stop_arithmetic()],
+            f"  if settled = 0 and periods_done >= {MAX_PERIODS}",
+            "    let settled = 2",
+            "  end",
+            "  if settled = 0",
+            f"    let periods_done = periods_done + {BLOCK_PERIODS}",
+            f"    let pause_at = {pause}",
+            "    delete all",
+            "    stop when time > $&pause_at",
+            "    resume",
+            "  end",
+            "end",
+            f"echo {label}: reading stopped after $&periods_done periods, $&bound LSB estimated",
+            "delete all",
+            "rusage trantime", *hold_check(label),
             f"wrdata {wave} {vectors}", "destroy all"]
 
 
-def control(code_list, vectors=SAVED, load=LOAD["chain"]):
+def sensitivity_pass(label, wave, vectors):
+    return ["reset", f"option method={METHOD}", "delete all", "run", "rusage trantime", *hold_check(label),
+            f"wrdata {wave} {vectors}", "destroy all"]
+
+
+def control(code_list, vectors=SAVED, load=LOAD["chain"], nodes=NODES["chain"]):
     # The optran line switches off ngspice's transient operating point, so
     # that an operating point which Newton and gmin or source stepping miss
     # fails the run instead of starting it from a ramped state.
@@ -389,24 +540,25 @@ def control(code_list, vectors=SAVED, load=LOAD["chain"]):
                   "reset",
                   f"option method={METHOD}",
                   *first_pass(code, load),
-                  "alterparam lead = $&start"]
+                  "alterparam lead = $&start",
+                  "set lead_used = $&start"]
         if code == SENSITIVITY_CODE:
             lines.append("set sensitivity_lead = $&start")
-        lines += ["destroy all", *reading_pass(f"code {code}", wave_file(code), vectors)]
+        lines += ["destroy all", *reading_pass(f"code {code}", wave_file(code), vectors, load, nodes)]
     if SENSITIVITY_CODE in code_list:
         lines += [f"* sensitivity runs, code {SENSITIVITY_CODE} from the same start",
                   f"alterparam code = {SENSITIVITY_CODE}",
-                  "alterparam lead = $sensitivity_lead"]
+                  "alterparam lead = $sensitivity_lead",
+                  f"alterparam periods = {SENS_PERIODS}"]
         for node, current in SENSITIVITY_A.items():
             lines += [f"alterparam sens_{node} = {current:g}",
-                      *reading_pass(f"sensitivity run of {node}", sensitivity_file(node), vectors),
+                      *sensitivity_pass(f"sensitivity run of {node}", sensitivity_file(node), vectors),
                       f"alterparam sens_{node} = 0"]
     return lines + [".endc"]
 
 
 def stimulus(name):
     code_list = codes(name)
-    load = LOAD["core" if name == "core" else "chain"]
     head = [f"* stimulus_{name}.inc  generated by tools/schedule.py, do not edit",
             f".param code = {code_list[0]} lead = {start_phase_ps(code_list[0]):.10g}",
             f".param periods = {run_periods(name)} tstep_ps = {TSTEP_PS:g} tmax_ps = {TMAX_PS:g}",
@@ -414,7 +566,8 @@ def stimulus(name):
             f".param start_ps = {START_PS:g} period_ps = {PERIOD_PS:g}",
             " ".join([".param", *[f"sens_{node} = 0" for node in SENSITIVITY_A]]),
             f".save {saved(name)} {HOLD_NODE} {HOLD_SOURCE}"]
-    body = joined_clock_sources(code_list, CLOCK_PERIODS) + code_sources() + control(code_list, saved(name), load)
+    kind = "core" if name == "core" else "chain"
+    body = joined_clock_sources(code_list, CLOCK_PERIODS) + code_sources() + control(code_list, saved(name), LOAD[kind], NODES[kind])
     return "\n".join(head + body) + "\n"
 
 
