@@ -282,10 +282,10 @@ def run_control(lines, **values):
     return scope
 
 
-def run_stop_arithmetic(phases, nodes_decay=1):
+def run_stop_arithmetic(phases, nodes_decay=1, nodes_left=0.0):
     """Variables after the reading pass's stop rule, from eight load phases in ps."""
     values = {f"phase_{rank}": value for rank, value in enumerate(phases)}
-    return run_control(schedule.stop_arithmetic(), nodes_decay=nodes_decay, **values)
+    return run_control(schedule.stop_arithmetic(), nodes_decay=nodes_decay, nodes_left=nodes_left, **values)
 
 
 def block_phases(means):
@@ -315,26 +315,32 @@ def test_stop_rule_waits_for_the_bias_nodes():
     quiet = block_phases([300.0, 300.004, 300.007, 300.009])
     assert run_stop_arithmetic(quiet)["settled"] == 1
     assert run_stop_arithmetic(quiet, nodes_decay=0)["settled"] == 0
+    assert run_stop_arithmetic(quiet, nodes_left=2 * schedule.STOP_NODE_LEFT_V)["settled"] == 0
 
 
 @pytest.mark.parametrize("means", [
     [0.5, 0.5 + 40e-6, 0.5 + 60e-6, 0.5 + 70e-6],      # decaying
     [0.5, 0.5 + 1e-7, 0.5 + 2e-7, 0.5 + 2.5e-7],       # under the floor
     [0.5, 0.5 + 10e-6, 0.5 + 25e-6, 0.5 + 30e-6],      # rising first, as after the kick
-    [0.5, 0.5 + 10e-6, 0.5 + 15e-6, 0.5 + 15.1e-6],    # falls quiet after a decay
+    [0.5, 0.5 + 10e-6, 0.5 + 15e-6, 0.5 + 15.5e-6],    # falls quiet after a decay
     [0.5, 0.5 + 0.1e-6, 0.5 + 5e-6, 0.5 + 5.1e-6],     # a step after a quiet one
     [0.5, 0.5 + 10e-6, 0.5 + 5e-6, 0.5 + 7e-6],        # oscillating
     [0.5, 0.5 - 10e-6, 0.5 - 15e-6, 0.5 - 17e-6],      # decaying downward
+    [0.5, 0.5 - 0.5e-6, 0.5 - 1.2e-6, 0.5 - 2e-6],     # slow growth from under the floor
 ])
 def test_node_rule_matches_the_bias_rule_of_phase(means):
     steps = {f"node_{rank}": means[rank] - means[rank - 1] for rank in (1, 2, 3)}
-    scope = run_control(schedule.node_decay_arithmetic(), nodes_decay=1, **steps)
-    expected = phase.geometric_remainder(list(means), schedule.STOP_NODE_V, phase.BIAS_BLOCK_RATIO)
+    scope = run_control(schedule.node_decay_arithmetic(), nodes_decay=1, nodes_left=0, **steps)
+    expected = phase.node_remainder_v(list(means))
     assert scope["nodes_decay"] == (0 if expected is None else 1)
+    if expected is not None:
+        assert scope["node_left"] == pytest.approx(expected, rel=1e-6)
+        assert scope["nodes_left"] == pytest.approx(expected, rel=1e-6)
 
 
 def test_node_rule_shares_the_floor_of_phase():
     assert schedule.STOP_NODE_V == phase.NODE_FLOOR_V
+    assert schedule.STOP_NODE_RATIO == pytest.approx(phase.BIAS_BLOCK_RATIO)
 
 
 def test_stop_rule_shares_the_load_ratio_of_phase():

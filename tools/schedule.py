@@ -385,7 +385,9 @@ def hold_check(label):
 # A reading pass pauses after MIN_PERIODS and then every block, and stops
 # once the load phase of its last four blocks leaves less than STOP_LSB by
 # the geometric rule of tools/phase.py and every bias node decays over the
-# same blocks, or at MAX_PERIODS. phase.py judges the written run by its own
+# same blocks with at most STOP_NODE_LEFT_V left, or at MAX_PERIODS. The
+# sampling edge moves by up to 1.9 ps for each mV of vbd, so 10 uV is
+# 0.012 LSB. phase.py judges the written run by its own
 # full rule, so the pause only saves the periods that a settled code does
 # not need. STOP_LSB is under a third of the settle limit, because the edge
 # phase and the bias drift add to it. The clocks kick the bias nodes when
@@ -398,6 +400,8 @@ STOP_LSB        = 0.03
 STOP_FLOOR_LSB  = 0.01
 STOP_RATIO      = 0.86 ** BLOCK_PERIODS
 STOP_NODE_V     = 1e-6
+STOP_NODE_RATIO = 0.93 ** (BLOCK_PERIODS / 4)
+STOP_NODE_LEFT_V = 10e-6
 PAUSE_PERIODS   = 0.85
 
 
@@ -423,7 +427,7 @@ def stop_arithmetic():
               "  end",
               "end",
               "let settled = 0",
-              f"if bound < {STOP_LSB:g} and nodes_decay = 1",
+              f"if bound < {STOP_LSB:g} and nodes_decay = 1 and nodes_left < {STOP_NODE_LEFT_V:g}",
               "  let settled = 1",
               "end"]
     return lines
@@ -449,7 +453,8 @@ def stop_measures(load, nodes):
              "end",
              *[f"let phase_{rank} = phase_list[{rank}]" for rank in range(8)],
              f"let window_to = ({START_PS:g} + periods_done * {PERIOD_PS:g}) * 1e-12",
-             "let nodes_decay = 1"]
+             "let nodes_decay = 1",
+             "let nodes_left = 0"]
     for node in nodes:
         lines += ["let node_means = vector(4)",
                   "let rank = 0",
@@ -469,27 +474,38 @@ def stop_measures(load, nodes):
 
 
 def node_decay_arithmetic():
-    """Control lines that clear nodes_decay where phase.py would find no decay in the node steps node_1 to node_3 (V)."""
+    """Control lines from the node steps node_1 to node_3 (V) to node_left, the drift that phase.py bounds, or nodes_decay 0."""
     floor = f"{STOP_NODE_V:g}"
-    return [f"if abs(node_3) < {floor}",
-            f"  if abs(node_2) >= {floor}",
+    slowest = f"{STOP_NODE_RATIO / (1 - STOP_NODE_RATIO):.10g}"
+    return ["let node_left = 0",
+            f"if abs(node_2) < {floor} and abs(node_3) < {floor}",
+            f"  let node_left = {slowest} * max(abs(node_2), abs(node_3))",
+            "else",
+            f"  if abs(node_3) < {floor}",
             f"    if abs(node_1) < {floor}",
             "      let nodes_decay = 0",
             "    else",
-            "      if node_2 / node_1 < 0 or node_2 / node_1 >= 1",
+            "      let node_ratio = node_2 / node_1",
+            "      if node_ratio < 0 or node_ratio >= 1",
             "        let nodes_decay = 0",
+            "      else",
+            f"        let node_left = max({slowest} * abs(node_3), abs(node_2) * node_ratio * node_ratio / (1 - node_ratio))",
+            "      end",
+            "    end",
+            "  else",
+            f"    if abs(node_1) < {floor} or abs(node_2) < {floor}",
+            "      let nodes_decay = 0",
+            "    else",
+            "      let node_ratio = max(node_2 / node_1, node_3 / node_2)",
+            "      if min(node_2 / node_1, node_3 / node_2) < 0 or node_ratio >= 1",
+            "        let nodes_decay = 0",
+            "      else",
+            "        let node_left = abs(node_3) * node_ratio / (1 - node_ratio)",
             "      end",
             "    end",
             "  end",
-            "else",
-            f"  if abs(node_1) < {floor} or abs(node_2) < {floor}",
-            "    let nodes_decay = 0",
-            "  else",
-            "    if node_2 / node_1 < 0 or node_2 / node_1 >= 1 or node_3 / node_2 < 0 or node_3 / node_2 >= 1",
-            "      let nodes_decay = 0",
-            "    end",
-            "  end",
-            "end"]
+            "end",
+            "let nodes_left = max(nodes_left, node_left)"]
 
 
 def reading_pass(label, wave, vectors, load, nodes):
