@@ -12,7 +12,10 @@ run. A second reading of the plan and the specification added cases C1 to C4.
 The second revision of the plan (current-source assisted loads, a DC-coupled
 limiter, settled static readings, the stability row and the drawn core's own
 row) was read once more and gave D1 to D5, and the first cut's measurements
-gave F1 to F7. Each finding is listed below with its failing case, severity,
+gave F1 to F7. The drawn and extracted second revision was read with short
+runs of its own and gave E1 to E5, and the third revision of the plan
+(the converter judged in the chain, the settle bound and the CI budget)
+gave G1 to G5. Each finding is listed below with its failing case, severity,
 fix and the run or test that covers it. Where a finding is not covered yet,
 the row of ``signoff/pending`` that holds it is named.
 
@@ -56,7 +59,8 @@ stretch finding touches a stretch row only.
      - major
      - Fast limiter stages; the code-dependent delay of the converter is
        held by its own row.
-     - Row ``d2s_code_delay`` (``d2s_delay``); rows ``inl`` and ``agree``.
+     - Row ``d2s_code_delay`` (in the chain, ``whole``); rows ``inl`` and
+       ``agree``.
        The model is not built (pending row ``model``).
    * - R4
      - Converter offset becomes duty error that the nominal run never sees.
@@ -110,7 +114,7 @@ stretch finding touches a stretch row only.
      - major
      - The converter uses NMOS stages with resistor loads and one pair
        with a PMOS mirror, at most three devices high.
-     - Rows at ss_cold of the ``whole`` bench; ``d2s_delay`` at ss_cold.
+     - Rows at ss_cold of the ``whole`` bench; bench ``margins``.
    * - C1
      - Converter offset of a few millivolts puts most chips outside
        50 +/- 3% duty, while every nominal row passes.
@@ -180,8 +184,8 @@ stretch finding touches a stretch row only.
      - blocking
      - DC-coupled NMOS limiter stages; the complementary stages only see a
        limited, full swing.
-     - ``d2s_delay`` at four corners; rows of ``whole`` at ss_cold and
-       ss_hot; row ``d2s_code_delay``.
+     - Rows of ``whole`` at every corner; row ``d2s_code_delay``; the
+       hand-run ``d2s_delay``.
    * - F2
      - At 0.12 mV/ps a converter offset of a few millivolts stops the edges
        or moves the duty by tens of percent.
@@ -218,6 +222,95 @@ stretch finding touches a stretch row only.
      - minor (stretch)
      - Balanced crossing state found by bisection (failure note 4.8).
      - Stretch row ``jitter``.
+   * - E1
+     - The converter's tail sources run in triode at the slow corners
+       (xt2 to xt6 at -68 to -219 mV of vds - vdsat at ss_cold and
+       ss_hot), so the stage currents and the delay follow the input
+       common mode.
+     - major
+     - Tail units of 16 um by 0.25 um, whose vdsat is near the model's
+       weak-inversion floor, and wider pairs in stages 4 and 5, at the
+       same current at tt (failure note 3.15).
+     - Bench ``margins`` and row ``d2s_tail_margin`` at every corner; row
+       ``d2s_code_delay`` in the chain.
+   * - E2
+     - The converter rows came from an emulated load about 45% faster than
+       the drawn core.
+     - major
+     - The whole deck saves out_p - out_n beside ckout, and
+       ``tools/phase.py`` reads each code's load crossing and sampling edge
+       from the same run. ``d2s_delay`` is a hand-run bench, and its rows
+       left the configuration with it (the locked rows ``duty``,
+       ``edge_rise`` and ``edge_fall`` hold the same figures on the real
+       load).
+     - Row ``d2s_code_delay`` (``whole.d2s_code_delay_lsb``); tests of the
+       converter delay in ``tests/test_phase.py``.
+   * - E3
+     - The settle floor assumed a faster slowest mode than the bias filter
+       has.
+     - major
+     - The floor now assumes the load's ratio, and the bias nodes are
+       bounded on their own (G4).
+     - Rows ``settle_*``; ``test_slow_mode_hidden_under_the_floor_must_not_pass``.
+   * - E4
+     - ``dnl_mismatch`` runs on the extracted core, where the
+       specification names the schematic.
+     - minor
+     - Accepted: the extracted core carries the schematic's devices and
+       mismatch models plus its wiring, so it is the stricter netlist.
+     - README and the Netlist column of its results.
+   * - E5
+     - The DAC stack has no margin at ss_hot at the tail dip.
+     - minor
+     - The cell foot is lowered by the level shift of pi_bias (failure
+       note 3.15), and the switch-drop comment of ``pi_dac_cell`` now gives
+       the running figure.
+     - Bench ``margins``; rows ``dac_source_margin`` and
+       ``dac_cascode_margin``.
+   * - G1
+     - A converter budgeted at 1.3 mA cannot reach its speed and offset
+       targets.
+     - blocking
+     - The saturated tails keep the converter current of the second
+       revision at tt, and the power row stays met.
+     - Row ``power``; bench ``margins``.
+   * - G2
+     - The INL budget assumed a 1.2 LSB law, and a converter fixed alone
+       would make INL fail.
+     - major
+     - The law is budgeted at its measured value. Its improvement is still
+       open (pending rows ``law`` and ``core_inl``).
+     - Rows ``core_inl`` and ``inl``.
+   * - G3
+     - An initial condition is dropped silently when the operating point
+       falls back to a transient, and a start table fitted at tt leaves
+       the start error at the other corners and in mismatch draws.
+     - major
+     - A first pass in the same deck finds each code's start at its own
+       corner and draw; the transient fallback is switched off, and the
+       hold node's initial condition is checked at t = 0 (failure notes
+       4.22 and 4.23).
+     - Rows ``settle_*``; ``tests/test_schedule.py`` (first-pass
+       arithmetic, stop rule).
+   * - G4
+     - With the measured slowest mode a floor bound fails settled readings,
+       and the rule is not monotonic.
+     - major
+     - The decks save vbn, vbp and vbd; each node's drift is bounded from
+       its own block means and turned into phase by sensitivities solved
+       from three short runs of code 64 with a current into each node
+       (failure notes 4.25 and 4.26).
+     - Rows ``settle_*``; tests of the sensitivities, the bias part and the
+       monotonic quiet bound in ``tests/test_phase.py``.
+   * - G5
+     - A CI budget of 120 CPU minutes is out of reach, and the start-up
+       ramp must be ten times the slowest bias time constant.
+     - major
+     - Readings stop once settled, the start-up bench ramps at a loose
+       step and runs its clocked part from the still operating point, the
+       emulated-load bench left CI, and the bias nodes are faster.
+     - CI time and bench table in the README; row ``bias_tau``; pending
+       row ``ci_time`` while over 150 CPU minutes.
 
 3. Measurements
 ===============

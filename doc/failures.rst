@@ -1078,6 +1078,89 @@ every code before the converter took its own reference diode (3.13). Code
 inputs, so the cause is not found and nothing is fixed. The corner gives no
 code delay, and the case is listed in ``signoff/pending`` (``crossings``).
 
+4.22 The operating point of the floating hold node
+--------------------------------------------------
+
+At ss_cold, five of the nine codes of ``whole`` and six of the nine of
+``core`` found their operating point only through ngspice's transient
+fallback, which drops every ``.ic`` without a message. With the fallback
+switched off (``optran 1 1 1 0 10u 0``) the failure dump of code 0 named
+only the hold node of the switch load and its capacitor. The node floats
+behind the off switch while ckout is low, so its leakage balance is
+ill-defined at -20 C. A ``.nodeset`` did not help, because gmin stepping
+discards it. Every phase deck now holds the node at vdd/2, the level that
+the switch samples, with ``.ic``, and every code of ``core`` at ss_cold then
+converged by gmin stepping in about 200 iterations (scratch op deck). The
+control blocks keep the fallback switched off, so an operating point that
+Newton, gmin and source stepping all miss voids the run, and each reading
+checks at t = 0 that the hold node started within 1 mV of its source.
+
+4.23 The steady crossing is not the best start
+----------------------------------------------
+
+The start-shift table fitted at tt on the schematic was replaced by a first
+pass of five periods in the same deck, from the ideal law, whose load
+crossings in periods 2 to 4 give the steady crossing by Aitken's
+extrapolation. Starting the reading there left 0.03 to 6.8 ps of start
+error at tt (``whole``, scratch run), because a balanced start reaches the
+steady waveform only at a code-dependent offset from it, 0 to 7 ps at tt
+and up to 20 ps at ss_hot. The start is therefore moved by the error left
+at period 4 over the lead sensitivity of that period. With a fixed
+sensitivity of 0.51, fitted at tt and ss_cold, the corrections of 15 to
+30 ps that codes 80 to 127 need at ss_hot overshot by a fifth, and those
+readings needed 21 to 33 periods. The sensitivity is now 0.94 times the
+cube of the ratio that the first pass measures, which brought codes 0 to
+64 at ss_hot to 13 to 15 periods (``signoff sim`` runs of ``whole`` on the
+extracted core). Codes 96 and 127 at ss_hot, and 0, 96 and 127 at ss_cold,
+still need 27 to 33 periods. A start with the clocks at their steady
+levels and ``.ic`` on the load nodes at the steady crossing was tried at
+tt (scratch run): it left code 0 5 ps off, code 64 0.8 ps and code 96
+-0.25 ps, no better, and was not kept.
+
+4.24 Readings of a fixed length settled too late or too early
+-------------------------------------------------------------
+
+With the first pass, 18 periods a code in blocks of four left codes 0, 96,
+112 and 127 of ``whole`` at ss_cold 0.11 to 0.33 LSB, while codes 16 to 80
+had settled well before, and the decks as a whole ran only about 10% fewer
+periods than at 32 a code. Each reading now pauses after 13 periods and then
+every block of two periods, and stops once its own estimate passes: the
+geometric rule of ``tools/phase.py`` on the load crossing under 0.03 LSB,
+and every bias node decaying with at most 10 uV left, or at 33 periods.
+``tools/phase.py`` then judges the written run by its full rule, on both
+phases and with the bias drift. The clocks kick the bias nodes when they
+start, by up to 0.3 mV (vbp), and the kick peaks 2 to 3 ns later, so no
+reading settles before 13 periods. On the previous converter, at tt, the
+codes stopped after 13 to 27 periods, 19 on average.
+
+4.25 The bias bound read clean decays as a slow mode
+----------------------------------------------------
+
+Under the first rule for the bias nodes, block steps under 5 uV were
+bounded as if the slowest bias mode (0.93 a block of four periods) were
+decaying, so vbd of code 0 at tt, stepping 5.29, 3.62 and 2.44 uV (a clean
+ratio of 0.67), was bounded at 48 uV and the bias part of every code read
+0.11 to 0.20 LSB. The block means still decay geometrically at steps of
+about 1 uV (vbd of code 127: 1.63, 1.08 and 0.72 uV), so the floor is now
+ngspice's vntol of 1 uV, and the slow ratio is taken for the block length in
+use. A node whose steps stay above the floor without decaying has not
+settled: vbp of code 127 at tt, after 33 periods, still stepped 0.53, 0.67
+and 0.75 uV, a slow mode emerging from under a faster one of the other sign.
+
+4.26 Full-length sensitivity runs cost a quarter of a deck
+----------------------------------------------------------
+
+The three sensitivity runs first ran as long as a reading. They now run six
+periods from the start of code 64, and the phase shift against code 64 over
+the same periods is extrapolated to its final value. Dividing the shift by
+the share that the slowest load passes in those periods overstated the vbd
+sensitivity of the sampling edge 2.5 times (4.7 against 1.9 ps/mV at tt),
+because a shift of the converter's own delay needs no load memory and is
+complete at once. The final shift is now the intercept of a line through
+the shifts against 0.86 to the power of the period, which is exact for a
+converter shift and for the slowest load and overstates a faster one. At tt
+it gives 1.90 ps/mV, against 1.90 ps/mV from full-length runs.
+
 5. Layout
 =========
 

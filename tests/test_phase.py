@@ -228,9 +228,14 @@ def test_remainder_of_a_code_that_falls_quiet_keeps_its_decay():
 
 
 def test_remainder_after_a_still_block_must_not_pass():
-    # A step under the floor and a larger one after it is a start, not a decay.
+    # A step under the floor and one well above it after it is a start, not a decay.
     assert phase.remainder_lsb(lsb([0.0, 0.0, 0.0, 0.05])) is None
-    assert phase.remainder_lsb(lsb([0.0, 0.5, 0.5005, 0.52])) is None
+    assert phase.remainder_lsb(lsb([0.0, 0.5, 0.5005, 0.53])) is None
+
+
+def test_quiet_step_then_one_inside_the_noise_band_reads_as_quiet():
+    block = 0.86 ** BLOCK
+    assert phase.remainder_lsb(lsb([0.0, 0.5, 0.5005, 0.5195])) == pytest.approx(0.019 * block / (1 - block), rel=1e-6)
 
 
 @pytest.mark.parametrize("means, expected", [

@@ -299,6 +299,8 @@ def block_phases(means):
     [300.0, 300.0, 300.1, 300.3],               # growing
     [300.0, 300.2, 300.1, 300.15],              # oscillating
     [300.0, 300.004, 300.007, 300.009],         # every step under the floor
+    [300.0, 300.03, 300.045, 300.0625],         # a quiet step, then one inside the noise band
+    [300.0, 300.03, 300.045, 300.09],           # a quiet step, then a larger one
 ])
 def test_stop_rule_matches_the_settle_rule_of_phase(means):
     scope = run_stop_arithmetic(block_phases(means))
@@ -315,7 +317,7 @@ def test_stop_rule_waits_for_the_bias_nodes():
     quiet = block_phases([300.0, 300.004, 300.007, 300.009])
     assert run_stop_arithmetic(quiet)["settled"] == 1
     assert run_stop_arithmetic(quiet, nodes_decay=0)["settled"] == 0
-    assert run_stop_arithmetic(quiet, nodes_left=2 * schedule.STOP_NODE_LEFT_V)["settled"] == 0
+    assert run_stop_arithmetic(quiet, nodes_left=2.0)["settled"] == 0
 
 
 @pytest.mark.parametrize("means", [
@@ -330,12 +332,12 @@ def test_stop_rule_waits_for_the_bias_nodes():
 ])
 def test_node_rule_matches_the_bias_rule_of_phase(means):
     steps = {f"node_{rank}": means[rank] - means[rank - 1] for rank in (1, 2, 3)}
-    scope = run_control(schedule.node_decay_arithmetic(), nodes_decay=1, nodes_left=0, **steps)
+    scope = run_control(schedule.node_decay_arithmetic(), nodes_decay=1, nodes_left=0, node_limit=1e-5, **steps)
     expected = phase.node_remainder_v(list(means))
     assert scope["nodes_decay"] == (0 if expected is None else 1)
     if expected is not None:
         assert scope["node_left"] == pytest.approx(expected, rel=1e-6)
-        assert scope["nodes_left"] == pytest.approx(expected, rel=1e-6)
+        assert scope["nodes_left"] == pytest.approx(expected / 1e-5, rel=1e-6)
 
 
 def test_node_rule_shares_the_floor_of_phase():
@@ -346,6 +348,7 @@ def test_node_rule_shares_the_floor_of_phase():
 def test_stop_rule_shares_the_load_ratio_of_phase():
     assert schedule.STOP_RATIO == pytest.approx(phase.LOAD_BLOCK_RATIO)
     assert schedule.STOP_FLOOR_LSB == phase.SETTLE_FLOOR_LSB
+    assert schedule.STOP_NOISE_BAND == phase.NOISE_BAND
     assert schedule.STOP_LSB < phase.SETTLE_LIMIT_LSB / 2
 
 

@@ -87,6 +87,7 @@ SUPPLY_END_MATCH   = 0.01           # ramp end against the corner's supply
 # slowest corner, design review finding D4). The bias nodes are bounded on
 # their own below, so their slower modes are not assumed here.
 SETTLE_FLOOR_LSB   = 0.01
+NOISE_BAND         = 2.0
 LOAD_PERIOD_RATIO  = 0.86
 LOAD_BLOCK_RATIO   = LOAD_PERIOD_RATIO ** schedule.BLOCK_PERIODS
 
@@ -319,8 +320,10 @@ def geometric_remainder(means, floor, slow_ratio):
     block and fake a fast decay. Steps under the floor have no readable
     ratio and are bounded with slow_ratio, and a last step under the floor
     after a larger one also keeps the decay that the larger one showed. A
-    step under the floor followed by a larger one, a ratio of 1 or more and
-    a negative ratio all give None.
+    step under the floor followed by one above NOISE_BAND floors, a ratio of
+    1 or more and a negative ratio all give None. A step under the floor
+    followed by one inside that band is read as quiet, because steps near
+    the floor are set by the integration error and not by a decay.
     """
     steps = [later - earlier for earlier, later in zip(means, means[1:])]
     if len(steps) != SETTLE_BLOCKS - 1:
@@ -328,7 +331,7 @@ def geometric_remainder(means, floor, slow_ratio):
     slowest = slow_ratio / (1 - slow_ratio)
     first, second, last = steps
 
-    if abs(second) < floor and abs(last) < floor:
+    if abs(second) < floor and abs(last) < NOISE_BAND * floor:
         return slowest * max(abs(second), abs(last))
 
     if abs(last) < floor:

@@ -35,7 +35,7 @@ LSB_PS        = 200.0 / 128
 START_PS      = 20.0
 FIRST_PERIODS = 5
 BLOCK_PERIODS = 2                   # four blocks end each reading, for the settle check
-MAX_PERIODS   = 33
+MAX_PERIODS   = 45
 SENS_PERIODS  = 6
 CLOCK_PERIODS = 128                 # clock corners written, the longest run allowed
 
@@ -386,8 +386,9 @@ def hold_check(label):
 # once the load phase of its last four blocks leaves less than STOP_LSB by
 # the geometric rule of tools/phase.py and every bias node decays over the
 # same blocks with at most STOP_NODE_LEFT_V left, or at MAX_PERIODS. The
-# sampling edge moves by up to 1.9 ps for each mV of vbd, so 10 uV is
-# 0.012 LSB. phase.py judges the written run by its own
+# sampling edge moves by up to 1.9 ps for each mV of vbd and 0.2 ps for
+# each mV of vbn or vbp (sensitivity runs at tt and ss_hot), so each limit
+# is about 0.012 LSB or less. phase.py judges the written run by its own
 # full rule, so the pause only saves the periods that a settled code does
 # not need. STOP_LSB is under a third of the settle limit, because the edge
 # phase and the bias drift add to it. The clocks kick the bias nodes when
@@ -398,10 +399,11 @@ def hold_check(label):
 MIN_PERIODS     = 13
 STOP_LSB        = 0.03
 STOP_FLOOR_LSB  = 0.01
+STOP_NOISE_BAND = 2.0
 STOP_RATIO      = 0.86 ** BLOCK_PERIODS
 STOP_NODE_V     = 1e-6
 STOP_NODE_RATIO = 0.93 ** (BLOCK_PERIODS / 4)
-STOP_NODE_LEFT_V = 10e-6
+STOP_NODE_LEFT_V = {"vbn": 50e-6, "vbp": 50e-6, "vbd": 10e-6}
 PAUSE_PERIODS   = 0.85
 
 
@@ -411,7 +413,7 @@ def stop_arithmetic():
     lines = [f"let mean_{block} = (phase_{2 * block} + phase_{2 * block + 1}) / 2" for block in range(4)]
     lines += [f"let step_{rank} = (mean_{rank} - mean_{rank - 1}) / {LSB_PS:.10g}" for rank in (1, 2, 3)]
     lines += ["let bound = 1e3",
-              f"if abs(step_2) < {STOP_FLOOR_LSB:g} and abs(step_3) < {STOP_FLOOR_LSB:g}",
+              f"if abs(step_2) < {STOP_FLOOR_LSB:g} and abs(step_3) < {STOP_NOISE_BAND * STOP_FLOOR_LSB:g}",
               f"  let bound = {slowest:.10g} * max(abs(step_2), abs(step_3))",
               "end",
               f"if abs(step_2) >= {STOP_FLOOR_LSB:g} and abs(step_3) < {STOP_FLOOR_LSB:g} and abs(step_1) >= {STOP_FLOOR_LSB:g}",
@@ -427,7 +429,7 @@ def stop_arithmetic():
               "  end",
               "end",
               "let settled = 0",
-              f"if bound < {STOP_LSB:g} and nodes_decay = 1 and nodes_left < {STOP_NODE_LEFT_V:g}",
+              f"if bound < {STOP_LSB:g} and nodes_decay = 1 and nodes_left < 1",
               "  let settled = 1",
               "end"]
     return lines
@@ -456,7 +458,9 @@ def stop_measures(load, nodes):
              "let nodes_decay = 1",
              "let nodes_left = 0"]
     for node in nodes:
-        lines += ["let node_means = vector(4)",
+        limit = STOP_NODE_LEFT_V[node.split(".")[-1].rstrip(")").split("(")[-1]]
+        lines += [f"let node_limit = {limit:g}",
+                  "let node_means = vector(4)",
                   "let rank = 0",
                   "while rank < 4",
                   f"  let from = window_to - (4 - rank) * {block:.6g}",
@@ -505,7 +509,7 @@ def node_decay_arithmetic():
             "    end",
             "  end",
             "end",
-            "let nodes_left = max(nodes_left, node_left)"]
+            "let nodes_left = max(nodes_left, node_left / node_limit)"]
 
 
 def reading_pass(label, wave, vectors, load, nodes):
