@@ -23,7 +23,9 @@ xcascode   common vbc  foot   vss  sg13_lv_nmos w={4u*fingers}   l=0.5u
 * -----------------------------------------------------------------------------
 * Steering switches
 * -----------------------------------------------------------------------------
-* 47 mV drop at ss_cold, since wider switches add tail capacitance
+* With the clocks running the switch drops 96 to 102 mV at ss_cold (47 mV
+* only with the tail held at 0.38 V). Wider switches would add tail
+* capacitance.
 xswitch_q  tail_q sel  common vss  sg13_lv_nmos w={0.5u*fingers} l=0.13u
 +                                               ng={fingers} m={units}
 xswitch_i  tail_i seln common vss  sg13_lv_nmos w={0.5u*fingers} l=0.13u
