@@ -11,7 +11,7 @@
 * Every tail unit mirrors the reference diode xnref, which 14 bleed fingers
 * feed from vbd of pi_bias and so from the iref pin. A reference of
 * (vdd - Vgs)/R lost about a third of its current at ss_hot, where the
-* stages need it most. 9.6 um fingers hold the converter at 1.86 mA at tt.
+* stages need it most. 9.1 um fingers hold the converter under 1.86 mA at tt.
 * Units of 16 um by 0.25 um bring vdsat down to 0.16 V at ss_hot, near the
 * model's weak-inversion floor, so every tail stays 50 mV out of triode in
 * the crossing state at every corner. Longer units gain nothing there.
@@ -84,13 +84,16 @@ xr5n  vdd   o5n   vss   rppd             w=1u   l=12u
 * inverter still follow the limiter output for about 100 ps after the
 * crossing. A diode wider than the output device turns it off faster (about
 * 0.4 LSB at ss_hot). A narrower mirror with a higher inverter trip point
-* took the duty cycle to 30% at ss_hot.
+* took the duty cycle to 30% at ss_hot. The output device's width moves the
+* duty cycle by about the same amount at every corner (0.7% for 0.5 um at
+* ss_hot and ff_cold), so it centres the duty, and the inverter trip point
+* below sets its spread over corners.
 
 xt6   tail6 nref  vss   vss sg13_lv_nmos w=16u  l=0.25u    m=5
 xm6d  mirror o5n  tail6 vss sg13_lv_nmos w=6u   l=0.13u ng=2
 xm6o  stage o5p   tail6 vss sg13_lv_nmos w=6u   l=0.13u ng=2
 xp6d  mirror mirror vdd vdd sg13_lv_pmos w=8u   l=0.13u ng=2
-xp6o  stage mirror vdd  vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
+xp6o  stage mirror vdd  vdd sg13_lv_pmos w=4.7u l=0.13u ng=2
 
 * -----------------------------------------------------------------------------
 * Rail restore
@@ -98,11 +101,11 @@ xp6o  stage mirror vdd  vdd sg13_lv_pmos w=4.8u l=0.13u ng=2
 * The first inverter is small, so it loads the mirror output little and
 * draws little crowbar current from its slow edge. Its strong PMOS raises the
 * trip point, which sets the duty cycle because the rising edge of the
-* mirror output is the slower one. 2.4 um centres the duty between ss_hot
-* and ff_cold on the extracted core; each 0.1 um moves it by about 0.5% at
-* ss_hot and 0.25% at ff_cold.
+* mirror output is the slower one. Each 0.1 um moves the duty by about 0.5%
+* at ss_hot and 0.15% at ff_cold, so 2.1 um narrows the spread between
+* those corners on the extracted core.
 xn7   restore stage vss vss sg13_lv_nmos w=1u   l=0.13u
-xp7   restore stage vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xp7   restore stage vdd vdd sg13_lv_pmos w=2.1u l=0.13u
 
 * taper of about 2 toward the buffer
 xn8   out   restore vss vss sg13_lv_nmos w=1.6u l=0.13u
