@@ -242,24 +242,24 @@ end
 * Bias time constants
 * -----------------------------------------------------------------------------
 * With the clocks still in the crossing state, iref steps up by 1%. Each
-* node's constant is the last time its error exceeds exp(-3) of its whole
-* move, divided by 3. This equals tau for one pole and also counts a slow
-* tail under a fast first response.
+* node's constant is read from the late part of its decay, between the last
+* times its error exceeds exp(-2) and exp(-4) of its whole move, so it is
+* the slowest mode on that node and equals tau for one pole.
 alterparam running = 64
 alterparam clocked = 0
 alterparam step = 0.01
 reset
 tran 100p 400n 0 1n
-let start = 3n
 let taus = vector(5)
 let k = 0
 foreach node vbn vbc vbp vbd xd2s.nref
   let wave = v($node)
   let final = wave[length(wave) - 1]
   let move = final - wave[0]
-  let error = abs(wave - final)/abs(move) gt exp(-3)
-  let late = time*error
-  let taus[k] = (vecmax(late) - start)/3
+  let error = abs(wave - final)/abs(move)
+  let early = vecmax(time*(error gt exp(-2)))
+  let late = vecmax(time*(error gt exp(-4)))
+  let taus[k] = (late - early)/2
   let ns = 1e9*taus[k]
   let uv = 1e6*move
   echo $node: moves $&uv uV, tau $&ns ns
