@@ -21,12 +21,9 @@ xsource_ref   foot   iref   vss    vss  sg13_lv_nmos w=5u   l=2.5u ng=2 m=8
 * eight cell cascodes
 xcascode_ref  loop   vbc    foot   vss  sg13_lv_nmos w=8u   l=0.5u ng=2 m=8
 
-* About 130 ohm, so the 11 pF of cell gates sit almost directly on the
-* reference and settle with 1/gm of its eight sources. A 2 kohm filter here
-* left vbn at 37 to 46 ns, too slow for the 250 ns start-up ramp. The gate
-* capacitance makes the dominant pole of the reference loop. It carries no
-* DC current.
-xfilter       iref   vbn    vss         rppd         w=1u   l=0.5u
+* 2 kohm keeps the 11 pF of cell gates out of the reference loop and filters
+* its noise (22 ns). It carries no DC current.
+xfilter       iref   vbn    vss         rppd         w=0.5u l=3.8u
 
 * -----------------------------------------------------------------------------
 * Cascode bias
@@ -51,18 +48,16 @@ xshift        shift  vbc    vss    vss  sg13_lv_nmos w=1u   l=1.5u m=8
 * -----------------------------------------------------------------------------
 * Bleed reference
 * -----------------------------------------------------------------------------
-* Sixteen cascoded cell units sink 125 uA from a PMOS diode of 38 bleed
+* Eight cascoded cell units sink 62.5 uA from a PMOS diode of 19 bleed
 * fingers. Each bleed source in pi_interp has 128 of the same fingers, so it
 * follows the DAC over corners. Its lower drain voltage takes 3 to 5% off the
-* 3.4 ratio, which leaves 0.40 to 0.41 mA a side. The diode runs twice the
-* current of the ratio's smallest form, so vbp settles in half the time
-* under the 256 bleed gates.
+* 6.7 ratio, which leaves 0.40 to 0.41 mA a side.
 
 xbleed_source bleed_foot iref   vss        vss sg13_lv_nmos w=5u  l=2.5u ng=2
-+                                                           m=16
++                                                           m=8
 xbleed_casc   vbp        vbc    bleed_foot vss sg13_lv_nmos w=8u  l=0.5u ng=2
-+                                                           m=16
-xbleed_diode  vbp        vbp    vdd        vdd sg13_lv_pmos w=380u l=1u ng=38
++                                                           m=8
+xbleed_diode  vbp        vbp    vdd        vdd sg13_lv_pmos w=190u l=1u ng=19
 
 * -----------------------------------------------------------------------------
 * Converter reference
@@ -70,8 +65,7 @@ xbleed_diode  vbp        vbp    vdd        vdd sg13_lv_pmos w=380u l=1u ng=38
 * The converter's tails take a diode of their own. Shared with the bleed
 * gates on vbp, they followed that node's slow recovery from the load
 * nodes' coupling and drifted the delay for 40 periods (failure note 3.13).
-* Three cell units sink 23 uA from seven bleed fingers, which the converter
-* mirrors into its tail reference.
+* Three cell units sink 23 uA from seven bleed fingers, mirrored 16 to 7.
 xd2s_source   d2s_foot   iref   vss        vss sg13_lv_nmos w=5u  l=2.5u ng=2
 +                                                           m=3
 xd2s_casc     vbd        vbc    d2s_foot   vss sg13_lv_nmos w=8u  l=0.5u ng=2

@@ -8,20 +8,16 @@
 * -----------------------------------------------------------------------------
 * Tail reference
 * -----------------------------------------------------------------------------
-* Every tail unit mirrors the reference diode xnref, which 14 bleed fingers
-* feed from vbd of pi_bias and so from the iref pin. A reference of
-* (vdd - Vgs)/R lost about a third of its current at ss_hot, where the
-* stages need it most. 9.1 um fingers hold the converter under 1.86 mA at tt.
-* Units of 16 um by 0.25 um bring vdsat down to 0.16 V at ss_hot, near the
-* model's weak-inversion floor, so every tail stays 50 mV out of triode in
-* the crossing state at every corner. Longer units gain nothing there.
+* Every tail mirrors 54 uA a unit, which 16 bleed fingers copy from vbd of
+* pi_bias and so from the iref pin. A reference of (vdd - Vgs)/R lost about
+* a third of its current at ss_hot, where the stages need it most.
 * The gate capacitor holds nref while the tails settle from the balanced
 * operating point into switching. Without it, the charge that the tail
 * drains couple in drifts the stage currents, and so the delay, over several
 * periods. Two 100 um2 gates give about 1.6 pF.
 
-xpref nref  vbd   vdd   vdd sg13_lv_pmos w=128u l=1u    ng=14
-xnref nref  nref  vss   vss sg13_lv_nmos w=16u  l=0.25u
+xpref nref  vbd   vdd   vdd sg13_lv_pmos w=160u l=1u    ng=16
+xnref nref  nref  vss   vss sg13_lv_nmos w=2u   l=1u
 xcref vss   nref  vss   vss sg13_lv_nmos w=10u  l=10u   m=2
 
 * -----------------------------------------------------------------------------
@@ -33,7 +29,7 @@ xcref vss   nref  vss   vss sg13_lv_nmos w=10u  l=10u   m=2
 * code-dependent amount, so the node is kept light. Sixteen units into
 * 0.75 kohm give a gain of about 3.3 at 4.4 GHz (tt).
 
-xt1   tail1 nref  vss   vss sg13_lv_nmos w=16u  l=0.25u    m=16
+xt1   tail1 nref  vss   vss sg13_lv_nmos w=2u   l=1u    m=16
 xm1p  o1n   in_p  tail1 vss sg13_lv_nmos w=64u  l=0.4u  ng=16
 xm1n  o1p   in_n  tail1 vss sg13_lv_nmos w=64u  l=0.4u  ng=16
 xr1p  vdd   o1p   vss   rppd             w=2u   l=5.8u
@@ -42,7 +38,7 @@ xr1n  vdd   o1n   vss   rppd             w=2u   l=5.8u
 * The second stage's gate is half the load of o1, but a pair of 1 um2 a
 * side read 3.0 mV of offset sigma against 2.15 mV, so it keeps 2 um2. More
 * current on a lower load keeps its own pole short.
-xt2   tail2 nref  vss   vss sg13_lv_nmos w=16u  l=0.25u    m=5
+xt2   tail2 nref  vss   vss sg13_lv_nmos w=2u   l=1u    m=5
 xm2p  o2n   o1p   tail2 vss sg13_lv_nmos w=8u   l=0.25u ng=2
 xm2n  o2p   o1n   tail2 vss sg13_lv_nmos w=8u   l=0.25u ng=2
 xr2p  vdd   o2p   vss   rppd             w=1u   l=7u
@@ -53,24 +49,22 @@ xr2n  vdd   o2n   vss   rppd             w=1u   l=7u
 * by 25 to 50 ps (codes 96 to 112) still reaches the output stage. The third
 * stage is the largest of them, as its offset is divided by a gain of only
 * about 7.
-xt3   tail3 nref  vss   vss sg13_lv_nmos w=16u  l=0.25u    m=4
+xt3   tail3 nref  vss   vss sg13_lv_nmos w=2u   l=1u    m=4
 xm3p  o3n   o2p   tail3 vss sg13_lv_nmos w=4u   l=0.18u
 xm3n  o3p   o2n   tail3 vss sg13_lv_nmos w=4u   l=0.18u
 xr3p  vdd   o3p   vss   rppd             w=1u   l=9u
 xr3n  vdd   o3n   vss   rppd             w=1u   l=9u
 
-* Stages 4 and 5 take 3 um pairs, whose lower Vgs keeps their tails out of
-* triode at ss_hot.
-xt4   tail4 nref  vss   vss sg13_lv_nmos w=16u  l=0.25u    m=2
-xm4p  o4n   o3p   tail4 vss sg13_lv_nmos w=3u   l=0.13u
-xm4n  o4p   o3n   tail4 vss sg13_lv_nmos w=3u   l=0.13u
+xt4   tail4 nref  vss   vss sg13_lv_nmos w=2u   l=1u    m=2
+xm4p  o4n   o3p   tail4 vss sg13_lv_nmos w=1.5u l=0.13u
+xm4n  o4p   o3n   tail4 vss sg13_lv_nmos w=1.5u l=0.13u
 xr4p  vdd   o4p   vss   rppd             w=1u   l=16u
 xr4n  vdd   o4n   vss   rppd             w=1u   l=16u
 
 * last stage drives the output pair, so it gets more current and less R
-xt5   tail5 nref  vss   vss sg13_lv_nmos w=16u  l=0.25u    m=3
-xm5p  o5n   o4p   tail5 vss sg13_lv_nmos w=3u   l=0.13u
-xm5n  o5p   o4n   tail5 vss sg13_lv_nmos w=3u   l=0.13u
+xt5   tail5 nref  vss   vss sg13_lv_nmos w=2u   l=1u    m=3
+xm5p  o5n   o4p   tail5 vss sg13_lv_nmos w=2u   l=0.13u
+xm5n  o5p   o4n   tail5 vss sg13_lv_nmos w=2u   l=0.13u
 xr5p  vdd   o5p   vss   rppd             w=1u   l=12u
 xr5n  vdd   o5n   vss   rppd             w=1u   l=12u
 
@@ -84,16 +78,13 @@ xr5n  vdd   o5n   vss   rppd             w=1u   l=12u
 * inverter still follow the limiter output for about 100 ps after the
 * crossing. A diode wider than the output device turns it off faster (about
 * 0.4 LSB at ss_hot). A narrower mirror with a higher inverter trip point
-* took the duty cycle to 30% at ss_hot. The output device's width moves the
-* duty cycle by about the same amount at every corner (0.7% for 0.5 um at
-* ss_hot and ff_cold), so it centres the duty, and the inverter trip point
-* below sets its spread over corners.
+* took the duty cycle to 30% at ss_hot.
 
-xt6   tail6 nref  vss   vss sg13_lv_nmos w=16u  l=0.25u    m=5
+xt6   tail6 nref  vss   vss sg13_lv_nmos w=2u   l=1u    m=5
 xm6d  mirror o5n  tail6 vss sg13_lv_nmos w=6u   l=0.13u ng=2
 xm6o  stage o5p   tail6 vss sg13_lv_nmos w=6u   l=0.13u ng=2
 xp6d  mirror mirror vdd vdd sg13_lv_pmos w=8u   l=0.13u ng=2
-xp6o  stage mirror vdd  vdd sg13_lv_pmos w=4.7u l=0.13u ng=2
+xp6o  stage mirror vdd  vdd sg13_lv_pmos w=6u   l=0.13u ng=2
 
 * -----------------------------------------------------------------------------
 * Rail restore
@@ -101,11 +92,11 @@ xp6o  stage mirror vdd  vdd sg13_lv_pmos w=4.7u l=0.13u ng=2
 * The first inverter is small, so it loads the mirror output little and
 * draws little crowbar current from its slow edge. Its strong PMOS raises the
 * trip point, which sets the duty cycle because the rising edge of the
-* mirror output is the slower one. Each 0.1 um moves the duty by about 0.5%
-* at ss_hot and 0.15% at ff_cold, so 2.1 um narrows the spread between
-* those corners on the extracted core.
+* mirror output is the slower one. 2.4 um centres the duty between ss_hot
+* and ff_cold on the extracted core; each 0.1 um moves it by about 0.5% at
+* ss_hot and 0.25% at ff_cold.
 xn7   restore stage vss vss sg13_lv_nmos w=1u   l=0.13u
-xp7   restore stage vdd vdd sg13_lv_pmos w=2.1u l=0.13u
+xp7   restore stage vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 
 * taper of about 2 toward the buffer
 xn8   out   restore vss vss sg13_lv_nmos w=1.6u l=0.13u

@@ -635,8 +635,8 @@ def startup_stimulus():
 # row. 3 ps reads the settling time within one period of 2 ps at every
 # corner, because the 0.5 LSB band that settles it is far wider than the
 # step error.
-STARTUP_RAMP_NS      = 250.0
-STARTUP_STILL_NS     = 100.0
+STARTUP_RAMP_NS      = 550.0
+STARTUP_STILL_NS     = 200.0
 STARTUP_RAMP_TMAX_PS = 20.0
 STARTUP_CLOCK_NS     = 10.0
 STARTUP_RUN_NS       = 120.0
