@@ -658,6 +658,66 @@ just above the 0.005 LSB floor, which the bench bounds by 20 times the last
 change when the ratio reaches 0.95. The bench now runs 12 periods a code
 in place of 8, and reads 0.022 LSB there (scratch run).
 
+3.15 The converter tails in saturation broke the duty and the law
+------------------------------------------------------------------
+
+The ``margins`` bench reads the least vds - vdsat of the converter tails in
+the crossing state of code 64 at -45.7, -132.4, -214.1 and +131.7 mV at tt,
+ss_cold, ss_hot and ff_cold (schematic converter, extracted core). Every
+tail unit is 2 um by 1 um at about 54 uA, with a vdsat of 0.41 V at ss_hot,
+while the tail nodes sit at 0.14 to 0.23 V. Three attempts were made on a
+working branch, each judged in the chain (``signoff sim`` of ``whole`` and
+``margins``):
+
+1. Wider units alone. At W/L 16 the vdsat falls to 0.20 V, and at W/L 32 or
+   64 only to 0.16 to 0.18 V, the model's weak-inversion floor, so xt2, xt4
+   and xt5 still read -8 to -52 mV at ss_hot.
+2. Longer pairs (0.35, 0.2, 0.22, 0.18 and 0.16 um) with 13 reference
+   fingers lift the tail nodes and gave 52.7 mV at ss_hot, but the INL of
+   the chain rose to 2.53 LSB at tt and 3.72 LSB at ss_hot, and the duty at
+   ss_hot fell to 45.6 to 47.7%.
+3. Units of 16 um by 0.25 um, 14 reference fingers in place of 16 and 3 um
+   pairs in stages 4 and 5 give at least 92 mV at every corner (216, 126,
+   92 and 341 mV) at 1.80 mA at tt, and the supply stays at 3.90 mW. The
+   duty rose by about 2%. Trimmed with the output mirror device (4.7 um) and
+   the restoring inverter (2.1 um), it read 47.38 to 48.67% at ss_hot and
+   52.98 to 53.26% at ff_cold, so row ``duty``, met until now, missed at
+   ff_cold, and the restoring inverter at 2.2 um took ss_hot to 46.90%. The
+   INL of the chain rose from 1.79 to 2.18 LSB at tt, and at ss_cold code 48
+   read -2.79 LSB against the 2.5 LSB of row ``inl``, met until now, because
+   the converter's code-dependent delay no longer cancels the law's hump.
+
+The converter of the second revision therefore stays, and row
+``d2s_tail_margin`` stays open with its figures. A converter with
+saturated tails has to be designed together with the law (the INL budget
+of the plan), and its duty spread between ss_hot and ff_cold must stay
+under the 6% window.
+
+3.16 The DAC stack has no margin at the slow corners
+----------------------------------------------------
+
+At the lowest tail voltage of a running clock (``margins``, codes 0 and
+127) the DAC sources read 14.1 mV at ss_cold and 23.5 mV at ss_hot, and
+the cascodes 14.4 mV at ss_cold and -59.8 mV at ss_hot, against 30 mV. The
+margins of source and cascode add up to about 41 mV at ss_hot, code 0,
+where the pair needs about 60 mV, and the sum does not depend on where the
+level shift of pi_bias puts the foot, so pi_bias alone cannot meet both.
+At ss_hot cell 0 at code 127 reads -60 mV while the other cells read about
+11 mV, which points at its drive or its wiring. The rows
+``dac_source_margin`` and ``dac_cascode_margin`` stay open. The
+switch-drop comment of ``pi_dac_cell`` now gives the running drop (96 to
+102 mV, not 47 mV).
+
+3.17 The bleed loses its margin at ff_cold
+------------------------------------------
+
+The bleed sources keep 44.8, 64.4 and 68.4 mV of vds - vdsat at tt, ss_cold
+and ss_hot in the crossing state, but 26.3 mV at ff_cold, under the 35 mV
+that the end codes need to keep them saturated at the top of the swing (a
+load node moves by about 34 mV a side). A bleed reference of twice the
+current was tried with the faster bias of 4.27 and left it at 26.3 mV, so
+row ``bleed_margin`` stays open.
+
 4. Benches
 ==========
 
@@ -1160,6 +1220,40 @@ complete at once. The final shift is now the intercept of a line through
 the shifts against 0.86 to the power of the period, which is exact for a
 converter shift and for the slowest load and overstates a faster one. At tt
 it gives 1.90 ps/mV, against 1.90 ps/mV from full-length runs.
+
+4.27 Faster bias nodes rang
+---------------------------
+
+The reference's filter resistor was cut from about 2 kohm to about
+130 ohm, so that the 11 pF of cell gates settle with 1/gm of the
+reference, and the bleed reference was doubled. The slowest bias constant
+(``margins``, a 1% step of iref) fell from 44.6 to 22.7 ns at tt and from
+50.7 to 27.6 ns at ss_hot, still over 25 ns, and the reference loop's
+phase margin fell from 112 to 129 degrees to 91 to 94 degrees. In the
+phase decks vbn and vbp then overshot the kick of the clock start by 3 uV
+and rang back, which the settle rule reads as a node that has not decayed,
+so readings ran to 25 to 33 periods in place of 17 to 23 (``whole`` at tt
+and ss_hot). The bias of the second revision stays, and the start-up ramp
+is ten times its slowest constant instead: 550 ns against the 50.7 ns of
+ss_hot, held by row ``bias_tau``.
+
+4.28 The start-up deck's clocked run starts from the still operating point
+--------------------------------------------------------------------------
+
+The start-up deck ran 250 ns of ramp, 100 ns of still clocks and 250 ns of
+clocked run in one transient at a 3 ps maximum step, which cost about a
+quarter of the CI time. It now runs twice. The ramp run holds the clocks
+still over a 550 ns ramp and 200 ns after it at a 20 ps step (100 CPU s at
+ss_hot), and gives the still figures. The clocked run starts from the
+operating point of the same still state, holds the clocks for 10 ns and
+runs them for 120 ns at 3 ps. ``tools/phase.py`` checks that its still
+state is the end of the ramp run (ckout on the same rail, supply current
+within 2%). With the 42 ns bias, 100 ns after a 250 ns ramp left the
+supply current 4% over its operating point (3106.6 against 2977.9 uA at
+tt), so the check failed, which led to the longer ramp and still time.
+At ss_hot the clocked run now settles in 36.3 ns with no edge while the
+clocks are still, and ckout leaves its rest rail by 0.117 V during the
+ramp (``signoff sim`` of ``startup``).
 
 5. Layout
 =========

@@ -173,26 +173,32 @@ def test_sensitivity_currents_are_positive_and_small():
 # First-pass arithmetic, run through a small reader of the control lines
 # -----------------------------------------------------------------------------
 
-def run_first_pass(code, phases):
-    """Variables after the first pass's arithmetic, from the three measured phases in ps; echoed errors too."""
-    lines = schedule.first_pass(code, schedule.LOAD["chain"])
-    arithmetic = lines[lines.index("let step_1 = phase_2 - phase_1"):]
-    scope = {"phase_1": phases[0], "phase_2": phases[1], "phase_3": phases[2], "abs": abs}
+def run_control(lines, **values):
+    """Variables after control lines of let, if, else and end, run as Python."""
     program, depth = [], 0
-    for line in arithmetic:
+    for line in lines:
         word = line.strip()
         if word.startswith("let "):
             program.append("    " * depth + word[4:])
         elif word.startswith("if "):
-            program.append("    " * depth + word + ":")
+            program.append("    " * depth + word.replace(" = ", " == ") + ":")
             depth += 1
+        elif word == "else":
+            program.append("    " * (depth - 1) + "else:")
         elif word == "end":
             depth -= 1
         elif word.startswith("echo Error"):
             program.append("    " * depth + "errors.append(1)")
-    scope["errors"] = []
+    scope = dict(abs=abs, max=max, min=min, errors=[], **values)
     exec("\n".join(program), {"__builtins__": {}}, scope)
     return scope
+
+
+def run_first_pass(code, phases):
+    """Variables after the first pass's arithmetic, from the three measured phases in ps; echoed errors too."""
+    lines = schedule.first_pass(code, schedule.LOAD["chain"])
+    arithmetic = lines[lines.index("let step_1 = phase_2 - phase_1"):]
+    return run_control(arithmetic, phase_1=phases[0], phase_2=phases[1], phase_3=phases[2])
 
 
 @pytest.mark.parametrize("ratio", [0.55, 0.8, 0.86])
@@ -262,25 +268,6 @@ def test_stimulus_runs_its_own_periods(bench):
 # -----------------------------------------------------------------------------
 # Reading pass
 # -----------------------------------------------------------------------------
-
-def run_control(lines, **values):
-    """Variables after control lines of let, if, else and end, run as Python."""
-    program, depth = [], 0
-    for line in lines:
-        word = line.strip()
-        if word.startswith("let "):
-            program.append("    " * depth + word[4:])
-        elif word.startswith("if "):
-            program.append("    " * depth + word.replace(" = ", " == ") + ":")
-            depth += 1
-        elif word == "else":
-            program.append("    " * (depth - 1) + "else:")
-        elif word == "end":
-            depth -= 1
-    scope = dict(abs=abs, max=max, min=min, **values)
-    exec("\n".join(program), {"__builtins__": {}}, scope)
-    return scope
-
 
 def run_stop_arithmetic(phases, nodes_decay=1, nodes_left=0.0):
     """Variables after the reading pass's stop rule, from eight load phases in ps."""
