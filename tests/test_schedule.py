@@ -346,3 +346,15 @@ def test_reading_pauses_between_its_least_and_most_periods(bench):
     assert text.count(f"let pause_at = ({schedule.START_PS:g} + {schedule.MIN_PERIODS} * ") == len(schedule.codes(bench))
     assert f"if settled = 0 and periods_done >= {schedule.MAX_PERIODS}" in text
     assert f"alterparam periods = {schedule.SENS_PERIODS}" in text
+
+
+def test_chain_readings_watch_the_sampling_edge_too():
+    loads = block_phases([300.0, 300.004, 300.007, 300.009])
+    edges = block_phases([700.0, 700.6, 700.9, 701.05])
+    program = schedule.bound_arithmetic() + schedule.edge_arithmetic() + schedule.decision_arithmetic()
+    values = {f"phase_{rank}": value for rank, value in enumerate(loads)}
+    scope = run_control(program, edge_list=edges, nodes_decay=1, nodes_left=0.0, **values)
+    assert scope["bound"] == pytest.approx(phase.geometric_remainder([value / LSB for value in [700.0, 700.6, 700.9, 701.05]],
+                                                                     schedule.STOP_FLOOR_LSB, schedule.STOP_RATIO))
+    assert scope["settled"] == 0
+    assert "edge_at" in schedule.stimulus("mismatch") and "edge_at" not in schedule.stimulus("core")

@@ -35,7 +35,7 @@ LSB_PS        = 200.0 / 128
 START_PS      = 20.0
 FIRST_PERIODS = 5
 BLOCK_PERIODS = 2                   # four blocks end each reading, for the settle check
-MAX_PERIODS   = 45
+MAX_PERIODS   = 61
 SENS_PERIODS  = 6
 CLOCK_PERIODS = 128                 # clock corners written, the longest run allowed
 
@@ -383,7 +383,8 @@ def hold_check(label):
 # Reading pass
 # -----------------------------------------------------------------------------
 # A reading pass pauses after MIN_PERIODS and then every block, and stops
-# once the load phase of its last four blocks leaves less than STOP_LSB by
+# once the load phase of its last four blocks, and the sampling edge's in
+# the chain, leave less than STOP_LSB by
 # the geometric rule of tools/phase.py and every bias node decays over the
 # same blocks with at most STOP_NODE_LEFT_V left, or at MAX_PERIODS. The
 # sampling edge moves by up to 1.9 ps for each mV of vbd and 0.2 ps for
@@ -407,8 +408,8 @@ STOP_NODE_LEFT_V = {"vbn": 50e-6, "vbp": 50e-6, "vbd": 10e-6}
 PAUSE_PERIODS   = 0.85
 
 
-def stop_arithmetic():
-    """Control lines from the phases phase_0 to phase_7 (ps) to settled (1 or 0) and bound (LSB)."""
+def bound_arithmetic():
+    """Control lines from the phases phase_0 to phase_7 (ps) to bound (LSB), 1e3 where no decay shows."""
     slowest = STOP_RATIO / (1 - STOP_RATIO)
     lines = [f"let mean_{block} = (phase_{2 * block} + phase_{2 * block + 1}) / 2" for block in range(4)]
     lines += [f"let step_{rank} = (mean_{rank} - mean_{rank - 1}) / {LSB_PS:.10g}" for rank in (1, 2, 3)]
@@ -427,20 +428,37 @@ def stop_arithmetic():
               "  if min(step_2 / step_1, step_3 / step_2) >= 0 and ratio < 1",
               "    let bound = abs(step_3) * ratio / (1 - ratio)",
               "  end",
-              "end",
-              "let settled = 0",
-              f"if bound < {STOP_LSB:g} and nodes_decay = 1 and nodes_left < 1",
-              "  let settled = 1",
               "end"]
     return lines
 
 
-def stop_measures(load, nodes):
-    """Control lines that measure the last eight load phases and the bias nodes' last block step."""
+def decision_arithmetic():
+    return ["let settled = 0",
+            f"if bound < {STOP_LSB:g} and nodes_decay = 1 and nodes_left < 1",
+            "  let settled = 1",
+            "end"]
+
+
+def stop_arithmetic():
+    """Control lines from the phases phase_0 to phase_7 (ps) to settled (1 or 0) and bound (LSB)."""
+    return bound_arithmetic() + decision_arithmetic()
+
+
+def edge_arithmetic():
+    """Control lines that take the bound of the sampling edge's phases too, the larger of the two."""
+    return ["let bound_load = bound",
+            *[f"let phase_{rank} = edge_list[{rank}]" for rank in range(8)],
+            *bound_arithmetic(),
+            "let bound = max(bound, bound_load)"]
+
+
+def stop_measures(load, nodes, edge=False):
+    """Control lines that measure the last eight load phases (and sampling edges) and the bias nodes' blocks."""
     positive, negative = load
     block = BLOCK_PERIODS * PERIOD_PS * 1e-12
     lines = [f"let load = {positive} - {negative}",
              "let clock = v(cki_src_p) - v(cki_src_n)",
+             "let ckout_mid = vecmax(v(ckout)) / 2" if edge else "let ckout_mid = 0",
              "let rank = 0",
              "while rank < 8",
              f"  let crossing = ({START_PS:g} - $lead_used + (periods_done - 7 + rank) * {PERIOD_PS:g}) * 1e-12",
@@ -451,6 +469,10 @@ def stop_measures(load, nodes):
              "  let load_at = -1",
              "  meas tran load_at when load=0 rise=1 td=$&from",
              "  let phase_list[rank] = (load_at - clock_at) * 1e12",
+             *(["  let from = load_at + 1e-12",
+                "  let edge_at = -1",
+                "  meas tran edge_at when v(ckout)=$&ckout_mid fall=1 td=$&from",
+                "  let edge_list[rank] = (edge_at - clock_at) * 1e12"] if edge else []),
              "  let rank = rank + 1",
              "end",
              *[f"let phase_{rank} = phase_list[{rank}]" for rank in range(8)],
@@ -512,7 +534,7 @@ def node_decay_arithmetic():
             "let nodes_left = max(nodes_left, node_left / node_limit)"]
 
 
-def reading_pass(label, wave, vectors, load, nodes):
+def reading_pass(label, wave, vectors, load, nodes, edge=False):
     pause = f"({START_PS:g} + periods_done * {PERIOD_PS:g} + {PAUSE_PERIODS * PERIOD_PS:g}) * 1e-12"
     # destroy all takes every vector with it, so the loop's vectors are made
     # in the plot of the reading once it runs
@@ -522,10 +544,13 @@ def reading_pass(label, wave, vectors, load, nodes):
             "run",
             f"let periods_done = {MIN_PERIODS}",
             "let phase_list = vector(8)",
+            "let edge_list = vector(8)",
             "let settled = 0",
             "while settled = 0",
-            *["  " + line for line in stop_measures(load, nodes)],
-            *["  " + line for line in stop_arithmetic()],
+            *["  " + line for line in stop_measures(load, nodes, edge)],
+            *["  " + line for line in bound_arithmetic()],
+            *(["  " + line for line in edge_arithmetic()] if edge else []),
+            *["  " + line for line in decision_arithmetic()],
             f"  if settled = 0 and periods_done >= {MAX_PERIODS}",
             "    let settled = 2",
             "  end",
@@ -548,7 +573,7 @@ def sensitivity_pass(label, wave, vectors):
             f"wrdata {wave} {vectors}", "destroy all"]
 
 
-def control(code_list, vectors=SAVED, load=LOAD["chain"], nodes=NODES["chain"]):
+def control(code_list, vectors=SAVED, load=LOAD["chain"], nodes=NODES["chain"], edge=True):
     # The optran line switches off ngspice's transient operating point, so
     # that an operating point which Newton and gmin or source stepping miss
     # fails the run instead of starting it from a ramped state.
@@ -564,7 +589,7 @@ def control(code_list, vectors=SAVED, load=LOAD["chain"], nodes=NODES["chain"]):
                   "set lead_used = $&start"]
         if code == SENSITIVITY_CODE:
             lines.append("set sensitivity_lead = $&start")
-        lines += ["destroy all", *reading_pass(f"code {code}", wave_file(code), vectors, load, nodes)]
+        lines += ["destroy all", *reading_pass(f"code {code}", wave_file(code), vectors, load, nodes, edge)]
     if SENSITIVITY_CODE in code_list:
         lines += [f"* sensitivity runs, code {SENSITIVITY_CODE} from the same start",
                   f"alterparam code = {SENSITIVITY_CODE}",
@@ -587,7 +612,7 @@ def stimulus(name):
             " ".join([".param", *[f"sens_{node} = 0" for node in SENSITIVITY_A]]),
             f".save {saved(name)} {HOLD_NODE} {HOLD_SOURCE}"]
     kind = "core" if name == "core" else "chain"
-    body = joined_clock_sources(code_list, CLOCK_PERIODS) + code_sources() + control(code_list, saved(name), LOAD[kind], NODES[kind])
+    body = joined_clock_sources(code_list, CLOCK_PERIODS) + code_sources() + control(code_list, saved(name), LOAD[kind], NODES[kind], kind == "chain")
     return "\n".join(head + body) + "\n"
 
 
