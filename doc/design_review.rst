@@ -318,21 +318,26 @@ stretch finding touches a stretch row only.
 The figures below come from the schematic of the second revision, in the
 signoff run recorded in the README, unless they name another run.
 
-3.1 Settled readings (R1, D4)
------------------------------
+3.1 Settled readings (R1, D4, G3, G4)
+-------------------------------------
 
-Every code of the phase decks is simulated from its own operating point,
-with the clocks balanced and started where that code's load waveform
-crosses its middle, shifted by a table fitted at tt (failure note 4.11),
-for 32 periods, 40 in ``mismatch`` (failure notes 3.13, 4.14, 4.18 and
-4.20). The error left in the
-last block of four periods is bounded by the settle rows, whose figures are
-in the README.
-Most of these bounds come from steps under the 0.01 LSB floor, read as if
-the slowest mode of the chain were decaying. A code step is no longer part
-of any static reading. The step bench records what a step leaves one
-period later (failure note 1.6), up to 40 LSB after the step 0 to 127 at
-ff_cold, so the settling after a step is a datasheet figure.
+Every code of the phase decks is simulated twice from its own operating
+point, with the clocks balanced and started at the code's lead. A first
+pass of five periods from the ideal law finds the steady crossing of the
+load, and the reading pass starts where that crossing predicts the best
+start (failure note 4.23). The reading pauses after 13 periods and every
+two periods after that, and stops once its own estimate of the error left
+in the load crossing, and in the chain also in the sampling edge, is under
+0.03 LSB and every bias node has decayed to within its limit, or at 61
+periods (failure note 4.24). ``tools/phase.py`` then bounds each reading
+from its last four blocks of two periods, adding to the phase's geometric
+remainder the drift left in vbn, vbp and vbd times the sensitivities that
+three short runs of code 64 measure in the same deck (failure notes 4.25
+and 4.26). The settle rows hold the worst of these bounds, and their
+figures are in the README. A code step is no longer part of any static
+reading. The step bench records what a step leaves one period later
+(failure note 1.6), up to 40 LSB after the step 0 to 127 at ff_cold, so the
+settling after a step is a datasheet figure.
 
 3.2 Interpolator law, tail and neutralization (R6, R7, C2, F3)
 --------------------------------------------------------------

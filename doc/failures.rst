@@ -1255,6 +1255,37 @@ At ss_hot the clocked run now settles in 36.3 ns with no edge while the
 clocks are still, and ckout leaves its rest rail by 0.117 V during the
 ramp (``signoff sim`` of ``startup``).
 
+4.29 Step accuracy with the first pass and the adaptive reading
+---------------------------------------------------------------
+
+``make accuracy`` now runs the whole chain at codes 0, 64 and 127 at tt on
+the merged extracted core, with the first pass and the adaptive reading of
+the phase decks. The first pass always integrates at 2 ps, so every setting
+starts its readings from the same leads. Against the reference at 0.125 ps
+(reltol 1e-4, the configuration's), the trapezoidal rule at 2 ps reads codes
+0, 64 and 127 0.063, 0.087 and 0.036 ps late (+0.040, +0.056 and +0.023
+LSB), so the phases from code 0 lie within -0.017 and +0.016 LSB and the
+span within 0.03 ps. 1 ps reads 0.018 to 0.040 LSB off, and 0.25 ps at
+reltol 1e-4 0.096 LSB off at code 0, as in 4.9. The reference took about 80
+minutes of one core (21.6 CPU s a simulated ns) on a loaded machine. The
+absolute reading of code 64 is 0.006 LSB over the 0.05 LSB aimed at, and
+the step was kept.
+
+4.30 Mismatch draws whose converter delay drifts
+------------------------------------------------
+
+In the signoff run of this revision, with readings that stopped on the load
+crossing alone, draws 6 and 17 of ``mismatch`` gave no figure: the load
+crossing of their code 0 had settled, while the sampling edge still moved
+by 0.011 to 0.013 ps a period, and in draw 6 code 64's edge decayed at 0.85
+a block of two periods, so ``tools/phase.py`` found 0.13 LSB or more left.
+The converter's delay in those draws drifts with a mode that none of vbn,
+vbp and vbd shows. The readings of the chain decks now stop only once the
+sampling edge has settled as well, and draw 6 then ran 35 to 39 periods a
+code (``signoff sim`` of ``mismatch`` with 17 draws). The node behind that
+mode is not found; the converter's tail reference, with its 1.6 pF gate
+capacitor, is the first suspect.
+
 5. Layout
 =========
 

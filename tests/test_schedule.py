@@ -334,7 +334,7 @@ def test_node_rule_shares_the_floor_of_phase():
 
 def test_stop_rule_shares_the_load_ratio_of_phase():
     assert schedule.STOP_RATIO == pytest.approx(phase.LOAD_BLOCK_RATIO)
-    assert schedule.STOP_FLOOR_LSB == phase.SETTLE_FLOOR_LSB
+    assert schedule.STOP_FLOOR_LSB <= phase.SETTLE_FLOOR_LSB
     assert schedule.STOP_NOISE_BAND == phase.NOISE_BAND
     assert schedule.STOP_LSB < phase.SETTLE_LIMIT_LSB / 2
 

@@ -382,24 +382,28 @@ def hold_check(label):
 # -----------------------------------------------------------------------------
 # Reading pass
 # -----------------------------------------------------------------------------
-# A reading pass pauses after MIN_PERIODS and then every block, and stops
-# once the load phase of its last four blocks, and the sampling edge's in
-# the chain, leave less than STOP_LSB by
-# the geometric rule of tools/phase.py and every bias node decays over the
-# same blocks with at most STOP_NODE_LEFT_V left, or at MAX_PERIODS. The
-# sampling edge moves by up to 1.9 ps for each mV of vbd and 0.2 ps for
-# each mV of vbn or vbp (sensitivity runs at tt and ss_hot), so each limit
-# is about 0.012 LSB or less. phase.py judges the written run by its own
-# full rule, so the pause only saves the periods that a settled code does
-# not need. STOP_LSB is under a third of the settle limit, because the edge
-# phase and the bias drift add to it. The clocks kick the bias nodes when
-# they start, and the kick peaks 2 to 3 ns later, so no reading can settle
-# before MIN_PERIODS. A pause comes 0.85 of a period after the load
-# crossing that ends a block, after the sampling edge that follows it.
+# A reading pass pauses after MIN_PERIODS and then every block. It stops
+# once the load crossing of its last four blocks, and in the chain the
+# sampling edge too, leaves less than STOP_LSB by the geometric rule of
+# tools/phase.py, and every bias node decays over the same blocks with at
+# most STOP_NODE_LEFT_V left, or at MAX_PERIODS. phase.py then judges the
+# written run by its own full rule, so the pause only saves the periods
+# that a settled code does not need.
+#
+# STOP_LSB is under a third of the settle limit, because the bias drift
+# adds to it. The sampling edge moves by up to 1.9 ps for each mV of vbd
+# and 0.2 ps for each mV of vbn or vbp (sensitivity runs at tt and ss_hot),
+# so each node limit is about 0.012 LSB or less. The stop rule's floor is
+# half of phase.py's, because the edge of a converter whose delay still
+# drifts steps by about 0.01 LSB a block, where a read at the full floor
+# passed 0.027 LSB and phase.py found 0.10 LSB. The clocks kick the bias
+# nodes when they start, and the kick peaks 2 to 3 ns later, so no reading
+# can settle before MIN_PERIODS. A pause comes 0.85 of a period after the
+# load crossing that ends a block, after the sampling edge that follows it.
 
 MIN_PERIODS     = 13
 STOP_LSB        = 0.03
-STOP_FLOOR_LSB  = 0.01
+STOP_FLOOR_LSB  = 0.005
 STOP_NOISE_BAND = 2.0
 STOP_RATIO      = 0.86 ** BLOCK_PERIODS
 STOP_NODE_V     = 1e-6

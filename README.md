@@ -20,20 +20,31 @@ code is a static pin bus.
 
 ## 1. Status
 
-This is the second revision, on transistors and kit passives. PMOS bleed
-sources carry most of the load current, so the rsil loads can be large and
-the crossing slope rises to about 0.4 mV/ps, and the converter is a
-DC-coupled limiter of rppd-loaded NMOS stages with a PMOS mirror stage
-behind it and no loop, its tails mirrored from a reference diode of their
-own in pi_bias. pi_core (the DAC with its drivers and the interpolator with its
-loads) is drawn in Magic and passes DRC and LVS, and both configurations
-simulate its extracted netlist: `signoff/pi_core.toml` in the core bench,
-and `signoff/pi.toml` in every bench that instantiates pi_core. Sign-off uses
-the `signoff` command, which this project needs and does not contain; only
-a run whose last line is `SIGNOFF PASS` is signed off. Every row that is
-not met yet, and every part that is not built yet (model, error budget,
-datasheet), stands in
-`signoff/pending`, which CI prints.
+This is the second revision of the circuit, on transistors and kit
+passives, under the third revision of its verification. PMOS bleed sources
+carry most of the load current, so the rsil loads can be large and the
+crossing slope rises to about 0.4 mV/ps, and the converter is a DC-coupled
+limiter of rppd-loaded NMOS stages with a PMOS mirror stage behind it and
+no loop, its tails mirrored from a reference diode of their own in pi_bias.
+pi_core (the DAC with its drivers and the interpolator with its loads) is
+drawn in Magic and passes DRC and LVS, and both configurations simulate its
+extracted netlist: `signoff/pi_core.toml` in the core bench, and
+`signoff/pi.toml` in every bench that instantiates pi_core.
+
+The converter is judged in the chain: the whole deck reads each code's load
+crossing and sampling edge in the same run, and their difference is the
+converter's code-dependent delay on the real load. Each code of a phase deck
+starts from a first pass of its own, and its reading stops once its own
+settle estimate passes. The settle bound adds the drift left in the bias
+nodes vbn, vbp and vbd, turned into phase by sensitivities that each run
+measures. A `margins` bench holds the operating margins of the converter
+tails, the DAC and the bleed sources, and the bias nodes' slowest time
+constant.
+
+Sign-off uses the `signoff` command, which this project needs and does not
+contain; only a run whose last line is `SIGNOFF PASS` is signed off. Every
+row that is not met yet, and every part that is not built yet (model,
+error budget, datasheet), stands in `signoff/pending`, which CI prints.
 
 ## 2. Ports
 
