@@ -228,11 +228,12 @@ stretch finding touches a stretch row only.
        ss_hot), so the stage currents and the delay follow the input
        common mode.
      - major
-     - Tail units of 16 um by 0.25 um, whose vdsat is near the model's
-       weak-inversion floor, and wider pairs in stages 4 and 5, at the
-       same current at tt (failure note 3.15).
-     - Bench ``margins`` and row ``d2s_tail_margin`` at every corner; row
-       ``d2s_code_delay`` in the chain.
+     - Not fixed. Saturated tails (16 um by 0.25 um units and wider pairs
+       in stages 4 and 5, at the same current at tt) were reached on a
+       working branch, but broke rows ``duty`` at ff_cold and ``inl`` at
+       ss_cold, met until now, so the converter stays (failure note 3.15).
+     - Bench ``margins`` and row ``d2s_tail_margin`` at every corner, open
+       in ``signoff/pending``; row ``d2s_code_delay`` in the chain.
    * - E2
      - The converter rows came from an emulated load about 45% faster than
        the drawn core.
@@ -262,17 +263,19 @@ stretch finding touches a stretch row only.
    * - E5
      - The DAC stack has no margin at ss_hot at the tail dip.
      - minor
-     - The cell foot is lowered by the level shift of pi_bias (failure
-       note 3.15), and the switch-drop comment of ``pi_dac_cell`` now gives
-       the running figure.
+     - Not fixed. Source and cascode share about 41 mV at ss_hot where the
+       pair needs 60 mV, so the level shift of pi_bias cannot give both 30
+       mV (failure note 3.16). The switch-drop comment of ``pi_dac_cell``
+       now gives the running figure.
      - Bench ``margins``; rows ``dac_source_margin`` and
-       ``dac_cascode_margin``.
+       ``dac_cascode_margin``, open in ``signoff/pending``.
    * - G1
      - A converter budgeted at 1.3 mA cannot reach its speed and offset
        targets.
      - blocking
-     - The saturated tails keep the converter current of the second
-       revision at tt, and the power row stays met.
+     - The converter keeps its current of the second revision (1.87 mA in
+       the crossing state at tt), and the power row stays met. The
+       saturated tails tried held 1.80 mA (failure note 3.15).
      - Row ``power``; bench ``margins``.
    * - G2
      - The INL budget assumed a 1.2 LSB law, and a converter fixed alone
@@ -307,8 +310,10 @@ stretch finding touches a stretch row only.
        ramp must be ten times the slowest bias time constant.
      - major
      - Readings stop once settled, the start-up bench ramps at a loose
-       step and runs its clocked part from the still operating point, the
-       emulated-load bench left CI, and the bias nodes are faster.
+       step and runs its clocked part from the still operating point, and
+       the emulated-load bench left CI. Faster bias nodes rang in the phase
+       decks (failure note 4.27), so the ramp is 550 ns, ten times the
+       slowest bias constant.
      - CI time and bench table in the README; row ``bias_tau``; pending
        row ``ci_time`` while over 150 CPU minutes.
 
@@ -359,17 +364,22 @@ The DC-coupled limiter toggles at every corner, and ckout rests at a rail
 with no edge while the clocks are still. Its tails mirror about 54 uA a unit
 from a diode of their own in pi_bias (vbd, failure notes 3.12 and 3.13), so
 they lose 14% of their current at ss_hot, not a third as with the earlier
-rppd reference. Its code-dependent
-delay (``d2s_delay``) is 2.37, 2.28, 4.50 and 1.72 LSB at tt, ss_cold,
-ss_hot and ff_cold, far above the 0.4 LSB aimed at after three recorded
-attempts (failure notes 3.9, 3.10 and 3.12). The limiter stays linear for
-about 100 ps around the crossing, four times the 25 ps that the row would
-need. The input offset is 1.95 mV sigma over 30 draws at tt (``d2s_ac``),
-and the duty over 30 draws of the whole chain is held by the open row
-``duty_mismatch``. Within one draw the duty moves with the code through the
-offset of the interpolator pairs, about 1.5% per mV at code 0 where the
-in-phase pair carries the whole current and is not fully steered by the
-0.25 V swing (failure note 2.15).
+rppd reference. Those tails run in triode at tt, ss_cold and ss_hot
+(``margins``: -45.7, -132.4 and -214.1 mV), and a converter with saturated
+tails broke the duty and the law (failure note 3.15). Read in the chain as
+the sampling edge less the load crossing of the same run, its
+code-dependent delay is 3.84, 4.08, 4.75 and 3.45 LSB at tt, ss_cold, ss_hot
+and ff_cold, far above the 0.4 LSB aimed at after three recorded attempts
+(failure notes 3.9, 3.10 and 3.12). On the emulated load of ``d2s_delay``,
+about 45% faster than the drawn core, it read 1.7 to 4.5 LSB. The limiter
+stays linear for about 100 ps around the crossing, four times the 25 ps
+that the row would need. Its systematic offset (``d2s_offset``) is under
+1e-7 mV at every corner, and the input offset is 1.95 mV sigma over 30
+draws at tt (``d2s_ac``). The duty over 30 draws of the whole chain is held
+by the open row ``duty_mismatch``. Within one draw the duty moves with the
+code through the offset of the interpolator pairs, about 1.5% per mV at
+code 0 where the in-phase pair carries the whole current and is not fully
+steered by the 0.25 V swing (failure note 2.15).
 
 The time-offset budget, term by term at tt, reads as follows.
 
@@ -404,19 +414,17 @@ ss_cold, so the 3 sigma DNL at 63 to 64 is near 0.46 LSB against 1 LSB. The
 total is 999.75 uA at tt and spreads by 3 uA over the corners, and the
 stack needs 0.33 V at ss_cold.
 
-3.5 Simulation rate (R8, D5, F5)
---------------------------------
+3.5 Simulation rate (R8, D5, F5, G5)
+------------------------------------
 
 Every phase run takes about three Newton iterations a time point and
 rejects none, so its cost follows its maximum step. With the trapezoidal
 rule at 2 ps the whole chain simulates at about 1.3 s of one core for each
-simulated ns at tt on an idle machine, and reads every code of ``whole``
-within +0.019 to +0.023 LSB of a reference at 0.25 ps and reltol 1e-5
-(failure note 4.9). The earlier reference at 0.25 ps and reltol 1e-4 was
-itself about 0.1 LSB off at code 0. On the present converter, against a
-0.125 ps reference, the codes read +0.024 to +0.053 LSB late, and their
-phases from code 0 within -0.006 and +0.023 LSB (failure note 4.19,
-schematic, 20 periods). The CI time is in the README.
+simulated ns at tt on an idle machine, and about 2 to 2.8 s with every
+core busy. Against a reference at 0.125 ps, codes 0, 64 and 127 of the
+whole chain at tt read +0.040, +0.056 and +0.023 LSB late, and their phases
+from code 0 within -0.017 and +0.016 LSB (failure note 4.29, extracted
+core). The CI time and its breakdown by bench are in the README.
 
 3.6 Crossed corners
 -------------------

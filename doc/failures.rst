@@ -1281,10 +1281,30 @@ by 0.011 to 0.013 ps a period, and in draw 6 code 64's edge decayed at 0.85
 a block of two periods, so ``tools/phase.py`` found 0.13 LSB or more left.
 The converter's delay in those draws drifts with a mode that none of vbn,
 vbp and vbd shows. The readings of the chain decks now stop only once the
-sampling edge has settled as well, and draw 6 then ran 35 to 39 periods a
-code (``signoff sim`` of ``mismatch`` with 17 draws). The node behind that
-mode is not found; the converter's tail reference, with its 1.6 pF gate
-capacitor, is the first suspect.
+sampling edge has settled as well, with the stop rule's floor at half of
+``tools/phase.py``'s, and draw 6 then ran 35 to 39 periods a code
+(``signoff sim`` of ``mismatch`` with 17 draws). In the clean-clone CI run
+of commit e3b111a every draw settled (0.016 to 0.065 LSB), but most of the
+120 readings ran 31 to 33 periods, against 13 to 25 in ``whole``, so the
+mismatch draws took 8685 of the 17 195 CPU s of that run. The node behind
+that mode is not found; the converter's tail reference, with its 1.6 pF
+gate capacitor, is the first suspect, and saving it beside vbd, with a
+fourth sensitivity run, would let the bound see it.
+
+4.31 CI time over its budget
+----------------------------
+
+The clean-clone ``.ci/run`` of commit e3b111a took 2852 s on 8 cores and 287
+CPU minutes of user time, against 277 for the previous revision and the 150
+CPU minutes budgeted. The start-up bench fell from about a quarter of the
+time to 1398 CPU s (4.28), ``whole`` ran 1066 periods in place of 1152 and
+``core`` 942 in place of 1152, ``carry`` 386 in place of 448, and the emulated-load bench
+left CI. The gain went to the settle bound, which now adds the bias drift
+and watches the sampling edge: ``mismatch`` read 3618 periods in place of
+4800, but its sensitivity runs and the first passes added back most of the
+saving, and the readings there are held by the drifting converter delay of
+4.30. The attempts of 4.23, 4.24, 4.26, 4.27, 4.28 and 4.30 are recorded,
+and the budget stays open in ``signoff/pending`` (``ci_time``).
 
 5. Layout
 =========

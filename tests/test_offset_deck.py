@@ -12,7 +12,11 @@ from conftest import ROOT
 
 DECK = ROOT / "benches" / "d2s_offset.sp"
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+def test_ngspice_is_installed():
+    # The deck tests below need ngspice; its absence is a failure, never a skip.
+    assert shutil.which("ngspice"), "ngspice is not installed"
 
 
 def control_block():

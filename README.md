@@ -72,58 +72,69 @@ held the other way.
 `signoff/pi.toml` simulates pi_core from its drawn layout, extracted by
 Magic with its parallel fingers merged, and pi_bias, pi_d2s and pi_buf from
 their schematics; `signoff/pi_core.toml` simulates the extracted core
-alone. Every figure below comes from the clean-clone CI run of this
-revision (`.ci/run`, 8 cores), which ran `signoff run` on both
-configurations. Each code is simulated from its own operating point, and a
-reading counts only when its settle check bounds the error left in it
-under 0.1 LSB.
+alone. Every figure below comes from the clean-clone CI run of commit
+e3b111a (`.ci/run` with an empty HOME, 8 cores), which ran `signoff run` on
+both configurations. Each code is simulated from its own operating point,
+and a reading counts only when its settle bound, the geometric remainder of
+its phase plus the drift left in the bias nodes, is under 0.1 LSB.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |
-|---|---|---|---|---|---|---|---|
-| lsb, mean step (ps) | 1.516 to 1.609 | 1.553 | | | | extracted core | met |
-| span (ps) | 190 to 206 | 197.27 | 197.18 | 197.25 | 197.40 | extracted core | met |
-| inl (LSB) | at most 2.5 | 1.79 | 2.22 | 2.80 | 1.17 | extracted core | open |
-| inl_stretch (LSB) | at most 1 | 1.79 | 2.22 | 2.80 | 1.17 | extracted core | stretch |
-| dnl_carry_1 / 2 / 4 / 8 (LSB) | within 0.5 | -0.160 / -0.120 / -0.075 / -0.041 | | | | extracted core | met |
-| dnl_carry_16 / 32 / 64 (LSB) | within 0.5 | -0.027 / -0.021 / +0.011 | | | | extracted core | met |
-| dnl_mismatch, 30 draws (LSB) | within 1 | -0.238 to +0.547 | | | | extracted core | met |
-| edge_rise (ps) | at most 45 | 20.93 | 29.81 | 32.58 | 14.51 | extracted core | met |
-| edge_fall (ps) | at most 45 | 18.24 | 26.37 | 28.82 | 12.64 | extracted core | met |
-| duty (%) | 47 to 53 | 50.55 to 50.93 | 48.91 to 49.30 | 47.69 to 48.84 | 52.08 to 52.33 | extracted core | met |
-| power (mW) | at most 4 | 3.90 | | | | extracted core | met |
-| startup, settle_ns (ns) | at most 200 | 64.2 | 84.3 | 116.3 | 28.9 | extracted core | met |
-| stability, margin_deg | at least 45 | 121.6 | 112.3 | 128.6 | 118.5 | extracted core | met |
-| jitter, stretch (ps) | at most 0.3 | 1.58 | 1.87 | 1.92 | 1.37 | extracted core | stretch |
-| core_inl (LSB) | at most 2.5 | 2.36 | 2.25 | 2.78 | 2.62 | extracted core alone | open |
-| model rows and agree | | no model yet | | | | | open |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| lsb, mean step (ps) | 1.516 to 1.609 | 1.553 | | | | met |
+| span (ps) | 190 to 206 | 197.26 | 197.15 | 197.27 | 197.42 | met |
+| inl (LSB) | at most 2.5 | 1.80 | 2.22 | 2.74 | 1.17 | open |
+| inl_stretch (LSB) | at most 1 | 1.80 | 2.22 | 2.74 | 1.17 | stretch |
+| dnl_carry_1 / 2 / 4 / 8 (LSB) | within 0.5 | -0.170 / -0.105 / -0.079 / -0.039 | | | | met |
+| dnl_carry_16 / 32 / 64 (LSB) | within 0.5 | -0.037 / -0.031 / +0.011 | | | | met |
+| dnl_mismatch, 30 draws (LSB) | within 1 | -0.234 to +0.528 | | | | met |
+| edge_rise (ps) | at most 45 | 20.93 | 29.81 | 32.58 | 14.51 | met |
+| edge_fall (ps) | at most 45 | 18.24 | 26.37 | 28.82 | 12.64 | met |
+| duty (%) | 47 to 53 | 50.54 to 50.93 | 48.89 to 49.31 | 47.66 to 48.83 | 52.09 to 52.33 | met |
+| power (mW) | at most 4 | 3.90 | | | | met |
+| startup, settle_ns (ns) | at most 200 | 32.2 | 35.5 | 36.3 | 24.1 | met |
+| stability, margin_deg | at least 45 | 121.6 | 112.3 | 128.6 | 118.5 | met |
+| jitter, stretch (ps) | at most 0.3 | 1.58 | 1.87 | 1.92 | 1.37 | stretch |
+| core_inl (LSB), core alone | at most 2.5 | 2.36 | 2.25 | 2.78 | 2.60 | open |
+| model rows and agree | | no model yet | | | | open |
 
-In the Netlist column, "extracted core" means pi_core extracted and
-pi_bias, pi_d2s and pi_buf from their schematics. The rows of the
-project's own configuration give the following, from the same run.
+The netlist of every row is the extracted core with pi_bias, pi_d2s and
+pi_buf from their schematics, and core_inl is the extracted core alone. The
+rows of the project's own configuration give the following, from the same
+run.
 
-| Row | Limit | Figure | Status |
-|---|---|---|---|
-| settle_whole (LSB) | at most 0.1 | 0.089, 0.064, 0.079, 0.088 at the four corners | met |
-| settle_carry (LSB) | at most 0.1 | 0.089 at tt | met |
-| settle_mismatch (LSB) | at most 0.1 | 0.016 to 0.090 over 30 draws | met |
-| duty_mismatch (%) | 47 to 53 | 42.9 to 58.8 over 30 draws | open |
-| still_toggles (edges) | 0 | 0 at every corner | met |
-| d2s_code_delay (LSB) | at most 0.4 | 2.37, 2.28, 4.50, 1.72 | open |
-| d2s_settle (LSB) | at most 0.1 | 0.005, 0.011, 0.004, 0.015 | met |
-| d2s_duty (%) | 47 to 53 | 51.12, 49.34, 49.54, 52.42 | met |
-| d2s_rise / d2s_fall (ps) | at most 45 | 20.8 / 18.1 at tt, 32.4 / 28.6 at ss_hot | met |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| settle_whole (LSB) | at most 0.1 | 0.037 | 0.037 | 0.016 | 0.041 | met |
+| settle_carry (LSB) | at most 0.1 | 0.028 | | | | met |
+| settle_mismatch (LSB) | at most 0.1 | 0.016 to 0.065 over 30 draws | | | | met |
+| duty_mismatch (%) | 47 to 53 | 42.9 to 58.8 over 30 draws | | | | open |
+| still_toggles (edges) | 0 | 0 | 0 | 0 | 0 | met |
+| d2s_code_delay (LSB), in the chain | at most 0.4 | 3.84 | 4.08 | 4.74 | 3.45 | open |
+| d2s_tail_margin (mV) | at least 50 | -45.7 | -132.4 | -214.1 | 131.7 | open |
+| dac_source_margin (mV) | at least 30 | 33.8 | 14.1 | 23.5 | 40.4 | open |
+| dac_cascode_margin (mV) | at least 30 | 184.7 | 14.4 | -59.8 | 384.2 | open |
+| bleed_margin (mV) | at least 35 | 44.8 | 64.4 | 68.4 | 26.3 | open |
+| bias_tau (ns) | at most 55 | 44.6 | 44.5 | 50.7 | 40.8 | met |
+| d2s_offset (mV), systematic | within 0.1 | 4e-8 | 8e-9 | 3e-8 | 9e-8 | met |
 
-The converter rows (`d2s_*`) come from its own bench, on an emulated load
-with the converter's schematic. With the clocks held still after the
-supply ramp, the IP draws 3.11 mA at tt (3.12 mA at ss_cold, 2.99 mA at
-ss_hot and 3.23 mA at ff_cold), and ckout rests at 0 V with no edge
-(`startup`). In the 30 mismatch draws at tt the span reads 161 to 221 ps
-and the INL 0.19 to 3.66 LSB, both set mainly by the offsets of the
-interpolator pairs, which move the end codes (failure notes 2.15 and
-4.20). The main open problems are the converter's code-dependent delay,
-which bends the law by up to 4.5 LSB at ss_hot, the law of the core, and
-the duty cycle over mismatch. They are described in `doc/failures.rst` and
-`doc/design_review.rst`.
+The INL of the whole chain at tt reads, from code 0 in steps of 16, 0,
+-0.97, -1.49, -1.80, -1.69, -0.84, +0.64, +1.31 and 0 LSB. The converter's
+code-dependent delay (the sampling edge less the load crossing of the same
+code) cancels part of the law's hump, so the chain's INL is lower than the
+core's own. The margins are the least vds - vdsat of each group, the
+converter tails and the bleed sources in the crossing state of code 64, and
+the DAC sources and cascodes at the lowest tail voltage of a running clock
+at codes 0 and 127. With the clocks held still after the supply ramp, the
+IP draws 2.98 mA at tt (2.75 mA at ss_cold, 2.73 mA at ss_hot and 3.18 mA
+at ff_cold), and ckout rests at 0 V with no edge. During the 550 ns ramp
+ckout leaves its rest rail by at most 0.13 V at tt, 0.21 V at ss_cold,
+0.12 V at ss_hot and 0.55 V at ff_cold. In the 30 mismatch draws at tt the
+span reads 161.4 to 220.8 ps and the INL over codes 0, 63, 64 and 127 0.19
+to 3.67 LSB, both set mainly by the offsets of the interpolator pairs,
+which move the end codes (failure notes 2.15 and 4.20). The main open problems are the converter's code-dependent delay, the
+law of the core, the converter's tails in triode, the DAC stack's margin at
+the slow corners and the duty cycle over mismatch, described in
+`doc/failures.rst` and `doc/design_review.rst`.
 
 The crossed corners (slow and cold on fast passives, fast and hot at low
 supply on slow passives, sf and fs, and typical at 1.32 V and 105 C) run
@@ -131,20 +142,34 @@ the shortest bench of each block by `make crossings`, outside CI. Their
 results are in `doc/design_review.rst`, section 3.6.
 
 The phase decks integrate with the trapezoidal rule at a 2 ps maximum
-step. Against a reference at 0.125 ps (tt, 20 periods, schematic, failure
-note 4.19) every code reads +0.024 to +0.053 LSB late, and the phases from
-code 0, which the rows take, lie within -0.006 and +0.023 LSB of the
-reference. On an idle machine the whole chain simulates at about 1.3 s of
-one core for each simulated ns on the schematic, and the extracted core
-costs 7% more in `whole` and 15% more in `startup`. The decks run 32
-periods a code, and `mismatch` 40 (failure notes 3.13, 4.18 and 4.20).
-The clean-clone `.ci/run` of this revision, with an empty HOME, took
-2826 s (47 minutes) on 8 cores: the spec check of `signoff/pi.toml` 2084 s
-and its planted fault 155 s, then the spec check of `signoff/pi_core.toml`
-499 s and its planted fault 23 s, the tests, the layout and its extraction
-about 1 minute. That is over the 30 minutes aimed at (pending row
-`ci_time`). The 30 mismatch draws take most of the CPU time, and the four
-start-up runs start only after them (failure note 4.17).
+step. Against a reference at 0.125 ps (`make accuracy`, codes 0, 64 and 127
+at tt, extracted core) the codes read +0.040 to +0.056 LSB late, and their
+phases from code 0 lie within -0.017 and +0.016 LSB of the reference
+(failure note 4.29).
+
+The clean-clone `.ci/run` of commit e3b111a, with an empty HOME on 8
+cores, took 2852 s of wall time (48 minutes) and 17 195 s of user time
+(287 CPU minutes), over the 150 CPU minutes budgeted and the 30 minutes
+aimed at (pending row `ci_time`). The table gives each bench of that run
+with its ngspice runs, the codes read, the periods of its first passes and
+readings (the sensitivity runs of six periods left out) and the CPU time
+that ngspice reported.
+
+| Bench | Runs | Codes read | Periods | CPU s |
+|---|---|---|---|---|
+| mismatch, 30 draws at tt | 30 | 120 | 3618 | 8685 |
+| whole, four corners | 4 | 36 | 1066 | 2348 |
+| core (`signoff/pi_core.toml`), four corners | 4 | 36 | 942 | 2147 |
+| startup, ramp and clocked run, four corners | 4 | | 550 ns ramp, 200 ns still, 130 ns clocked | 1398 |
+| carry, tt | 1 | 14 | 386 | 832 |
+| pytest, 349 tests | | | | 228 |
+
+The rest, about 1860 s, is the noise, stability, margins and converter
+offset benches, which print no ngspice time, the planted faults, the layout
+and its extraction, and signoff's own checks. The readings of `mismatch`
+stop after 31 to 33 periods in most draws, because the sampling edge of a
+converter with mismatch keeps drifting after its load crossing has settled
+(failure note 4.30), while those of `whole` stop after 13 to 25 periods.
 
 ## 4. Layout
 
