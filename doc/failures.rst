@@ -1165,7 +1165,7 @@ extrapolation. Starting the reading there left 0.03 to 6.8 ps of start
 error at tt (``whole``, scratch run), because a balanced start reaches the
 steady waveform only at a code-dependent offset from it, 0 to 7 ps at tt
 and up to 20 ps at ss_hot. The start is therefore moved by the error left
-at period 4 over the lead sensitivity of that period. With a fixed
+at period 4 over the start sensitivity of that period. With a fixed
 sensitivity of 0.51, fitted at tt and ss_cold, the corrections of 15 to
 30 ps that codes 80 to 127 need at ss_hot overshot by a fifth, and those
 readings needed 21 to 33 periods. The sensitivity is now 0.94 times the

@@ -319,7 +319,7 @@ SENSITIVITY_A = {
 # The steady phase is not the best start. A balanced start reaches the steady
 # waveform only at a code-dependent offset from it (0 to 7 ps at tt, up to
 # 20 ps at ss_hot), so the start is moved by the error left at the last
-# measured period over the lead sensitivity of that period, LEAD_SHARE
+# measured period over the start sensitivity of that period, LEAD_SHARE
 # ratio**3: a start error passes to the first period at about 0.94 and then
 # decays with the load (0.45 to 0.58 at period 4, at tt and ss_cold, from
 # first passes against their reading passes).
