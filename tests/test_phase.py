@@ -494,7 +494,7 @@ def test_empty_folder_gives_no_figure(tmp_path):
     assert figures(text) == {}
 
 
-@pytest.mark.parametrize("case, words", [
+GARBLED_CASES = [
     ("garbled_row.dat", "not a row of numbers"),
     ("wrong_header.dat", "header has no column v(cki_src_p)"),
     ("missing_column.dat", "header has no column v(xdut.vbd)"),
@@ -502,7 +502,10 @@ def test_empty_folder_gives_no_figure(tmp_path):
     ("doubled_column.dat", "header names v(xdut.vbn) twice"),
     ("cut_row.dat", "expected 10 finite numbers"),
     ("time_backwards.dat", "time does not increase"),
-])
+]
+
+
+@pytest.mark.parametrize("case, words", GARBLED_CASES)
 def test_garbled_file_fails(tmp_path, case, words):
     waves.bench_waves(tmp_path, "mismatch", straight)
     shutil.copy(CASES / case, tmp_path / schedule.wave_file(63))
@@ -631,12 +634,7 @@ def test_columns_found_by_name_in_any_order(tmp_path):
     bowed_figures("whole", tmp_path)
 
 
-@pytest.mark.parametrize("case, words", [
-    ("missing_column.dat", "header has no column v(xdut.vbd)"),
-    ("garbled_row.dat", "not a row of numbers"),
-    ("cut_row.dat", "expected 10 finite numbers"),
-    ("no_header.dat", "not a header of vector names"),
-])
+@pytest.mark.parametrize("case, words", GARBLED_CASES)
 def test_garbled_sensitivity_file_fails(tmp_path, case, words):
     waves.bench_waves(tmp_path, "mismatch", straight)
     shutil.copy(CASES / case, tmp_path / "sens_vbp.dat")
