@@ -1296,7 +1296,9 @@ fourth sensitivity run, would let the bound see it.
 
 The clean-clone ``.ci/run`` of commit e3b111a took 2852 s on 8 cores and 287
 CPU minutes of user time, against 277 for the previous revision and the 150
-CPU minutes budgeted. The start-up bench fell from about a quarter of the
+CPU minutes budgeted. The same tree at commit 85bcadf, run again with the
+machine otherwise idle, took 2057 s and 204 CPU minutes with the same
+periods and figures. The start-up bench fell from about a quarter of the
 time to 1398 CPU s (4.28), ``whole`` ran 1066 periods in place of 1152 and
 ``core`` 942 in place of 1152, ``carry`` 386 in place of 448, and the emulated-load bench
 left CI. The gain went to the settle bound, which now adds the bias drift

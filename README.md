@@ -147,24 +147,26 @@ at tt, extracted core) the codes read +0.040 to +0.056 LSB late, and their
 phases from code 0 lie within -0.017 and +0.016 LSB of the reference
 (failure note 4.29).
 
-The clean-clone `.ci/run` of commit e3b111a, with an empty HOME on 8
-cores, took 2852 s of wall time (48 minutes) and 17 195 s of user time
-(287 CPU minutes), over the 150 CPU minutes budgeted and the 30 minutes
-aimed at (pending row `ci_time`). The table gives each bench of that run
-with its ngspice runs, the codes read, the periods of its first passes and
-readings (the sensitivity runs of six periods left out) and the CPU time
-that ngspice reported.
+The clean-clone `.ci/run` of commit 85bcadf, with an empty HOME on 8
+cores, took 2057 s of wall time (34 minutes) and 12 226 s of user time
+(204 CPU minutes), over the 150 CPU minutes budgeted and the 30 minutes
+aimed at (pending row `ci_time`). Its figures equal those of the run of
+e3b111a quoted above, which took 2852 s and 287 CPU minutes while other
+runs still shared the machine. The table gives each bench of the 85bcadf
+run with its ngspice runs, the codes read, the periods of its first passes
+and readings (the sensitivity runs of six periods left out) and the CPU
+time that ngspice reported.
 
 | Bench | Runs | Codes read | Periods | CPU s |
 |---|---|---|---|---|
-| mismatch, 30 draws at tt | 30 | 120 | 3618 | 8685 |
-| whole, four corners | 4 | 36 | 1066 | 2348 |
-| core (`signoff/pi_core.toml`), four corners | 4 | 36 | 942 | 2147 |
-| startup, ramp and clocked run, four corners | 4 | | 550 ns ramp, 200 ns still, 130 ns clocked | 1398 |
-| carry, tt | 1 | 14 | 386 | 832 |
-| pytest, 349 tests | | | | 228 |
+| mismatch, 30 draws at tt | 30 | 120 | 3618 | 6087 |
+| whole, four corners | 4 | 36 | 1066 | 1890 |
+| core (`signoff/pi_core.toml`), four corners | 4 | 36 | 942 | 1392 |
+| startup, ramp and clocked run, four corners | 4 | | 550 ns ramp, 200 ns still, 130 ns clocked | 919 |
+| carry, tt | 1 | 14 | 386 | 660 |
+| pytest, 353 tests | | | | 195 |
 
-The rest, about 1860 s, is the noise, stability, margins and converter
+The rest, about 1080 s, is the noise, stability, margins and converter
 offset benches, which print no ngspice time, the planted faults, the layout
 and its extraction, and signoff's own checks. The readings of `mismatch`
 stop after 31 to 33 periods in most draws, because the sampling edge of a
