@@ -61,12 +61,16 @@ xm4n  o4p   o3n   tail4 vss sg13_lv_nmos w=1.5u l=0.13u
 xr4p  vdd   o4p   vss   rppd             w=1u   l=16u
 xr4n  vdd   o4n   vss   rppd             w=1u   l=16u
 
-* last stage drives the output pair, so it gets more current and less R
+* The last stage must steer the output pair fully at every corner. With
+* about 0.48 V of swing (1 um by 12 um loads) the pair's off device still
+* conducted at fast corners and 1.32 V, the mirror never turned off and the
+* duty cycle rose with the supply. Loads of 0.5 um by 9 um, about 1.5 times
+* the resistance in half the area, give about 0.67 V at tt.
 xt5   tail5 nref  vss   vss sg13_lv_nmos w=2u   l=1u    m=3
 xm5p  o5n   o4p   tail5 vss sg13_lv_nmos w=2u   l=0.13u
 xm5n  o5p   o4n   tail5 vss sg13_lv_nmos w=2u   l=0.13u
-xr5p  vdd   o5p   vss   rppd             w=1u   l=12u
-xr5n  vdd   o5n   vss   rppd             w=1u   l=12u
+xr5p  vdd   o5p   vss   rppd             w=0.5u l=9u
+xr5n  vdd   o5n   vss   rppd             w=0.5u l=9u
 
 * -----------------------------------------------------------------------------
 * Complementary output stage
@@ -81,8 +85,10 @@ xr5n  vdd   o5n   vss   rppd             w=1u   l=12u
 * took the duty cycle to 30% at ss_hot.
 
 xt6   tail6 nref  vss   vss sg13_lv_nmos w=2u   l=1u    m=5
-xm6d  mirror o5n  tail6 vss sg13_lv_nmos w=6u   l=0.13u ng=2
-xm6o  stage o5p   tail6 vss sg13_lv_nmos w=6u   l=0.13u ng=2
+* 5 um keeps the pair's load on o5 light; narrower pairs pull the tail
+* node further out of saturation at ss_hot
+xm6d  mirror o5n  tail6 vss sg13_lv_nmos w=5u   l=0.13u ng=2
+xm6o  stage o5p   tail6 vss sg13_lv_nmos w=5u   l=0.13u ng=2
 xp6d  mirror mirror vdd vdd sg13_lv_pmos w=8u   l=0.13u ng=2
 xp6o  stage mirror vdd  vdd sg13_lv_pmos w=6u   l=0.13u ng=2
 
@@ -93,8 +99,7 @@ xp6o  stage mirror vdd  vdd sg13_lv_pmos w=6u   l=0.13u ng=2
 * draws little crowbar current from its slow edge. Its strong PMOS raises the
 * trip point, which sets the duty cycle because the rising edge of the
 * mirror output is the slower one. 2.4 um centres the duty between ss_hot
-* and ff_cold on the extracted core; each 0.1 um moves it by about 0.5% at
-* ss_hot and 0.25% at ff_cold.
+* and fast transistors at 1.32 V and 105 C on the extracted core.
 xn7   restore stage vss vss sg13_lv_nmos w=1u   l=0.13u
 xp7   restore stage vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 

@@ -316,6 +316,12 @@ stretch finding touches a stretch row only.
        slowest bias constant.
      - CI time and bench table in the README; row ``bias_tau``; pending
        row ``ci_time`` while over 150 CPU minutes.
+   * - H1
+     - Fast transistors at 1.32 V and 105 C put the duty at 53.4%.
+     - minor
+     - The fifth limiter stage swings 0.67 V at tt and steers the output
+       pair fully (failure note 3.18).
+     - Row ``duty_fast_hot``.
 
 3. Measurements
 ===============
@@ -365,13 +371,14 @@ with no edge while the clocks are still. Its tails mirror about 54 uA a unit
 from a diode of their own in pi_bias (vbd, failure notes 3.12 and 3.13), so
 they lose 14% of their current at ss_hot, not a third as with the earlier
 rppd reference. Those tails run in triode at tt, ss_cold and ss_hot
-(``margins``: -45.7, -132.4 and -214.1 mV), and a converter with saturated
+(``margins``: -45.7, -132.4 and -224.0 mV), and a converter with saturated
 tails broke the duty and the law (failure note 3.15). Read in the chain as
 the sampling edge less the load crossing of the same run, its
-code-dependent delay is 3.84, 4.08, 4.75 and 3.45 LSB at tt, ss_cold, ss_hot
+code-dependent delay is 3.91, 4.11, 4.90 and 3.48 LSB at tt, ss_cold, ss_hot
 and ff_cold, far above the 0.4 LSB aimed at after three recorded attempts
 (failure notes 3.9, 3.10 and 3.12). On the emulated load of ``d2s_delay``,
-about 45% faster than the drawn core, it read 1.7 to 4.5 LSB. The limiter
+about 45% faster than the drawn core, it read 1.7 to 4.5 LSB before the
+change of failure note 3.18 (not run since). The limiter
 stays linear for about 100 ps around the crossing, four times the 25 ps
 that the row would need. Its systematic offset (``d2s_offset``) is under
 1e-7 mV at every corner, and the input offset is 1.95 mV sigma over 30
@@ -494,6 +501,9 @@ crossing, and the converter's edges stay under 29 ps. ``dac_dc`` holds
 both tails at a fixed 0.38 V, which leaves the cascodes short of margin at
 105 C, while the tails of the running core sit at 0.48 V or more there; the
 whole chain was not run at the crossed corners.
+The converter's columns come from the converter before the change of its
+fifth stage (failure note 3.18), and ``make crossings`` was not run again
+after it.
 
 3.7 Drawn core
 --------------

@@ -718,6 +718,55 @@ load node moves by about 34 mV a side). A bleed reference of twice the
 current was tried with the faster bias of 4.27 and left it at 26.3 mV, so
 row ``bleed_margin`` stays open.
 
+3.18 The duty cycle rose with the supply at fast corners
+--------------------------------------------------------
+
+``signoff sim`` of ``whole`` at ff_cold with the temperature at 105 C
+(row ``duty_fast_hot``, fast transistors at 1.32 V and 105 C, extracted
+core) read 53.18 to 53.37% against 53%. Scratch runs of the whole chain
+(codes 0 and 80, 24 periods from a fixed start) at every crossing of tt, ss
+and ff with 1.08 and 1.32 V and -20 and 105 C put every crossing between
+ss at 1.08 V and 105 C (48.0%) and ff at 1.32 V and 105 C (53.4%). The
+duty rose by about 2.7 points from 1.08 to 1.32 V at each process, and by
+1.1 points from -20 to 105 C with fast transistors at 1.32 V.
+
+The fifth limiter stage swung about 0.48 V at tt and less with bcs
+resistors. That did not steer the output pair fully at fast corners and
+1.32 V, so the off device kept conducting and the PMOS mirror never turned
+off (its gate rose only to 0.45 V below vdd). The mirror output then fell
+only to 0.35 V, against 0.12 V at ss_hot, and its falling edge reached
+the trip point of the restoring inverter late. The following changes were
+tried, each judged by the spread between ss_hot, code 80, and ff at 1.32 V
+and 105 C, code 0 (5.4 points as built in these runs).
+
+1. A higher trip point of the restoring inverter (PMOS 4.8 um, NMOS 0.5
+   um, or an NMOS 0.3 um long) widened the spread to 7.8, 9.2 and 5.9
+   points, because the slow edges at ss_hot move further than the fast
+   ones.
+2. Other mirror sizes (output device 8 um, diode 6 um, both 4 um, or 12
+   and 9 um) gave 4.2 to 6.5 points, with the centre moved by up to 4
+   points that the trip point would have to take back, widening the spread
+   again. A 5 or 10 kohm resistor across the mirror diode took the duty down
+   by 4 to 10 points and widened the spread to 7.8 points.
+3. Fifth-stage loads of 1 um by 14, 16, 18 and 20 um gave 4.3, 3.5, 2.9 and
+   2.5 points. In ``whole`` at the four corners 18 um read 48.71 to 51.97%,
+   but the slower stage raised the code delay at ss_hot to 4.99 LSB and
+   the INL there to 3.00 LSB (2.74 LSB before). An output pair of 4 um
+   left 4.7 points and 12 um 7.9 points, and the narrow pair lowers the
+   tail node of the output stage.
+
+The fifth stage now has loads of 0.5 um by 9 um, about 1.5 times the
+resistance of the old ones in half the area (0.67 V of swing at tt), and
+the output pair is 5 um wide. In ``whole`` (``signoff sim``, extracted
+core) the duty reads 50.10 to 50.50% at tt, 49.00 to 49.35% at ss_cold,
+48.72 to 49.50% at ss_hot, 50.76 to 51.01% at ff_cold and 51.47 to 51.75%
+at ff, 1.32 V and 105 C. Over the twelve crossings of the scratch runs
+(30 periods) it reads 48.86 to 51.75%. The INL reads 1.86, 2.24, 2.79 and
+1.21 LSB and the code delay 3.91, 4.11, 4.90 and 3.48 LSB at tt, ss_cold,
+ss_hot and ff_cold, and the supply 3.85 mW at tt. The output stage's tail
+reads -224.0 mV of vds - vdsat at ss_hot in ``margins`` (-166.7 mV
+before), now the least of the converter tails there (-214.1 mV before).
+
 4. Benches
 ==========
 

@@ -74,23 +74,26 @@ Magic with its parallel fingers merged, and pi_bias, pi_d2s and pi_buf from
 their schematics; `signoff/pi_core.toml` simulates the extracted core
 alone. Every figure below comes from the clean-clone CI run of commit
 e3b111a (`.ci/run` with an empty HOME, 8 cores), which ran `signoff run` on
-both configurations. Each code is simulated from its own operating point,
+both configurations, except the rows of `whole` and the converter tails,
+which come from `signoff sim` runs of those benches after the converter
+change of failure note 3.18. Each code is simulated from its own operating point,
 and a reading counts only when its settle bound, the geometric remainder of
 its phase plus the drift left in the bias nodes, is under 0.1 LSB.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | lsb, mean step (ps) | 1.516 to 1.609 | 1.553 | | | | met |
-| span (ps) | 190 to 206 | 197.26 | 197.15 | 197.27 | 197.42 | met |
-| inl (LSB) | at most 2.5 | 1.80 | 2.22 | 2.74 | 1.17 | open |
-| inl_stretch (LSB) | at most 1 | 1.80 | 2.22 | 2.74 | 1.17 | stretch |
+| span (ps) | 190 to 206 | 197.24 | 197.15 | 197.31 | 197.42 | met |
+| inl (LSB) | at most 2.5 | 1.86 | 2.24 | 2.79 | 1.21 | open |
+| inl_stretch (LSB) | at most 1 | 1.86 | 2.24 | 2.79 | 1.21 | stretch |
 | dnl_carry_1 / 2 / 4 / 8 (LSB) | within 0.5 | -0.170 / -0.105 / -0.079 / -0.039 | | | | met |
 | dnl_carry_16 / 32 / 64 (LSB) | within 0.5 | -0.037 / -0.031 / +0.011 | | | | met |
 | dnl_mismatch, 30 draws (LSB) | within 1 | -0.234 to +0.528 | | | | met |
 | edge_rise (ps) | at most 45 | 20.93 | 29.81 | 32.58 | 14.51 | met |
-| edge_fall (ps) | at most 45 | 18.24 | 26.37 | 28.82 | 12.64 | met |
-| duty (%) | 47 to 53 | 50.54 to 50.93 | 48.89 to 49.31 | 47.66 to 48.83 | 52.09 to 52.33 | met |
-| power (mW) | at most 4 | 3.90 | | | | met |
+| edge_fall (ps) | at most 45 | 18.23 | 26.37 | 28.80 | 12.61 | met |
+| duty (%) | 47 to 53 | 50.10 to 50.50 | 49.00 to 49.35 | 48.72 to 49.50 | 50.76 to 51.01 | met |
+| duty_fast_hot (%), ff at 1.32 V and 105 C | 47 to 53 | | | | 51.47 to 51.75 | met |
+| power (mW) | at most 4 | 3.85 | | | | met |
 | startup, settle_ns (ns) | at most 200 | 32.2 | 35.5 | 36.3 | 24.1 | met |
 | stability, margin_deg | at least 45 | 121.6 | 112.3 | 128.6 | 118.5 | met |
 | jitter, stretch (ps) | at most 0.3 | 1.58 | 1.87 | 1.92 | 1.37 | stretch |
@@ -104,13 +107,13 @@ run.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| settle_whole (LSB) | at most 0.1 | 0.037 | 0.037 | 0.016 | 0.041 | met |
+| settle_whole (LSB) | at most 0.1 | 0.046 | 0.037 | 0.029 | 0.029 | met |
 | settle_carry (LSB) | at most 0.1 | 0.028 | | | | met |
 | settle_mismatch (LSB) | at most 0.1 | 0.016 to 0.065 over 30 draws | | | | met |
 | duty_mismatch (%) | 47 to 53 | 42.9 to 58.8 over 30 draws | | | | open |
 | still_toggles (edges) | 0 | 0 | 0 | 0 | 0 | met |
-| d2s_code_delay (LSB), in the chain | at most 0.4 | 3.84 | 4.08 | 4.74 | 3.45 | open |
-| d2s_tail_margin (mV) | at least 50 | -45.7 | -132.4 | -214.1 | 131.7 | open |
+| d2s_code_delay (LSB), in the chain | at most 0.4 | 3.91 | 4.11 | 4.90 | 3.48 | open |
+| d2s_tail_margin (mV) | at least 50 | -45.7 | -132.4 | -224.0 | 131.7 | open |
 | dac_source_margin (mV) | at least 30 | 33.8 | 14.1 | 23.5 | 40.4 | open |
 | dac_cascode_margin (mV) | at least 30 | 184.7 | 14.4 | -59.8 | 384.2 | open |
 | bleed_margin (mV) | at least 35 | 44.8 | 64.4 | 68.4 | 26.3 | open |
@@ -118,7 +121,7 @@ run.
 | d2s_offset (mV), systematic | within 0.1 | 4e-8 | 8e-9 | 3e-8 | 9e-8 | met |
 
 The INL of the whole chain at tt reads, from code 0 in steps of 16, 0,
--0.97, -1.49, -1.80, -1.69, -0.84, +0.64, +1.31 and 0 LSB. The converter's
+-1.02, -1.55, -1.86, -1.75, -0.88, +0.64, +1.36 and 0 LSB. The converter's
 code-dependent delay (the sampling edge less the load crossing of the same
 code) cancels part of the law's hump, so the chain's INL is lower than the
 core's own. The margins are the least vds - vdsat of each group, the
