@@ -50,9 +50,9 @@ stretch finding touches a stretch row only.
      - A 35 ns coupling constant cannot meet the 200 ns start-up row.
      - blocking
      - The converter is DC-coupled and has no coupling constant.
-       ``settle_ns`` counts from the clocks starting after a 250 ns supply
-       ramp and 100 ns of still clocks, until the phase is within 0.5 LSB
-       of final and the duty within 47 to 53%.
+       ``settle_ns`` counts from the clocks starting after a 550 ns supply
+       ramp and 200 ns of still clocks, with the bias settled, until the
+       phase is within 0.5 LSB of final and the duty within 47 to 53%.
      - Row ``startup`` at every corner.
    * - R3
      - A slow converter pulls the low codes early, near the quadrature edge.

@@ -100,6 +100,12 @@ its phase plus the drift left in the bias nodes, is under 0.1 LSB.
 | core_inl (LSB), core alone | at most 2.5 | 2.36 | 2.25 | 2.78 | 2.60 | open |
 | model rows and agree | | no model yet | | | | open |
 
+The start-up row counts from the start of the clocks, code 0, in a run
+whose bias settled while the clocks were held still for 200 ns after the
+550 ns supply ramp. It is not the time from power-up: after a fast supply
+ramp the phase does not settle within 200 ns, because the bias nodes
+settle first (bias_tau, 40.8 to 50.7 ns below).
+
 The netlist of every row is the extracted core with pi_bias, pi_d2s and
 pi_buf from their schematics, and core_inl is the extracted core alone. The
 rows of the project's own configuration give the following, from the same
