@@ -73,10 +73,8 @@ held the other way.
 Magic with its parallel fingers merged, and pi_bias, pi_d2s and pi_buf from
 their schematics; `signoff/pi_core.toml` simulates the extracted core
 alone. Every figure below comes from the clean-clone CI run of commit
-e3b111a (`.ci/run` with an empty HOME, 8 cores), which ran `signoff run` on
-both configurations, except the rows of `whole` and the converter tails,
-which come from `signoff sim` runs of those benches after the converter
-change of failure note 3.18. Each code is simulated from its own operating point,
+5ef318c (`.ci/run` with an empty HOME, 8 cores), which ran `signoff run` on
+both configurations. Each code is simulated from its own operating point,
 and a reading counts only when its settle bound, the geometric remainder of
 its phase plus the drift left in the bias nodes, is under 0.1 LSB.
 
@@ -86,9 +84,9 @@ its phase plus the drift left in the bias nodes, is under 0.1 LSB.
 | span (ps) | 190 to 206 | 197.24 | 197.15 | 197.31 | 197.42 | met |
 | inl (LSB) | at most 2.5 | 1.86 | 2.24 | 2.79 | 1.21 | open |
 | inl_stretch (LSB) | at most 1 | 1.86 | 2.24 | 2.79 | 1.21 | stretch |
-| dnl_carry_1 / 2 / 4 / 8 (LSB) | within 0.5 | -0.170 / -0.105 / -0.079 / -0.039 | | | | met |
-| dnl_carry_16 / 32 / 64 (LSB) | within 0.5 | -0.037 / -0.031 / +0.011 | | | | met |
-| dnl_mismatch, 30 draws (LSB) | within 1 | -0.234 to +0.528 | | | | met |
+| dnl_carry_1 / 2 / 4 / 8 (LSB) | within 0.5 | -0.161 / -0.110 / -0.083 / -0.044 | | | | met |
+| dnl_carry_16 / 32 / 64 (LSB) | within 0.5 | -0.029 / -0.000 / +0.009 | | | | met |
+| dnl_mismatch, 30 draws (LSB) | within 1 | -0.236 to +0.540 | | | | met |
 | edge_rise (ps) | at most 45 | 20.93 | 29.81 | 32.58 | 14.51 | met |
 | edge_fall (ps) | at most 45 | 18.23 | 26.37 | 28.80 | 12.61 | met |
 | duty (%) | 47 to 53 | 50.10 to 50.50 | 49.00 to 49.35 | 48.72 to 49.50 | 50.76 to 51.01 | met |
@@ -96,8 +94,8 @@ its phase plus the drift left in the bias nodes, is under 0.1 LSB.
 | power (mW) | at most 4 | 3.85 | | | | met |
 | startup, settle_ns (ns) | at most 200 | 32.2 | 35.5 | 36.3 | 24.1 | met |
 | stability, margin_deg | at least 45 | 121.6 | 112.3 | 128.6 | 118.5 | met |
-| jitter, stretch (ps) | at most 0.3 | 1.58 | 1.87 | 1.92 | 1.37 | stretch |
-| core_inl (LSB), core alone | at most 2.5 | 2.36 | 2.25 | 2.78 | 2.60 | open |
+| jitter, stretch (ps) | at most 0.3 | 1.59 | 1.87 | 1.83 | 1.41 | stretch |
+| core_inl (LSB), core alone | at most 2.5 | 2.35 | 2.23 | 2.78 | 2.60 | open |
 | model rows and agree | | no model yet | | | | open |
 
 The start-up row counts from the start of the clocks, code 0, in a run
@@ -114,9 +112,9 @@ run.
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | settle_whole (LSB) | at most 0.1 | 0.046 | 0.037 | 0.029 | 0.029 | met |
-| settle_carry (LSB) | at most 0.1 | 0.028 | | | | met |
-| settle_mismatch (LSB) | at most 0.1 | 0.016 to 0.065 over 30 draws | | | | met |
-| duty_mismatch (%) | 47 to 53 | 42.9 to 58.8 over 30 draws | | | | open |
+| settle_carry (LSB) | at most 0.1 | 0.046 | | | | met |
+| settle_mismatch (LSB) | at most 0.1 | 0.014 to 0.077 over 30 draws | | | | met |
+| duty_mismatch (%) | 47 to 53 | 42.3 to 58.3 over 30 draws | | | | open |
 | still_toggles (edges) | 0 | 0 | 0 | 0 | 0 | met |
 | d2s_code_delay (LSB), in the chain | at most 0.4 | 3.91 | 4.11 | 4.90 | 3.48 | open |
 | d2s_tail_margin (mV) | at least 50 | -45.7 | -132.4 | -224.0 | 131.7 | open |
@@ -124,7 +122,7 @@ run.
 | dac_cascode_margin (mV) | at least 30 | 184.7 | 14.4 | -59.8 | 384.2 | open |
 | bleed_margin (mV) | at least 35 | 44.8 | 64.4 | 68.4 | 26.3 | open |
 | bias_tau (ns) | at most 55 | 44.6 | 44.5 | 50.7 | 40.8 | met |
-| d2s_offset (mV), systematic | within 0.1 | 4e-8 | 8e-9 | 3e-8 | 9e-8 | met |
+| d2s_offset (mV), systematic | within 0.1 | 2e-8 | 3e-9 | 1e-8 | 4e-8 | met |
 
 The INL of the whole chain at tt reads, from code 0 in steps of 16, 0,
 -1.02, -1.55, -1.86, -1.75, -0.88, +0.64, +1.36 and 0 LSB. The converter's
@@ -134,12 +132,12 @@ core's own. The margins are the least vds - vdsat of each group, the
 converter tails and the bleed sources in the crossing state of code 64, and
 the DAC sources and cascodes at the lowest tail voltage of a running clock
 at codes 0 and 127. With the clocks held still after the supply ramp, the
-IP draws 2.98 mA at tt (2.75 mA at ss_cold, 2.73 mA at ss_hot and 3.18 mA
+IP draws 2.86 mA at tt (2.69 mA at ss_cold, 2.65 mA at ss_hot and 3.08 mA
 at ff_cold), and ckout rests at 0 V with no edge. During the 550 ns ramp
 ckout leaves its rest rail by at most 0.13 V at tt, 0.21 V at ss_cold,
-0.12 V at ss_hot and 0.55 V at ff_cold. In the 30 mismatch draws at tt the
-span reads 161.4 to 220.8 ps and the INL over codes 0, 63, 64 and 127 0.19
-to 3.67 LSB, both set mainly by the offsets of the interpolator pairs,
+0.12 V at ss_hot and 0.43 V at ff_cold. In the 30 mismatch draws at tt the
+span reads 161.3 to 220.8 ps and the INL over codes 0, 63, 64 and 127 0.15
+to 3.70 LSB, both set mainly by the offsets of the interpolator pairs,
 which move the end codes (failure notes 2.15 and 4.20). The main open problems are the converter's code-dependent delay, the
 law of the core, the converter's tails in triode, the DAC stack's margin at
 the slow corners and the duty cycle over mismatch, described in
@@ -156,31 +154,30 @@ at tt, extracted core) the codes read +0.040 to +0.056 LSB late, and their
 phases from code 0 lie within -0.017 and +0.016 LSB of the reference
 (failure note 4.29).
 
-The clean-clone `.ci/run` of commit 85bcadf, with an empty HOME on 8
-cores, took 2057 s of wall time (34 minutes) and 12 226 s of user time
-(204 CPU minutes), over the 150 CPU minutes budgeted and the 30 minutes
-aimed at (pending row `ci_time`). Its figures equal those of the run of
-e3b111a quoted above, which took 2852 s and 287 CPU minutes while other
-runs still shared the machine. The table gives each bench of the 85bcadf
-run with its ngspice runs, the codes read, the periods of its first passes
-and readings (the sensitivity runs of six periods left out) and the CPU
-time that ngspice reported.
+The clean-clone `.ci/run` of commit 5ef318c, with an empty HOME on 8
+cores, took 2115 s of wall time (35 minutes) and 13 021 s of user time
+(217 CPU minutes), over the 150 CPU minutes budgeted and the 30 minutes
+aimed at (pending row `ci_time`). The table gives each bench of that run
+with its ngspice runs, the codes read, the periods of its first passes
+(five a code) and readings (the sensitivity runs of six periods left out)
+and the transient CPU time that ngspice reported.
 
 | Bench | Runs | Codes read | Periods | CPU s |
 |---|---|---|---|---|
-| mismatch, 30 draws at tt | 30 | 120 | 3618 | 6087 |
-| whole, four corners | 4 | 36 | 1066 | 1890 |
-| core (`signoff/pi_core.toml`), four corners | 4 | 36 | 942 | 1392 |
-| startup, ramp and clocked run, four corners | 4 | | 550 ns ramp, 200 ns still, 130 ns clocked | 919 |
-| carry, tt | 1 | 14 | 386 | 660 |
-| pytest, 353 tests | | | | 195 |
+| mismatch, 30 draws at tt | 30 | 120 | 4100 | 6701 |
+| whole, four corners and ff at 1.32 V and 105 C | 5 | 45 | 1284 | 2040 |
+| core (`signoff/pi_core.toml`), four corners | 4 | 36 | 936 | 1514 |
+| startup, ramp and clocked run, four corners | 4 | | 550 ns ramp, 200 ns still, 130 ns clocked | 936 |
+| carry, tt | 1 | 14 | 368 | 576 |
+| pytest, 353 tests | | | | 146 |
 
-The rest, about 1080 s, is the noise, stability, margins and converter
+The rest, about 1110 s, is the noise, stability, margins and converter
 offset benches, which print no ngspice time, the planted faults, the layout
 and its extraction, and signoff's own checks. The readings of `mismatch`
-stop after 31 to 33 periods in most draws, because the sampling edge of a
-converter with mismatch keeps drifting after its load crossing has settled
-(failure note 4.30), while those of `whole` stop after 13 to 25 periods.
+stop after 15 to 49 periods, 31 or more in 65 of the 120, because the
+sampling edge of a converter with mismatch keeps drifting after its load
+crossing has settled (failure note 4.30), while those of `whole` stop after
+13 to 43 periods.
 
 ## 4. Layout
 
