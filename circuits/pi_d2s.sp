@@ -61,11 +61,9 @@ xm4n  o4p   o3n   tail4 vss sg13_lv_nmos w=1.5u l=0.13u
 xr4p  vdd   o4p   vss   rppd             w=1u   l=16u
 xr4n  vdd   o4n   vss   rppd             w=1u   l=16u
 
-* The last stage must steer the output pair fully at every corner. With
-* about 0.48 V of swing (1 um by 12 um loads) the pair's off device still
-* conducted at fast corners and 1.32 V, the mirror never turned off and the
-* duty cycle rose with the supply. Loads of 0.5 um by 9 um, about 1.5 times
-* the resistance in half the area, give about 0.67 V at tt.
+* The last stage must steer the output pair fully at every corner, or the
+* mirror stays on at fast corners and the duty cycle rises with the supply.
+* Loads of 0.5 um by 9 um give about 0.67 V of swing at tt.
 xt5   tail5 nref  vss   vss sg13_lv_nmos w=2u   l=1u    m=3
 xm5p  o5n   o4p   tail5 vss sg13_lv_nmos w=2u   l=0.13u
 xm5n  o5p   o4n   tail5 vss sg13_lv_nmos w=2u   l=0.13u
