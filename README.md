@@ -157,7 +157,9 @@ phases from code 0 lie within -0.017 and +0.016 LSB of the reference
 The clean-clone `.ci/run` of commit 5ef318c, with an empty HOME on 8
 cores, took 2115 s of wall time (35 minutes) and 13 021 s of user time
 (217 CPU minutes), over the 150 CPU minutes budgeted and the 30 minutes
-aimed at (pending row `ci_time`). The table gives each bench of that run
+aimed at (pending row `ci_time`). The run of commit 00d9246, which
+changed only a comment since, gave the same figures in 2494 s and 256 CPU
+minutes on the same machine. The table gives each bench of the 5ef318c run
 with its ngspice runs, the codes read, the periods of its first passes
 (five a code) and readings (the sensitivity runs of six periods left out)
 and the transient CPU time that ngspice reported.
